@@ -7,6 +7,7 @@ PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
@@ -14,7 +15,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 SUMMARY  := awk '/^all.tcl:/ { print "cases: " $$5 " passed, " $$9 " failed" }' build/cases.txt
 
-.PHONY: all netlists rtl build cases signoff test channel column-settle sim sequencer sequencer-flow plots
+.PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
+        sequencer-flow plots
 
 all: build
 
@@ -32,6 +34,24 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.xschem.txt 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat $(@D)/$*.xschem.txt; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sampling core layout
+# ----------------------------------------------------------------------------
+
+layout: build/layout/sc_core.gds
+
+# Magic waits on its prompt after a script error, so stdin is closed and the
+# GDS is checked.
+build/layout/sc_core.gds: layout/sc_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/sc_core.magic.txt 2>&1
+	@test -s $@ || { tail -20 $(@D)/sc_core.magic.txt; exit 1; }
+	@grep 'magic drc' $(@D)/sc_core.magic.txt
+
+layout-plot: build/layout/sc_core.gds
+	klayout -b -r doc/plots/sc_core_layout.py -rd gds=$< -rd png=doc/plots/sc_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim

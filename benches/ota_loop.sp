@@ -14,6 +14,7 @@ vcolsrc  colsrc   0   1.0
 vtarget  target   0   0.55
 
 .include ../spice/sc_core.spice
+.include ../build/netlists/bias_tree.spice
 
 * ----------------------------------------------------------------------------
 * Transfer configuration, two copies for double injection

@@ -35,12 +35,4 @@ xsref    CFP VREF_OUT REF REF_B VDDPIX VSS          hv_tgate
 xsfb     CFP OUT      FB  FB_B VDDPIX VSS           hv_tgate
 xscol    COLIN COLP   COL VSS                       hv_switch
 
-* ----------------------------------------------------------------------------
-* Estimated wire load
-* ----------------------------------------------------------------------------
-cwinn    INN  VSS  5f
-cwout    OUT  VSS  10f
-cwcfp    CFP  VSS  3f
-cwcolp   COLP VSS  3f
-
 .ends sc_core

@@ -1,0 +1,363 @@
+# ----------------------------------------------------------------------------
+# sc_core.tcl    sampling core layout, drawn in Magic batch
+# ----------------------------------------------------------------------------
+
+# Each device line has a channel of Metal3 tracks below it for the source,
+# drain and body nets and one above it for the gates. Metal2 stubs drop from
+# the contacts to the tracks, and every track runs right to its net's Metal4
+# spine. Metal5 carries the capacitor nets over the spines.
+
+set out    build/layout
+set grid   0.005
+set tracks {}
+set plates {}
+set right  0
+
+file mkdir $out
+load sc_core
+select top cell
+
+# ----------------------------------------------------------------------------
+# Painting
+# ----------------------------------------------------------------------------
+
+proc snap {v} { return [expr {round($v / $::grid) * $::grid}] }
+
+proc range {n} {
+    set r {}
+    for {set i 0} {$i < $n} {incr i} { lappend r $i }
+    return $r
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+# one cut with 0.05 um of metal around it on both sides
+array set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
+                  via4 {metal4 metal5}}
+proc via {name x y} {
+    foreach layer $::metals($name) { square $layer $x $y 0.15 }
+    square $name $x $y 0.1
+}
+
+# TopVia1 from Metal5 to TopMetal1
+proc topvia {x y} {
+    square metal5 $x $y 0.82
+    square metal6 $x $y 0.82
+    square via5   $x $y 0.31
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x-$h}] [expr {min($y1,$y2)-$h}] [expr {$x+$h}] [expr {max($y1,$y2)+$h}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
+}
+
+# Magic has no layer for EXTBlock, which the kit's decks need over an rppd
+# body. A one-box GDS cell is written here and read back read-only, so
+# that Magic copies it into its own GDS.
+proc extblock {name x y} {
+    set record {{kind format args} {
+        set data [binary format $format {*}$args]
+        if {[string length $data] % 2} { append data \0 }
+        return [binary format Scca* [expr {4 + [string length $data]}] {*}$kind $data]
+    }}
+    set nm [expr {round($x * 1000)}]
+    set ym [expr {round($y * 1000)}]
+    set stream [string cat \
+        [apply $record {0 2} S 600] \
+        [apply $record {1 2} S12 [lrepeat 12 1]] \
+        [apply $record {2 6} a* extblock] \
+        [apply $record {3 5} H32 3E4189374BC6A7EF3944B82FA09B5A51] \
+        [apply $record {5 2} S12 [lrepeat 12 1]] \
+        [apply $record {6 6} a* $name] \
+        [apply $record {8 0} a* ""] \
+        [apply $record {13 2} S 111] \
+        [apply $record {14 2} S 0] \
+        [apply $record {16 3} I10 [list -$nm -$ym $nm -$ym $nm $ym -$nm $ym -$nm -$ym]] \
+        [apply $record {17 0} a* ""] \
+        [apply $record {7 0} a* ""] \
+        [apply $record {4 0} a* ""]]
+    set file [open $::out/$name.gds wb]
+    puts -nonewline $file $stream
+    close $file
+    gds readonly true
+    gds read $::out/$name.gds
+    gds readonly false
+    load sc_core
+}
+
+# ----------------------------------------------------------------------------
+# Device lines
+# ----------------------------------------------------------------------------
+
+# line y0 {{device w l contacts gates body} ...} places kit generator cells
+# side by side, one gate net per finger and one net per contact ("-" leaves
+# the inner node of a series stack unwired), and returns the top edge.
+proc line {y0 devices} {
+    set cells {}
+    set half 0
+    set bottom {}
+    set top {}
+    foreach d $devices {
+        lassign $d dev w l contacts gates body
+        set cell [magic::gencell_makecell sg13g2::$dev w $w l $l nf [llength $gates] \
+            guard 1 viasrc 0 viadrn 0 viagate 0]
+        load $cell
+        findlabel B
+        set ring [expr {[lindex [box values] 1]}]
+        select top cell
+        set ring [expr {$ring - [lindex [box values] 1]}]
+        lappend cells $cell [concat [box values] $ring]
+        set half [expr {max($half, [lindex [box values] 3])}]
+        foreach n [concat $contacts [list $body]] {
+            if {$n ne "-" && $n ni $bottom} { lappend bottom $n }
+        }
+        foreach n $gates { if {$n ni $top} { lappend top $n } }
+    }
+    load sc_core
+
+    set yc [expr {$y0 + 0.4 + 0.8 * [llength $bottom] + 0.2 + $half}]
+    foreach n $bottom k [range [llength $bottom]] {
+        dict set ytrack $n [expr {$yc - $half - 0.6 - 0.8 * $k}]
+    }
+    foreach n $top k [range [llength $top]] {
+        dict set ytrack g$n [expr {$yc + $half + 0.6 + 0.8 * $k}]
+    }
+
+    set x 0
+    foreach d $devices {cell bbox} $cells {
+        lassign $d dev w l contacts gates body
+        lassign $bbox bx1 by1 bx2 by2 ring
+        set xc [expr {$x - $bx1}]
+        box [snap $xc]um [snap $yc]um [snap $xc]um [snap $yc]um
+        getcell $cell child 0 0
+
+        set nf    [llength $gates]
+        set pitch [expr {$l + 0.38}]
+        foreach n $contacts i [range [expr {$nf + 1}]] {
+            if {$n eq "-"} continue
+            set cx [expr {$xc + ($i - $nf / 2.0) * $pitch}]
+            via via1 $cx $yc
+            drop $n $cx $yc [dict get $ytrack $n]
+        }
+
+        # gate cut on the upper poly contact; both contact pads are only
+        # 0.21 um high and get wider Metal1 for its minimum area
+        set gy [expr {$yc + $w / 2.0 + 0.22}]
+        foreach n $gates i [range $nf] {
+            set gx [expr {$xc + ($i - ($nf - 1) / 2.0) * $pitch}]
+            foreach py [list $gy [expr {2 * $yc - $gy}]] {
+                rect metal1 [expr {$gx-0.225}] [expr {$py-0.105}] [expr {$gx+0.225}] [expr {$py+0.105}]
+            }
+            square metal2 $gx $gy 0.15
+            square via1   $gx $gy 0.1
+            drop $n $gx $gy [dict get $ytrack g$n]
+        }
+
+        # body from the guard ring's lower left corner
+        set rx [expr {$xc + $bx1 + $ring}]
+        set ry [expr {$yc + $by1 + $ring}]
+        via via1 $rx $ry
+        drop $body $rx $ry [dict get $ytrack $body]
+
+        set x [expr {$x + $bx2 - $bx1 + 2.0}]
+    }
+    set ::right [expr {max($::right, $x)}]
+    return [expr {$yc + $half + 0.6 + 0.8 * [llength $top] + 0.2}]
+}
+
+proc drop {net x y ytrack} {
+    vwire metal2 $x $y $ytrack
+    via via2 $x $ytrack
+    lappend ::tracks [list $net $ytrack $x]
+}
+
+# ----------------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------------
+
+# second-stage source: twelve stacks of three, alternate ends on OUT
+set contacts {VSS VSS}
+foreach end {OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS} {
+    lappend contacts - - $end
+}
+lappend contacts VSS
+set gates [concat VSS [lrepeat 36 VBN_C] VSS]
+
+set y [line 0 [list [list sg13_lv_nmos 3 0.5 $contacts $gates VSS]]]
+
+# mirror stacks back to back on VDD; second-stage device beside them
+set y [line $y {
+    {sg13_lv_pmos 12 0.5 {D1 D1 - - VDD - - D2 D2}
+                         {D1 D1 D1 D1 D1 D1 D1 D2}         VDD}
+    {sg13_lv_pmos 10 0.35 {VDD VDD OUT VDD OUT VDD OUT VDD VDD}
+                         {VDD D2 D2 D2 D2 D2 D2 VDD}       VDD}
+}]
+
+# tail, and the input pair as A A B B B B A A. Every dummy has its gate,
+# source and drain on one net, so that it is off and LVS drops it.
+set y [line $y {
+    {sg13_lv_nmos 4 1 {VSS VSS TAIL VSS TAIL VSS TAIL VSS TAIL TAIL}
+                      {VSS VBN VBN VBN VBN VBN VBN VBN TAIL}            VSS}
+    {sg13_lv_nmos 5 1 {TAIL TAIL D1 TAIL D2 TAIL D2 TAIL D1 TAIL TAIL}
+                      {TAIL INN INN VCM VCM VCM VCM INN INN TAIL}       VSS}
+}]
+
+# Rz beside the lines with its own channel below it; Cc goes with the
+# capacitor array
+set rz [magic::gencell_makecell sg13g2::rppd w 1 l 22 bar 0 vias 0]
+set rzx -6.0
+set rzy -13.0
+extblock rzblock 0.7 11.61
+box [snap $rzx]um [snap $rzy]um [snap $rzx]um [snap $rzy]um
+getcell $rz child 0 0
+box [snap $rzx]um [snap $rzy]um [snap $rzx]um [snap $rzy]um
+getcell rzblock child 0 0
+foreach {net dx dy k} {D2 -0.3 11.28 1  Z 0.3 -11.28 2  VSS -1.06 -11.99 0} {
+    via via1 [expr {$rzx + $dx}] [expr {$rzy + $dy}]
+    drop $net [expr {$rzx + $dx}] [expr {$rzy + $dy}] [expr {$rzy - 13.05 - 0.8 * $k}]
+}
+
+# ----------------------------------------------------------------------------
+# Switches
+# ----------------------------------------------------------------------------
+
+set y [line $y {
+    {sg13_hv_nmos 4 0.6 {COLIN COLP}      {COL}   VSS}
+    {sg13_hv_nmos 8 0.6 {INN OUT}         {AZ}    VSS}
+    {sg13_hv_nmos 7 0.6 {INN INN}         {AZ_B}  VSS}
+    {sg13_hv_nmos 8 0.6 {CFP OUT}         {FB}    VSS}
+    {sg13_hv_nmos 8 0.6 {CFP VREF_OUT}    {REF}   VSS}
+}]
+set y [line $y {
+    {sg13_hv_pmos 8 0.5 {OUT INN}         {AZ_B}  VDDPIX}
+    {sg13_hv_pmos 7 0.5 {INN INN}         {AZ}    VDDPIX}
+    {sg13_hv_pmos 8 0.5 {OUT CFP}         {FB_B}  VDDPIX}
+    {sg13_hv_pmos 8 0.5 {VREF_OUT CFP}    {REF_B} VDDPIX}
+}]
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+
+# 4 x 6 units of 125 fF; Cin (A) and Cf (B) in the middle 2 x 4 as A B B A
+# over B A A B, dummies around them with their plates shorted together.
+set unit  [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
+set pitchx 12.0
+set pitchy 14.0
+set xa [expr {$right + 40.0}]
+set ya 6.0
+set pattern {{D D D D D D} {D A B B A D} {D B A A B D} {D D D D D D}}
+
+foreach row [range 4] {
+    foreach col [range 6] {
+        set x [expr {$xa + $col * $pitchx}]
+        set y [expr {$ya + $row * $pitchy}]
+        box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        getcell $unit child 0 0
+        set kind [lindex $pattern $row $col]
+        if {$kind eq "D"} {
+            set dx [expr {$col == 0 ? -1 : ($col == 5 ? 1 : 0)}]
+            set dy [expr {$dx != 0 ? 0 : ($row == 0 ? -1 : 1)}]
+            set tx [expr {$x + 6.3 * $dx}]
+            set ty [expr {$y + 6.3 * $dy}]
+            rect metal5 [expr {min($x,$tx)-0.82}] [expr {min($y,$ty)-0.82}] \
+                        [expr {max($x,$tx)+0.82}] [expr {max($y,$ty)+0.82}]
+            rect metal6 [expr {min($x,$tx)-0.82}] [expr {min($y,$ty)-0.82}] \
+                        [expr {max($x,$tx)+0.82}] [expr {max($y,$ty)+0.82}]
+            topvia $tx $ty
+        } else {
+            set sy [expr {$kind eq "A" ? 2.5 : -2.5}]
+            foreach dx {-2.0 0.0 2.0} { via via4 [expr {$x + $dx}] [expr {$y + $sy}] }
+        }
+    }
+}
+
+# top plates: one TopMetal1 plate over the eight units, out to the left
+# between the dummies of the middle rows
+set ymid [expr {$ya + 1.5 * $pitchy}]
+rect metal6 [expr {$xa + $pitchx - 4.34}] [expr {$ya + $pitchy - 4.34}] \
+            [expr {$xa + 4 * $pitchx + 4.34}] [expr {$ya + 2 * $pitchy + 4.34}]
+hwire metal6 $ymid [expr {$xa - 9.0}] [expr {$xa + $pitchx}] 1.64
+topvia [expr {$xa - 9.0}] $ymid
+lappend plates [list INN $ymid [expr {$xa - 9.0}]]
+
+# bottom plates: Metal4 straps under each active row
+foreach row {1 2} {
+    foreach net {COLP CFP} sy {2.5 -2.5} {
+        set y [expr {$ya + $row * $pitchy + $sy}]
+        hwire metal4 $y [expr {$xa - 11.0}] [expr {$xa + 4 * $pitchx + 2.0}] 1.0
+        via via4 [expr {$xa - 11.0}] $y
+        lappend plates [list $net $y [expr {$xa - 11.0}]]
+    }
+}
+
+# Cc below the array: bottom plate out on Metal5, top plate up to TopMetal1
+set cc [magic::gencell_makecell sg13g2::cap_cmim w 16.3 l 16.3]
+set ccx [expr {$xa + $pitchx}]
+set ccy [expr {$ya - 20.0}]
+box [snap $ccx]um [snap $ccy]um [snap $ccx]um [snap $ccy]um
+getcell $cc child 0 0
+hwire metal5 [expr {$ccy - 5.0}] [expr {$ccx - 8.5}] [expr {$ccx - 8.0}] 1.0
+lappend plates [list OUT [expr {$ccy - 5.0}] [expr {$ccx - 8.5}]]
+hwire metal6 [expr {$ccy + 4.0}] [expr {$ccx - 11.0}] [expr {$ccx - 6.0}] 1.64
+topvia [expr {$ccx - 11.0}] [expr {$ccy + 4.0}]
+
+lappend plates [list Z [expr {$ccy + 4.0}] [expr {$ccx - 11.0}]]
+
+# ----------------------------------------------------------------------------
+# Spines and ports
+# ----------------------------------------------------------------------------
+
+set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL VBN VBN_C VDD VDDPIX VSS}
+set nets $ports
+foreach t [concat $tracks $plates] {
+    if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] }
+}
+set ytop 0
+foreach t [concat $tracks $plates] { set ytop [expr {max($ytop, [lindex $t 1])}] }
+set ytop [expr {max($ytop, $ya + 4 * $pitchy) + 2.0}]
+
+foreach net $nets k [range [llength $nets]] {
+    set sx [expr {$right + 2.0 + 0.8 * $k}]
+    set ys {}
+    foreach t $tracks {
+        lassign $t n ty tx
+        if {$n ne $net} continue
+        hwire metal3 $ty $tx $sx
+        via via3 $sx $ty
+        lappend ys $ty
+    }
+    foreach t $plates {
+        lassign $t n ty tx
+        if {$n ne $net} continue
+        hwire metal5 $ty $tx $sx 0.5
+        via via4 $sx $ty
+        lappend ys $ty
+    }
+    set y2 [expr {$net in $ports ? $ytop : max([tcl::mathfunc::max {*}$ys], [lindex $ys 0] + 0.6)}]
+    vwire metal4 $sx [tcl::mathfunc::min {*}$ys] $y2 0.3
+    if {$net in $ports || $net in {INN CFP COLP}} {
+        box [snap [expr {$sx-0.15}]]um [snap [expr {$y2-0.15}]]um [snap [expr {$sx+0.15}]]um [snap [expr {$y2+0.15}]]um
+        label $net c metal4
+        if {$net in $ports} { port make }
+    }
+}
+
+select top cell
+drc check
+drc catchup
+puts "magic drc: [drc list count total]"
+gds write $out/sc_core.gds
+quit -noprompt
