@@ -252,7 +252,8 @@ set y [line $y {
 # ----------------------------------------------------------------------------
 
 # 4 x 6 units of 125 fF; Cin (A) and Cf (B) in the middle 2 x 4 as A B B A
-# over B A A B, dummies around them with their plates shorted together.
+# over B A A B. The dummies around them have both plates on a Metal5 ring
+# at VSS.
 set unit  [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
 set pitchx 12.0
 set pitchy 14.0
@@ -270,8 +271,8 @@ foreach row [range 4] {
         if {$kind eq "D"} {
             set dx [expr {$col == 0 ? -1 : ($col == 5 ? 1 : 0)}]
             set dy [expr {$dx != 0 ? 0 : ($row == 0 ? -1 : 1)}]
-            set tx [expr {$x + 6.3 * $dx}]
-            set ty [expr {$y + 6.3 * $dy}]
+            set tx [expr {$x + 6.5 * $dx}]
+            set ty [expr {$y + 6.5 * $dy}]
             rect metal5 [expr {min($x,$tx)-0.82}] [expr {min($y,$ty)-0.82}] \
                         [expr {max($x,$tx)+0.82}] [expr {max($y,$ty)+0.82}]
             rect metal6 [expr {min($x,$tx)-0.82}] [expr {min($y,$ty)-0.82}] \
@@ -283,6 +284,15 @@ foreach row [range 4] {
         }
     }
 }
+
+set ring [list [expr {$xa - 6.5}] [expr {$ya - 6.5}] [expr {$xa + 5 * $pitchx + 6.5}] \
+    [expr {$ya + 3 * $pitchy + 6.5}]]
+lassign $ring rx1 ry1 rx2 ry2
+hwire metal5 $ry1 $rx1 $rx2 1.0
+hwire metal5 $ry2 $rx1 $rx2 1.0
+vwire metal5 $rx1 $ry1 $ry2 1.0
+vwire metal5 $rx2 $ry1 $ry2 1.0
+lappend plates [list VSS $ya $rx1]
 
 # top plates: one TopMetal1 plate over the eight units, out to the left
 # between the dummies of the middle rows
