@@ -257,7 +257,9 @@ set y [line $y {
 set unit  [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
 set pitchx 12.0
 set pitchy 14.0
-set xa [expr {$right + 40.0}]
+set nets {}
+foreach t $tracks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
+set xa [expr {$right + 0.8 * ([llength $nets] + 1) + 16.0}]
 set ya 6.0
 set pattern {{D D D D D D} {D A B B A D} {D B A A B D} {D D D D D D}}
 
