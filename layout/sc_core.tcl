@@ -2,11 +2,6 @@
 # sc_core.tcl    sampling core layout, drawn in Magic batch
 # ----------------------------------------------------------------------------
 
-# Each device line has a channel of Metal3 tracks below it for the source,
-# drain and body nets and one above it for the gates. Metal2 stubs drop from
-# the contacts to the tracks, and every track runs right to its net's Metal4
-# spine. Metal5 carries the capacitor nets over the spines.
-
 set out    build/layout
 set grid   0.005
 set tracks {}
@@ -101,6 +96,11 @@ proc extblock {name x y} {
 # Device lines
 # ----------------------------------------------------------------------------
 
+# A line has a channel of Metal3 tracks below it for the source, drain and
+# body nets and one above it for the gates. Metal2 stubs drop from the
+# contacts to the tracks, and every track runs right to its net's Metal4
+# spine. Metal5 carries the capacitor nets over the spines.
+#
 # line y0 {{device w l contacts gates body} ...} places kit generator cells
 # side by side, one gate net per finger and one net per contact ("-" leaves
 # the inner node of a series stack unwired), and returns the top edge.
@@ -214,19 +214,19 @@ set y [line $y {
                       {TAIL INN INN VCM VCM VCM VCM INN INN TAIL}       VSS}
 }]
 
-# Rz beside the lines with its own channel below it; Cc goes with the
-# capacitor array
-set rz [magic::gencell_makecell sg13g2::rppd w 1 l 22 bar 0 vias 0]
-set rzx -6.0
-set rzy -13.0
-extblock rzblock 0.7 11.61
+# Rz turned on its side under the lines, with its own channel below it;
+# Cc goes with the capacitor array
+set rz  [magic::gencell_makecell sg13g2::rppd w 1 l 22 bar 0 vias 0]
+set rzx 12.45
+set rzy -1.6
+extblock rzblock 11.61 0.7
 box [snap $rzx]um [snap $rzy]um [snap $rzx]um [snap $rzy]um
-getcell $rz child 0 0
+getcell $rz 90 child 0 0
 box [snap $rzx]um [snap $rzy]um [snap $rzx]um [snap $rzy]um
 getcell rzblock child 0 0
-foreach {net dx dy k} {D2 -0.3 11.28 1  Z 0.3 -11.28 2  VSS -1.06 -11.99 0} {
+foreach {net dx dy} {D2 11.28 0  Z -11.28 0  VSS -11.99 -1.06} k {1 2 0} {
     via via1 [expr {$rzx + $dx}] [expr {$rzy + $dy}]
-    drop $net [expr {$rzx + $dx}] [expr {$rzy + $dy}] [expr {$rzy - 13.05 - 0.8 * $k}]
+    drop $net [expr {$rzx + $dx}] [expr {$rzy + $dy}] [expr {$rzy - 2.12 - 0.8 * $k}]
 }
 
 # ----------------------------------------------------------------------------
@@ -318,14 +318,13 @@ foreach row {1 2} {
 # Cc below the array: bottom plate out on Metal5, top plate up to TopMetal1
 set cc [magic::gencell_makecell sg13g2::cap_cmim w 16.3 l 16.3]
 set ccx [expr {$xa + $pitchx}]
-set ccy [expr {$ya - 20.0}]
+set ccy [expr {$ya - 17.0}]
 box [snap $ccx]um [snap $ccy]um [snap $ccx]um [snap $ccy]um
 getcell $cc child 0 0
 hwire metal5 [expr {$ccy - 5.0}] [expr {$ccx - 8.5}] [expr {$ccx - 8.0}] 1.0
 lappend plates [list OUT [expr {$ccy - 5.0}] [expr {$ccx - 8.5}]]
 hwire metal6 [expr {$ccy + 4.0}] [expr {$ccx - 11.0}] [expr {$ccx - 6.0}] 1.64
 topvia [expr {$ccx - 11.0}] [expr {$ccy + 4.0}]
-
 lappend plates [list Z [expr {$ccy + 4.0}] [expr {$ccx - 11.0}]]
 
 # ----------------------------------------------------------------------------
@@ -358,8 +357,9 @@ foreach net $nets k [range [llength $nets]] {
         via via4 $sx $ty
         lappend ys $ty
     }
-    set y2 [expr {$net in $ports ? $ytop : max([tcl::mathfunc::max {*}$ys], [lindex $ys 0] + 0.6)}]
-    vwire metal4 $sx [tcl::mathfunc::min {*}$ys] $y2 0.3
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [expr {$net in $ports ? $ytop : max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
+    vwire metal4 $sx $y1 $y2 0.3
     if {$net in $ports || $net in {INN CFP COLP}} {
         box [snap [expr {$sx-0.15}]]um [snap [expr {$y2-0.15}]]um [snap [expr {$sx+0.15}]]um [snap [expr {$y2+0.15}]]um
         label $net c metal4
