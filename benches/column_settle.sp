@@ -61,9 +61,9 @@ ilight pd  vss  pwl(0 0  25n 0  25.1n 1.2u  35n 1.2u  35.1n 0)
 xpix   pd rst_b sel col vrst vddpix vss              pixel3t
 cwire  col  vss  2p
 xsink  col vb_col vss                                col_sink
-xbias  iref vb_col vbn vbn_c vddpix vdd vss          bias_tree
-xcore  col out vcm vref_out az az_b ref ref_b fb fb_b scol
-+      vbn vbn_c vdd vddpix vss                      sc_core
+xbias  iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
+xcore  col out vcm vref_out az az_b ref ref_b fb fb_b scol ref ref_b
++      vbn vbn_c vbp vcp vcn vdd vddpix vss          sc_core
 cadc   out  vss  1p
 
 .option method=gear reltol=1e-4

@@ -43,8 +43,8 @@ xls_ref  in_ref inb_ref ref ref_b vddpix vdd vss level_shifter
 xls_fb   in_fb  inb_fb  fb  fb_b  vddpix vdd vss level_shifter
 xls_col  in_col inb_col col col_b vddpix vdd vss level_shifter
 
-xbias    iref vb_col vbn vbn_c vddpix vdd vss bias_tree
-xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col vbn vbn_c vdd vddpix vss sc_core
+xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
+xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col ref ref_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
 .control

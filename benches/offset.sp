@@ -51,9 +51,9 @@ xls_rep  in_rep inb_rep rep_sel rep_b    vddpix vdd vss level_shifter
 
 xreplica vth vth lvl_hi lvl_hi_b lvl_lo lvl_lo_b rep_sel column vddpix vss test_mux
 xsink    column vb_col vss col_sink
-xbias    iref vb_col vbn vbn_c vddpix vdd vss bias_tree
+xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
 cwire    column vss 2p
-xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col vbn vbn_c vdd vddpix vss sc_core
+xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col ref ref_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
 .control

@@ -13,9 +13,9 @@ vrst   vrst   0  2.5
 iref   iref   0  10u
 irefr  irefr  0  10u
 irefd  irefd  0  10u
-xbias  iref  vb_col  vbn  vbn_c  vddpix vdd vss      bias_tree
-xbiasr irefr vb_colr vbnr vbn_cr vddpix vdd vss      bias_tree
-xbiasd irefd vb_cold vbnd vbn_cd vddpix vdd vss      bias_tree
+xbias  iref  vb_col  vbn  vbn_c  vbp vcp vcn vddpix vdd vss bias_tree
+xbiasr irefr vb_colr vbnr vbn_cr vbpr vcpr vcnr vddpix vdd vss bias_tree
+xbiasd irefd vb_cold vbnd vbn_cd vbpd vcpd vcnd vddpix vdd vss bias_tree
 
 * ----------------------------------------------------------------------------
 * Row select and reset controls through drivers and shifters

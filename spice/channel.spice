@@ -41,7 +41,7 @@ xls_lo    in_lo  inb_lo  lvl_lo lvl_lo_b VDDPIX VDD VSS level_shifter
 xpixel    PD rst_b sel COLUMN VRST VDDPIX VSS pixel3t
 xtest     VTH VTL lvl_hi lvl_hi_b lvl_lo lvl_lo_b rep COLUMN VDDPIX VSS test_mux
 xsink     COLUMN vb_col VSS col_sink
-xbias     IREF vb_col vbn vbn_c VDDPIX VDD VSS bias_tree
+xbias     IREF vb_col vbn vbn_c vbp vcp vcn VDDPIX VDD VSS bias_tree
 
 * estimated wire load of the column line
 cwire_col COLUMN VSS 2p
@@ -50,7 +50,7 @@ cwire_col COLUMN VSS 2p
 * Sampling stage
 * ----------------------------------------------------------------------------
 
-xcore     COLUMN OUT VCM VREF_OUT az az_b ref ref_b fb fb_b col
-+         vbn vbn_c VDD VDDPIX VSS sc_core
+xcore     COLUMN OUT VCM VREF_OUT az az_b ref ref_b fb fb_b col ref ref_b
++         vbn vbn_c vbp vcp vcn VDD VDDPIX VSS sc_core
 
 .ends channel

@@ -2,13 +2,13 @@
 * sc_core.spice    OTA, sampling capacitors and switches
 * ----------------------------------------------------------------------------
 
-.subckt sc_core COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL VBN VBN_C
-+ VDD VDDPIX VSS
+.subckt sc_core COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B VBN VBN_C
++ VBP VCP VCN VDD VDDPIX VSS
 
 * ----------------------------------------------------------------------------
 * Amplifier
 * ----------------------------------------------------------------------------
-xota     VCM INN OUT VBN VBN_C VDD VSS              ota2s
+xota     VCM INN OUT VBN VBN_C VBP VCP VCN CMP VDD VSS  ota2s
 
 * ----------------------------------------------------------------------------
 * Cin and Cf, 4 x 125 fF units each
@@ -34,6 +34,17 @@ xsazd    INN          AZ_B AZ  VDDPIX VSS           hv_tgate_dummy
 xsref    CFP VREF_OUT REF REF_B VDDPIX VSS          hv_tgate
 xsfb     CFP OUT      FB  FB_B VDDPIX VSS           hv_tgate
 xscol    COLIN COLP   COL VSS                       hv_switch
+
+* ----------------------------------------------------------------------------
+* Autozero compensation
+* ----------------------------------------------------------------------------
+* Cx joins Cc during SHS, so the beta = 1 loop crosses lower. The channel
+* drives CX with S_REF's phase, which opens one edge after S_AZ, when INN
+* is already held.
+xscx     CMP CXP      CX  CX_B  VDDPIX VSS          hv_tgate
+xcx      CXP OUT      cap_cmim  w=12u    l=12u    m=1
+* Cx is shorted while out of the loop, so no node floats at DC
+xscxs    CXP OUT      CX_B CX   VDDPIX VSS          hv_tgate
 
 * ----------------------------------------------------------------------------
 * Estimated wire load

@@ -5,111 +5,115 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------------------------
-ota2s.sch    two-stage Miller OTA with composite loads
+ota2s.sch    folded-cascode two-stage OTA
 ----------------------------------------------------------------------------} -40 -300 0 0 0.3 0.3 {font=monospace}
 C {ipin.sym} 0 -80 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 -40 0 0 {name=p2 lab=INN}
 C {opin.sym} 0 0 0 0 {name=p3 lab=OUT}
 C {ipin.sym} 0 40 0 0 {name=p4 lab=VBN}
 C {ipin.sym} 0 80 0 0 {name=p5 lab=VBN_C}
-C {iopin.sym} 0 120 0 0 {name=p6 lab=VDD}
-C {iopin.sym} 0 160 0 0 {name=p7 lab=VSS}
+C {ipin.sym} 0 120 0 0 {name=p6 lab=VBP}
+C {ipin.sym} 0 160 0 0 {name=p7 lab=VCP}
+C {ipin.sym} 0 200 0 0 {name=p8 lab=VCN}
+C {iopin.sym} 0 240 0 0 {name=p9 lab=CMP}
+C {iopin.sym} 0 280 0 0 {name=p10 lab=VDD}
+C {iopin.sym} 0 320 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -110 0 1 {name=l1 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 320 -110 0 1 {name=l1 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 280 -80 0 0 {name=l2 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 -50 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -80 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {long L for gain, gm/Id near 18 for slew} 390 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -80 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 -110 0 1 {name=l5 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 840 -110 0 1 {name=l5 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 800 -80 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 840 -50 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 840 -80 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {matches M1} 910 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -80 0 0 {name=M5a l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -80 0 0 {name=M5 l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -110 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1320 -80 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1360 -50 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -80 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {tail unit, 5 uA, copy of the VBN master unit} 1430 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -80 0 0 {name=M5b l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 -110 0 1 {name=l13 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1840 -80 0 0 {name=l14 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1880 -50 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 -80 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {tail unit} 1950 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=M5c l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 110 0 1 {name=l17 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 280 140 0 0 {name=l18 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 320 170 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 140 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {tail unit} 390 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 140 0 0 {name=M5d l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 110 0 1 {name=l21 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 800 140 0 0 {name=l22 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 840 170 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 140 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {tail unit} 910 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 140 0 0 {name=M5e l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 110 0 1 {name=l25 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1320 140 0 0 {name=l26 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1360 170 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 140 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {tail unit} 1430 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 140 0 0 {name=M5f l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 110 0 1 {name=l29 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1840 140 0 0 {name=l30 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1880 170 0 1 {name=l31 sig_type=std_logic lab=VSS}
+T {seven 5 uA tail units, 35 uA} 1430 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -80 0 0 {name=MP1 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -110 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 -80 0 0 {name=l14 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1880 -50 0 1 {name=l15 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1880 -80 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {folded source, 35 uA, six VBP replica units} 1950 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 140 0 0 {name=MP2 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 110 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 140 0 0 {name=l18 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 170 0 1 {name=l19 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 320 140 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {matches MP1} 390 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 140 0 0 {name=MPC1 l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 110 0 1 {name=l21 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 800 140 0 0 {name=l22 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 840 170 0 1 {name=l23 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 840 140 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {PMOS cascode, 17.5 uA, small drain on D1} 910 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 140 0 0 {name=MPC2 l=0.35u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 110 0 1 {name=l25 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1320 140 0 0 {name=l26 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1360 170 0 1 {name=l27 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1360 140 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {matches MPC1} 1430 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 140 0 0 {name=MNC1 l=0.35u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 110 0 1 {name=l29 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1840 140 0 0 {name=l30 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1880 170 0 1 {name=l31 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1880 140 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {tail unit} 1950 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 360 0 0 {name=M5g l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 330 0 1 {name=l33 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 280 360 0 0 {name=l34 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 320 390 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {NMOS cascode, short for vdsat at 85 C} 1950 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 360 0 0 {name=MNC2 l=0.35u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 330 0 1 {name=l33 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 280 360 0 0 {name=l34 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 320 390 0 1 {name=l35 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 320 360 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {tail unit} 390 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 360 0 0 {name=M3a l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 330 0 1 {name=l37 sig_type=std_logic lab=VDD}
+T {matches MNC1; its source CMP takes Cc} 390 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 360 0 0 {name=MM1a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 330 0 1 {name=l37 sig_type=std_logic lab=K1a}
 C {lab_pin.sym} 800 360 0 0 {name=l38 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 840 390 0 1 {name=l39 sig_type=std_logic lab=LA1}
-C {lab_pin.sym} 840 360 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {mirror diode, N = 3, La = 0.5 um} 910 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 360 0 0 {name=M3b l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 330 0 1 {name=l41 sig_type=std_logic lab=LA1}
+C {lab_pin.sym} 840 390 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 360 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {mirror diode side, N = 3, La = 0.5 um} 910 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 360 0 0 {name=MM1b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 330 0 1 {name=l41 sig_type=std_logic lab=K1b}
 C {lab_pin.sym} 1320 360 0 0 {name=l42 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1360 390 0 1 {name=l43 sig_type=std_logic lab=LA2}
-C {lab_pin.sym} 1360 360 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 390 0 1 {name=l43 sig_type=std_logic lab=K1a}
+C {lab_pin.sym} 1360 360 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {same stack} 1430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 360 0 0 {name=M3c l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 330 0 1 {name=l45 sig_type=std_logic lab=LA2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 360 0 0 {name=MM1c l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 330 0 1 {name=l45 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1840 360 0 0 {name=l46 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1880 390 0 1 {name=l47 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1880 360 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 390 0 1 {name=l47 sig_type=std_logic lab=K1b}
+C {lab_pin.sym} 1880 360 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {same stack} 1950 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 580 0 0 {name=M4a l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 550 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 580 0 0 {name=MM2a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 550 0 1 {name=l49 sig_type=std_logic lab=K2a}
 C {lab_pin.sym} 280 580 0 0 {name=l50 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 320 610 0 1 {name=l51 sig_type=std_logic lab=LB1}
-C {lab_pin.sym} 320 580 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {mirror output, same composite} 390 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 580 0 0 {name=M4b l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 550 0 1 {name=l53 sig_type=std_logic lab=LB1}
+C {lab_pin.sym} 320 610 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 580 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {mirror output side} 390 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 580 0 0 {name=MM2b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 550 0 1 {name=l53 sig_type=std_logic lab=K2b}
 C {lab_pin.sym} 800 580 0 0 {name=l54 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 840 610 0 1 {name=l55 sig_type=std_logic lab=LB2}
-C {lab_pin.sym} 840 580 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 610 0 1 {name=l55 sig_type=std_logic lab=K2a}
+C {lab_pin.sym} 840 580 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {same stack} 910 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 580 0 0 {name=M4c l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 550 0 1 {name=l57 sig_type=std_logic lab=LB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 580 0 0 {name=MM2c l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 550 0 1 {name=l57 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 1320 580 0 0 {name=l58 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1360 610 0 1 {name=l59 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1360 580 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 610 0 1 {name=l59 sig_type=std_logic lab=K2b}
+C {lab_pin.sym} 1360 580 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {same stack} 1430 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 580 0 0 {name=M6 l=0.35u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 580 0 0 {name=M6 l=0.35u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 550 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1840 580 0 0 {name=l62 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1880 610 0 1 {name=l63 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1880 580 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {wide for gm at 120 uA and low Vdsat at 0.8 V out} 1950 560 0 0 0.2 0.2 {}
+T {wide for a low Vsg, lifts D2 at slow_hot} 1950 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M7aa l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l65 sig_type=std_logic lab=S1_1}
 C {lab_pin.sym} 280 800 0 0 {name=l66 sig_type=std_logic lab=VBN_C}
@@ -326,11 +330,79 @@ C {lab_pin.sym} 1840 2560 0 0 {name=l206 sig_type=std_logic lab=VBN_C}
 C {lab_pin.sym} 1880 2590 0 1 {name=l207 sig_type=std_logic lab=S12_2}
 C {lab_pin.sym} 1880 2560 0 1 {name=l208 sig_type=std_logic lab=VSS}
 T {same stack} 1950 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 2780 0 0 {name=RZ w=1u l=22u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 2750 0 1 {name=l209 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 300 2810 0 1 {name=l210 sig_type=std_logic lab=Z}
-T {zero above crossover, tracks 1/gm6 loosely} 390 2760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 820 2780 0 0 {name=CC model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 820 2750 0 1 {name=l211 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 820 2810 0 1 {name=l212 sig_type=std_logic lab=OUT}
-T {sets GBW with M1; bottom plate on OUT} 910 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2780 0 0 {name=M7ma l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2750 0 1 {name=l209 sig_type=std_logic lab=S13_1}
+C {lab_pin.sym} 280 2780 0 0 {name=l210 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 320 2810 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2780 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {source stack} 390 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2780 0 0 {name=M7mb l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2750 0 1 {name=l213 sig_type=std_logic lab=S13_2}
+C {lab_pin.sym} 800 2780 0 0 {name=l214 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 840 2810 0 1 {name=l215 sig_type=std_logic lab=S13_1}
+C {lab_pin.sym} 840 2780 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {same stack} 910 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2780 0 0 {name=M7mc l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 2750 0 1 {name=l217 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1320 2780 0 0 {name=l218 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 1360 2810 0 1 {name=l219 sig_type=std_logic lab=S13_2}
+C {lab_pin.sym} 1360 2780 0 1 {name=l220 sig_type=std_logic lab=VSS}
+T {same stack} 1430 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2780 0 0 {name=M7na l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 2750 0 1 {name=l221 sig_type=std_logic lab=S14_1}
+C {lab_pin.sym} 1840 2780 0 0 {name=l222 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 1880 2810 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 2780 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {source stack} 1950 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3000 0 0 {name=M7nb l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 1 {name=l225 sig_type=std_logic lab=S14_2}
+C {lab_pin.sym} 280 3000 0 0 {name=l226 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 320 3030 0 1 {name=l227 sig_type=std_logic lab=S14_1}
+C {lab_pin.sym} 320 3000 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {same stack} 390 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 3000 0 0 {name=M7nc l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2970 0 1 {name=l229 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 800 3000 0 0 {name=l230 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 840 3030 0 1 {name=l231 sig_type=std_logic lab=S14_2}
+C {lab_pin.sym} 840 3000 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {same stack} 910 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 3000 0 0 {name=M7oa l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 2970 0 1 {name=l233 sig_type=std_logic lab=S15_1}
+C {lab_pin.sym} 1320 3000 0 0 {name=l234 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 1360 3030 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 3000 0 1 {name=l236 sig_type=std_logic lab=VSS}
+T {source stack} 1430 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 3000 0 0 {name=M7ob l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 2970 0 1 {name=l237 sig_type=std_logic lab=S15_2}
+C {lab_pin.sym} 1840 3000 0 0 {name=l238 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 1880 3030 0 1 {name=l239 sig_type=std_logic lab=S15_1}
+C {lab_pin.sym} 1880 3000 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {same stack} 1950 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3220 0 0 {name=M7oc l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3190 0 1 {name=l241 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 280 3220 0 0 {name=l242 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 320 3250 0 1 {name=l243 sig_type=std_logic lab=S15_2}
+C {lab_pin.sym} 320 3220 0 1 {name=l244 sig_type=std_logic lab=VSS}
+T {same stack} 390 3200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 3220 0 0 {name=M7pa l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3190 0 1 {name=l245 sig_type=std_logic lab=S16_1}
+C {lab_pin.sym} 800 3220 0 0 {name=l246 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 840 3250 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 3220 0 1 {name=l248 sig_type=std_logic lab=VSS}
+T {source stack} 910 3200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 3220 0 0 {name=M7pb l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 3190 0 1 {name=l249 sig_type=std_logic lab=S16_2}
+C {lab_pin.sym} 1320 3220 0 0 {name=l250 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 1360 3250 0 1 {name=l251 sig_type=std_logic lab=S16_1}
+C {lab_pin.sym} 1360 3220 0 1 {name=l252 sig_type=std_logic lab=VSS}
+T {same stack} 1430 3200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 3220 0 0 {name=M7pc l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 3190 0 1 {name=l253 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1840 3220 0 0 {name=l254 sig_type=std_logic lab=VBN_C}
+C {lab_pin.sym} 1880 3250 0 1 {name=l255 sig_type=std_logic lab=S16_2}
+C {lab_pin.sym} 1880 3220 0 1 {name=l256 sig_type=std_logic lab=VSS}
+T {same stack} 1950 3200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3440 0 0 {name=CC model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 3410 0 1 {name=l257 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 300 3470 0 1 {name=l258 sig_type=std_logic lab=OUT}
+T {cascode compensation into the NMOS cascode source} 390 3420 0 0 0.2 0.2 {}
