@@ -73,8 +73,34 @@ capacitance terms without the breakdown terms, plus a capacitor to make 20 fF at
 
 The whole-channel transient stopped advancing (over 30 minutes) when the priming row reset a
 photodiode that the operating point had left at 0 V. The benches now start the photodiode at the
-reset level with .ic. A read that leaves the photodiode near ground (overrange) is not benched yet
-and stands in signoff/pending.
+reset level with .ic.
+
+The stall comes from the kit's dantenna card (2 x 2 um), not from the reset itself. Near 0 V the
+junction approaches forward bias, and the card's 700 ns transit time (tt) then gives it a large
+diffusion charge. With tt set to zero the card runs, so that charge is what stops the time step.
+The bench photodiode (section 2.1) has neither tt nor a series resistance, and the overrange bench,
+which resets a photodiode that its exposure has left near ground, runs in about 2 minutes at every
+corner. The runs are listed in the table below. Each is the overrange bench at typical with
+method=gear and reltol=1e-4, bounded at 15 minutes, and the kit card replaces the bench junction
+beside the same 12.2 fF capacitor.
+
+=========================  ========================  ==================  =====================================
+photodiode                 start                     at the bright read  result
+=========================  ========================  ==================  =====================================
+bench photodiode           .ic at 2.5 V              -16 mV              ran in 124 s
+bench photodiode           operating point (27 mV)   -12 mV              ran in 115 s
+kit card                   .ic at 2.5 V              (not reached)       timestep too small at 248 ns, during
+                                                                         the exposure, on the junction's
+                                                                         internal node
+kit card                   operating point (9 mV)    (not reached)       no result in 15 minutes, stopped
+kit card, tt = 0           .ic at 2.5 V              -2 mV               ran in 113 s
+kit card, tt = 0           operating point (9 mV)    +1.5 mV             ran in 110 s
+=========================  ========================  ==================  =====================================
+
+The kit card ran with its series resistance in place once tt was zero, so a series resistance in
+the bench junction would not have been the cure. The other remedies planned for the stall (a
+smaller maximum step around the reset edge, an exposure that leaves the photodiode at 50 mV) were
+not needed and were not run.
 
 2.3 Operating-point servo latched
 ---------------------------------

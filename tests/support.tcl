@@ -174,3 +174,31 @@ proc testpath_record {pixel_gain test_gain dark_out} {
     }
     return $table
 }
+
+# Bright read then dark read (logic_rows timing). The photodiode sits at
+# bright_pd for cycles 1 to 19 of the bright row and at 2.5 V otherwise;
+# the held outputs are bright_out and dark_out.
+proc overrange_record {bright_pd bright_out dark_out} {
+    set table [logic_rows 2 0.0]
+    foreach name {out pd vref} {
+        dict set table $name {}
+    }
+    set step 0
+    foreach t [dict get $table time] {
+        set late [expr {$step - 3}]
+        set row   [expr {$late < 0 ? 0 : $late / 2500}]
+        set cycle [expr {$late < 0 ? 0 : ($late % 2500) / 50}]
+        dict lappend table pd [expr {$row == 1 && $cycle >= 1 && $cycle < 20 ? $bright_pd : 2.5}]
+
+        set held_row [expr {$cycle >= 32 ? $row : $row - 1}]
+        switch -- $held_row {
+            1       { set out $bright_out }
+            2       { set out $dark_out }
+            default { set out 0.8 }
+        }
+        dict lappend table out $out
+        dict lappend table vref 0.8
+        incr step
+    }
+    return $table
+}
