@@ -58,40 +58,6 @@ proc hwire {layer y x1 x2 {width 0.3}} {
     rect $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
 }
 
-# Magic has no layer for EXTBlock, which the kit's decks need over an rppd
-# body. A one-box GDS cell is written here and read back read-only, so
-# that Magic copies it into its own GDS.
-proc extblock {name x y} {
-    set record {{kind format args} {
-        set data [binary format $format {*}$args]
-        if {[string length $data] % 2} { append data \0 }
-        return [binary format Scca* [expr {4 + [string length $data]}] {*}$kind $data]
-    }}
-    set nm [expr {round($x * 1000)}]
-    set ym [expr {round($y * 1000)}]
-    set stream [string cat \
-        [apply $record {0 2} S 600] \
-        [apply $record {1 2} S12 [lrepeat 12 1]] \
-        [apply $record {2 6} a* extblock] \
-        [apply $record {3 5} H32 3E4189374BC6A7EF3944B82FA09B5A51] \
-        [apply $record {5 2} S12 [lrepeat 12 1]] \
-        [apply $record {6 6} a* $name] \
-        [apply $record {8 0} a* ""] \
-        [apply $record {13 2} S 111] \
-        [apply $record {14 2} S 0] \
-        [apply $record {16 3} I10 [list -$nm -$ym $nm -$ym $nm $ym -$nm $ym -$nm -$ym]] \
-        [apply $record {17 0} a* ""] \
-        [apply $record {7 0} a* ""] \
-        [apply $record {4 0} a* ""]]
-    set file [open $::out/$name.gds wb]
-    puts -nonewline $file $stream
-    close $file
-    gds readonly true
-    gds read $::out/$name.gds
-    gds readonly false
-    load sc_core
-}
-
 # ----------------------------------------------------------------------------
 # Device lines
 # ----------------------------------------------------------------------------
@@ -187,47 +153,47 @@ proc drop {net x y ytrack} {
 # OTA
 # ----------------------------------------------------------------------------
 
-# second-stage source: twelve stacks of three, alternate ends on OUT
+# Every dummy has its gate, source and drain on one net, so that it is off
+# and LVS drops it.
+
+# second-stage source: sixteen stacks of three in two lines, alternate ends
+# on OUT
 set contacts {VSS VSS}
-foreach end {OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS} {
-    lappend contacts - - $end
-}
+foreach end {OUT VSS OUT VSS OUT VSS OUT VSS} { lappend contacts - - $end }
 lappend contacts VSS
-set gates [concat VSS [lrepeat 36 VBN_C] VSS]
+set source [list sg13_lv_nmos 3 0.5 $contacts [concat VSS [lrepeat 24 VBN_C] VSS] VSS]
+set y [line 0 [list $source]]
+set y [line $y [list $source]]
 
-set y [line 0 [list [list sg13_lv_nmos 3 0.5 $contacts $gates VSS]]]
-
-# mirror stacks back to back on VDD; second-stage device beside them
+# mirror stacks back to back on VSS, then the NMOS cascodes
 set y [line $y {
-    {sg13_lv_pmos 12 0.5 {D1 D1 - - VDD - - D2 D2}
-                         {D1 D1 D1 D1 D1 D1 D1 D2}         VDD}
-    {sg13_lv_pmos 10 0.35 {VDD VDD OUT VDD OUT VDD OUT VDD VDD}
-                         {VDD D2 D2 D2 D2 D2 D2 VDD}       VDD}
+    {sg13_lv_nmos 2 0.5   {N1 N1 - - VSS - - CMP CMP}  {N1 D1 D1 D1 D1 D1 D1 CMP}  VSS}
+    {sg13_lv_nmos 6 0.35  {N1 N1 D1 N1 N1}             {N1 VCN VCN N1}             VSS}
+    {sg13_lv_nmos 6 0.35  {CMP CMP D2 CMP CMP}         {CMP VCN VCN CMP}           VSS}
 }]
 
-# tail, and the input pair as A A B B B B A A. Every dummy has its gate,
-# source and drain on one net, so that it is off and LVS drops it.
+# PMOS sources interdigitated by drain pairs, A B A B A B
+set y [line $y {
+    {sg13_lv_pmos 8 0.5 {VDD VDD F1 VDD F2 VDD F1 VDD F2 VDD F1 VDD F2 VDD VDD}
+                        {VDD VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VDD}  VDD}
+}]
+
+# PMOS cascodes and the second-stage device
+set contacts {VDD VDD}
+foreach i [range 8] { lappend contacts OUT VDD }
+lappend contacts VDD
+set y [line $y [list \
+    {sg13_lv_pmos 10 0.35 {F1 F1 D1 F1 F1}  {F1 VCP VCP F1}  VDD} \
+    {sg13_lv_pmos 10 0.35 {F2 F2 D2 F2 F2}  {F2 VCP VCP F2}  VDD} \
+    [list sg13_lv_pmos 10 0.35 $contacts [concat VDD [lrepeat 16 D2] VDD] VDD]]]
+
+# tail, and the input pair as A A B B B B A A
 set y [line $y {
     {sg13_lv_nmos 4 1 {VSS VSS TAIL VSS TAIL VSS TAIL VSS TAIL TAIL}
                       {VSS VBN VBN VBN VBN VBN VBN VBN TAIL}            VSS}
-    {sg13_lv_nmos 5 1 {TAIL TAIL D1 TAIL D2 TAIL D2 TAIL D1 TAIL TAIL}
+    {sg13_lv_nmos 5 1 {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL}
                       {TAIL INN INN VCM VCM VCM VCM INN INN TAIL}       VSS}
 }]
-
-# Rz turned on its side under the lines, with its own channel below it;
-# Cc goes with the capacitor array
-set rz  [magic::gencell_makecell sg13g2::rppd w 1 l 22 bar 0 vias 0]
-set rzx 12.45
-set rzy -1.6
-extblock rzblock 11.61 0.7
-box [snap $rzx]um [snap $rzy]um [snap $rzx]um [snap $rzy]um
-getcell $rz 90 child 0 0
-box [snap $rzx]um [snap $rzy]um [snap $rzx]um [snap $rzy]um
-getcell rzblock child 0 0
-foreach {net dx dy} {D2 11.28 0  Z -11.28 0  VSS -11.99 -1.06} k {1 2 0} {
-    via via1 [expr {$rzx + $dx}] [expr {$rzy + $dy}]
-    drop $net [expr {$rzx + $dx}] [expr {$rzy + $dy}] [expr {$rzy - 2.12 - 0.8 * $k}]
-}
 
 # ----------------------------------------------------------------------------
 # Switches
@@ -239,12 +205,16 @@ set y [line $y {
     {sg13_hv_nmos 7 0.6 {INN INN}         {AZ_B}  VSS}
     {sg13_hv_nmos 8 0.6 {CFP OUT}         {FB}    VSS}
     {sg13_hv_nmos 8 0.6 {CFP VREF_OUT}    {REF}   VSS}
+    {sg13_hv_nmos 8 0.6 {CMP CXP}         {CX}    VSS}
+    {sg13_hv_nmos 8 0.6 {CXP OUT}         {CX_B}  VSS}
 }]
 set y [line $y {
     {sg13_hv_pmos 8 0.5 {OUT INN}         {AZ_B}  VDDPIX}
     {sg13_hv_pmos 7 0.5 {INN INN}         {AZ}    VDDPIX}
     {sg13_hv_pmos 8 0.5 {OUT CFP}         {FB_B}  VDDPIX}
     {sg13_hv_pmos 8 0.5 {VREF_OUT CFP}    {REF_B} VDDPIX}
+    {sg13_hv_pmos 8 0.5 {CXP CMP}         {CX_B}  VDDPIX}
+    {sg13_hv_pmos 8 0.5 {OUT CXP}         {CX}    VDDPIX}
 }]
 
 # ----------------------------------------------------------------------------
@@ -315,23 +285,30 @@ foreach row {1 2} {
     }
 }
 
-# Cc below the array: bottom plate out on Metal5, top plate up to TopMetal1
-set cc [magic::gencell_makecell sg13g2::cap_cmim w 16.3 l 16.3]
-set ccx [expr {$xa + $pitchx}]
-set ccy [expr {$ya - 17.0}]
-box [snap $ccx]um [snap $ccy]um [snap $ccx]um [snap $ccy]um
-getcell $cc child 0 0
-hwire metal5 [expr {$ccy - 5.0}] [expr {$ccx - 8.5}] [expr {$ccx - 8.0}] 1.0
-lappend plates [list OUT [expr {$ccy - 5.0}] [expr {$ccx - 8.5}]]
-hwire metal6 [expr {$ccy + 4.0}] [expr {$ccx - 11.0}] [expr {$ccx - 6.0}] 1.64
-topvia [expr {$ccx - 11.0}] [expr {$ccy + 4.0}]
-lappend plates [list Z [expr {$ccy + 4.0}] [expr {$ccx - 11.0}]]
+# Cc and Cx below the array, bottom plates out on Metal5 and top plates up
+# to TopMetal1 and back down beside them
+proc mim {x y size top bottom} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+    set edge [expr {$x - $size / 2.0}]
+    set yb   [expr {$y - $size / 4.0}]
+    set yt   [expr {$y + $size / 4.0}]
+    hwire metal5 $yb [expr {$edge + 0.5}] $edge 1.0
+    lappend ::plates [list $bottom $yb [expr {$edge + 0.5}]]
+    hwire metal6 $yt [expr {$edge - 2.75}] [expr {$edge + 2.0}] 1.64
+    topvia [expr {$edge - 2.75}] $yt
+    lappend ::plates [list $top $yt [expr {$edge - 2.75}]]
+}
+mim [expr {$xa + $pitchx}] [expr {$ya - 17.0}] 16.3 CMP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya - 33.5}] 12.0 CXP OUT
 
 # ----------------------------------------------------------------------------
 # Spines and ports
 # ----------------------------------------------------------------------------
 
-set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL VBN VBN_C VDD VDDPIX VSS}
+set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B VBN VBN_C VBP VCP VCN VDD
+           VDDPIX VSS}
 set nets $ports
 foreach t [concat $tracks $plates] {
     if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] }
