@@ -285,7 +285,7 @@ foreach row {1 2} {
     }
 }
 
-# Cc and Cx below the array, bottom plates out on Metal5 and top plates up
+# Cc and Cx above the array, bottom plates out on Metal5 and top plates up
 # to TopMetal1 and back down beside them
 proc mim {x y size top bottom} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
@@ -300,8 +300,8 @@ proc mim {x y size top bottom} {
     topvia [expr {$edge - 2.75}] $yt
     lappend ::plates [list $top $yt [expr {$edge - 2.75}]]
 }
-mim [expr {$xa + $pitchx}] [expr {$ya - 17.0}] 16.3 CMP OUT
-mim [expr {$xa + $pitchx}] [expr {$ya - 33.5}] 12.0 CXP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya + 3 * $pitchy + 18.0}] 16.3 CMP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya + 3 * $pitchy + 34.5}] 12.0 CXP OUT
 
 # ----------------------------------------------------------------------------
 # Spines and ports
