@@ -20,7 +20,7 @@ SUMMARY  := awk '/^all.tcl:/ { print "cases: " $$5 " passed, " $$9 " failed" }' 
 
 all: build
 
-build: netlists rtl
+build: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem

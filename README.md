@@ -77,7 +77,7 @@ is below 76 dB everywhere. Open items, with their best figures and reasons, are 
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45
 with XSPICE d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`,
-KLayout, Tcl 8.6 with tcltest, and `signoff`, the sign-off tool that judges every figure against
+Magic, KLayout, Tcl 8.6 with tcltest, and `signoff`, the sign-off tool that judges every figure against
 the specification. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`.
 
@@ -90,7 +90,9 @@ Two commands do all the set-up on a fresh machine:
 
 `make sim BENCH=name CORNER=corner` runs one bench at one corner, `make column-settle` repeats the
 column run at slow_hot, `make sequencer` runs the logic bench and reset test alone, and
-`make plots` redraws the figure above from the last channel run (it needs gnuplot).
+`make plots` redraws the figure above from the last channel run (it needs gnuplot). `make layout`
+draws the sampling core in Magic into `build/layout/sc_core.gds`, and `make layout-plot` redraws
+`doc/plots/sc_core_layout.png` from it in KLayout.
 
 ## 3 Contents
 
@@ -103,6 +105,7 @@ The repository is arranged as below.
 | `rtl/` | column_sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks and the Tcl measurement scripts |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, the sequencer benches and the planted faults |
+| `layout/` | the Magic script that draws sc_core |
 | `flow/sequencer/` | the sequencer through the kit's stock OpenROAD flow |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review record and design failures |
