@@ -165,16 +165,18 @@ set source [list sg13_lv_nmos 3 0.5 $contacts [concat VSS [lrepeat 24 VBN_C] VSS
 set y [line 0 [list $source]]
 set y [line $y [list $source]]
 
-# mirror stacks back to back on VSS, then the NMOS cascodes
+# mirror stacks as two half-width stacks each, A B B A, with their inner
+# nodes wired so that the halves merge; then the NMOS cascodes
 set y [line $y {
-    {sg13_lv_nmos 2 0.5   {N1 N1 - - VSS - - CMP CMP}  {N1 D1 D1 D1 D1 D1 D1 CMP}  VSS}
+    {sg13_lv_nmos 1 0.5   {N1 N1 K1b K1a VSS K2a K2b CMP K2b K2a VSS K1a K1b N1 N1}
+                          {N1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 N1}                  VSS}
     {sg13_lv_nmos 6 0.35  {N1 N1 D1 N1 N1}             {N1 VCN VCN N1}             VSS}
     {sg13_lv_nmos 6 0.35  {CMP CMP D2 CMP CMP}         {CMP VCN VCN CMP}           VSS}
 }]
 
-# PMOS sources interdigitated by drain pairs, A B A B A B
+# PMOS sources interdigitated by drain pairs, A B A B B A
 set y [line $y {
-    {sg13_lv_pmos 8 0.5 {VDD VDD F1 VDD F2 VDD F1 VDD F2 VDD F1 VDD F2 VDD VDD}
+    {sg13_lv_pmos 8 0.5 {VDD VDD F1 VDD F2 VDD F1 VDD F2 VDD F2 VDD F1 VDD VDD}
                         {VDD VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VDD}  VDD}
 }]
 
