@@ -201,22 +201,24 @@ set y [line $y {
 # Switches
 # ----------------------------------------------------------------------------
 
+# S_AZ and its dummy at the right-hand end, next to the spines and the
+# array, to keep INN short
 set y [line $y {
     {sg13_hv_nmos 4 0.6 {COLIN COLP}      {COL}   VSS}
-    {sg13_hv_nmos 8 0.6 {INN OUT}         {AZ}    VSS}
-    {sg13_hv_nmos 7 0.6 {INN INN}         {AZ_B}  VSS}
-    {sg13_hv_nmos 8 0.6 {CFP OUT}         {FB}    VSS}
     {sg13_hv_nmos 8 0.6 {CFP VREF_OUT}    {REF}   VSS}
+    {sg13_hv_nmos 8 0.6 {CFP OUT}         {FB}    VSS}
     {sg13_hv_nmos 8 0.6 {CMP CXP}         {CX}    VSS}
     {sg13_hv_nmos 8 0.6 {CXP OUT}         {CX_B}  VSS}
+    {sg13_hv_nmos 7 0.6 {INN INN}         {AZ_B}  VSS}
+    {sg13_hv_nmos 8 0.6 {INN OUT}         {AZ}    VSS}
 }]
 set y [line $y {
-    {sg13_hv_pmos 8 0.5 {OUT INN}         {AZ_B}  VDDPIX}
-    {sg13_hv_pmos 7 0.5 {INN INN}         {AZ}    VDDPIX}
-    {sg13_hv_pmos 8 0.5 {OUT CFP}         {FB_B}  VDDPIX}
     {sg13_hv_pmos 8 0.5 {VREF_OUT CFP}    {REF_B} VDDPIX}
+    {sg13_hv_pmos 8 0.5 {OUT CFP}         {FB_B}  VDDPIX}
     {sg13_hv_pmos 8 0.5 {CXP CMP}         {CX_B}  VDDPIX}
     {sg13_hv_pmos 8 0.5 {OUT CXP}         {CX}    VDDPIX}
+    {sg13_hv_pmos 7 0.5 {INN INN}         {AZ}    VDDPIX}
+    {sg13_hv_pmos 8 0.5 {INN OUT}         {AZ_B}  VDDPIX}
 }]
 
 # ----------------------------------------------------------------------------
@@ -225,14 +227,15 @@ set y [line $y {
 
 # 4 x 6 units of 125 fF; Cin (A) and Cf (B) in the middle 2 x 4 as A B B A
 # over B A A B. The dummies around them have both plates on a Metal5 ring
-# at VSS.
+# at VSS. The array's top is level with the switches, so that INN stays
+# short.
 set unit  [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
 set pitchx 12.0
 set pitchy 14.0
 set nets {}
 foreach t $tracks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
 set xa [expr {$right + 0.8 * ([llength $nets] + 1) + 16.0}]
-set ya 6.0
+set ya [expr {$y - 3 * $pitchy - 7.5}]
 set pattern {{D D D D D D} {D A B B A D} {D B A A B D} {D D D D D D}}
 
 foreach row [range 4] {
@@ -287,7 +290,7 @@ foreach row {1 2} {
     }
 }
 
-# Cc and Cx above the array, bottom plates out on Metal5 and top plates up
+# Cc and Cx below the array, bottom plates out on Metal5 and top plates up
 # to TopMetal1 and back down beside them
 proc mim {x y size top bottom} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
@@ -302,8 +305,8 @@ proc mim {x y size top bottom} {
     topvia [expr {$edge - 2.75}] $yt
     lappend ::plates [list $top $yt [expr {$edge - 2.75}]]
 }
-mim [expr {$xa + $pitchx}] [expr {$ya + 3 * $pitchy + 18.0}] 16.3 CMP OUT
-mim [expr {$xa + $pitchx}] [expr {$ya + 3 * $pitchy + 34.5}] 12.0 CXP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya - 17.0}] 16.3 CMP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya - 33.5}] 12.0 CXP OUT
 
 # ----------------------------------------------------------------------------
 # Spines and ports
