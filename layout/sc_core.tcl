@@ -262,9 +262,9 @@ foreach row [range 4] {
     }
 }
 
-set ring [list [expr {$xa - 6.5}] [expr {$ya - 6.5}] [expr {$xa + 5 * $pitchx + 6.5}] \
-    [expr {$ya + 3 * $pitchy + 6.5}]]
-lassign $ring rx1 ry1 rx2 ry2
+# dummy ring to VSS
+lassign [list [expr {$xa - 6.5}] [expr {$ya - 6.5}] [expr {$xa + 5 * $pitchx + 6.5}] \
+    [expr {$ya + 3 * $pitchy + 6.5}]] rx1 ry1 rx2 ry2
 hwire metal5 $ry1 $rx1 $rx2 1.0
 hwire metal5 $ry2 $rx1 $rx2 1.0
 vwire metal5 $rx1 $ry1 $ry2 1.0
