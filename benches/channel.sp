@@ -12,7 +12,10 @@
 
 .param exposure_start = 150n
 .param exposure_width = 100n
-.param exposure_current = 125n
+* Full scale for the DC gain range: the held step is 0.49 V at typical and
+* 0.50 V at fast_cold, where the follower gain is highest, so the output
+* stays at 0.30 V or above at every corner.
+.param exposure_current = 116n
 
 * The photodiode starts at its reset level: a reset from 0 V stalls
 * ngspice's time step (Design failures, section 2.2).
