@@ -11,7 +11,8 @@ Design review record
 
 The architecture was reviewed before design work by reviewers who had no part in it. The table below
 lists each finding with its failing case, its severity, the fix taken and the test or run that
-covers it. R12 comes from a second review of the architecture.
+covers it. R12 comes from a second review of the architecture, and R13 to R18 from a review of the
+cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation after that review.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +104,82 @@ covers it. R12 comes from a second review of the architecture.
        selected through its reset.
      - testpath ends with a dark pixel read after a test row; dark_after_test_mv is a project
        goal of at most 10 mV at every corner.
+   * - R13
+     - A telescopic stage has no room at slow_hot. D2 sits at 0.51 to 0.55 V against about
+       0.58 V that the stack needs, so the NMOS cascode sits at its knee and the gain falls to
+       about 62 dB.
+     - Serious
+     - The first stage is a folded cascode, whose pair drains sit near 0.85 V. ota_dc prints
+       headroom_min_mv beside gain_min_db.
+     - ota_dc at every corner (gain and headroom); headroom_min_mv is a project goal of at least
+       60 mV.
+   * - R14
+     - A VSS-referenced cascode bias cannot follow the tail, which follows VCM, so the pair of a
+       telescopic stage loses 6 to 9 dB at the fast, hot, 1.08 V crossing.
+     - Serious
+     - The folded stage removes the case. VCN biases the mirror's cascode, which is referenced
+       to VSS like the mirror.
+     - ota_dc at every corner and at the crossings.
+   * - R15
+     - A composite load biased at its pinch-off gives about 38 dB from the first stage at
+       slow_hot, and a budget worked with cold figures claims 5 dB too much.
+     - Serious
+     - Each cascode gate comes from a replica of the device it protects (VBP, VCP and VCN legs
+       in bias_tree). The budget is worked at slow_hot.
+     - ota_dc at slow_hot: 80.0 dB and 62.9 mV of least margin on the schematic.
+   * - R16
+     - A cascode bias from a 3.3 V leg cannot follow VDD and starves the PMOS cascodes at
+       slow_cold.
+     - Serious
+     - VBP and VCP hang from VDD as replica stacks pulled by lv NMOS mirrors of VBN.
+     - ota_dc and ota_loop at slow_cold and at the slow, cold, 1.08 V with 3.63 V crossing.
+   * - R17
+     - A larger Miller Cc for the autozero loop slows the transfer beyond the settling budget.
+     - Minor
+     - Cascode compensation (Cc into the output-side NMOS cascode source), with Cx switched onto
+       the same node during SHS alone (R19).
+     - ota_loop (pm_deg, pm_az_deg) and channel (settle_ns) at every corner.
+   * - R18
+     - Under the cascode a one-device first-stage load moves the gain by 2 dB or less, so no row
+       catches it.
+     - Minor
+     - The planted one-device slip goes into the second-stage composite source.
+     - Planted with the channel model, which is not built yet (listed as pending).
+   * - R19
+     - With cascode compensation alone the composite mirror pole (near 130 MHz) and the fold
+       nodes sit under the 100 MHz crossover of the beta = 1 loop: autozero margin 14 to 30
+       degrees, transfer 56 to 68 degrees.
+     - Serious
+     - Cx of about 216 fF joins Cc on the compensation node (CMP, brought out of ota2s) while
+       S_REF is closed, through an hv transmission gate on two new sc_core enables (CX, CX_B)
+       that the channel drives with S_REF's phase. A second gate shorts Cx while it is out of
+       the loop.
+     - ota_loop at every corner: autozero 51.5 to 65.4 degrees, transfer 67.5 to 76.9 degrees
+       on the schematic.
+
+2 Repairs after the first landing
+=================================
+
+Three faults in the first landing were repaired. They are listed below with the run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Fault
+     - Repair
+     - Covered by
+   * - The full-scale read drove the output to 0.27 V, below the 0.3 V to 0.8 V range on which
+       the DC gain is held.
+     - The exposure is 116 nA for 100 ns. The held step is 0.49 V at typical and 0.50 V at
+       fast_cold, and the output stays at 0.30 V or above at every corner.
+     - channel at every corner.
+   * - An overranged read was not benched, because the reset from 0 V stalled the transient.
+     - The stall comes from the transit time of the kit's junction card, which the bench
+       photodiode does not carry. The overrange bench reads a bright row that leaves the
+       photodiode near ground, then a dark row.
+     - overrange at every corner; dark_after_overrange_mv is a project goal of at most 10 mV.
+   * - The pixel's size was not stated.
+     - The datasheet states the pixel's device area and the pitch that it implies.
+     - Datasheet, section on the pixel.

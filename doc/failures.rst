@@ -56,6 +56,53 @@ point; the delay is now 0.82 ns at typical and 1.30 ns at slow_hot.
 (38 mV). The sequencer keeps the sampled level driven through the S_AZ break, so the residue does
 not reach a read.
 
+1.7 Folded stage pinched at its cascodes
+----------------------------------------
+
+The first sizing of the folded-cascode stage left the PMOS cascodes and the output-side NMOS
+cascode within 0 to 30 mV of their vdsat at slow_hot, and the gain there fell to 65.8 dB. The
+output node D2 sits at VDD minus the second-stage source-gate drop, 0.56 V at slow_hot and 0.87 V at
+fast_cold, so the output column is squeezed from below at slow_hot and from above at fast_cold. The
+second-stage PMOS went to 160 um (D2 up by about 20 mV at slow_hot), the PMOS sources to 48/0.5 um,
+the mirror devices to 2/0.5 um and the cascodes to 20/0.35 um (PMOS) and 12/0.35 um (NMOS). The least
+margin is now 62.9 mV and the gain 80.0 dB at slow_hot.
+
+1.8 Kit MOS card outside its finger width
+-----------------------------------------
+
+A 70 um lv PMOS drawn as one finger carried 5.6 uA, as two fingers 31 uA, and as seven fingers
+211 uA, at the same bias. Sizing runs made with 16 um and 35 um fingers gave margins up to 120 mV
+wrong. Every lv device now has fingers of 10 um or less, where the current no longer depends on
+the finger count.
+
+1.9 Cascode bias that did not track the mirror
+----------------------------------------------
+
+The margin of the composite mirror depends on VCN, and three generators missed 60 mV somewhere. A
+triode replica of 0.38/0.5 um devices gave 35 mV at fast_cold against 64 mV at slow_hot. Replicas
+of the mirror's width at longer length moved the excess to slow_hot (up to 40 mV of spread), and a
+diode stack behaved the same way. A source follower alone gave the opposite sign, high at
+fast_cold and low at slow_hot by 44 mV. VCN now takes the follower's level plus a small triode
+drop, which leaves 14 mV of spread between the corners.
+
+1.10 Autozero loop at 14 to 30 degrees with cascode compensation alone
+------------------------------------------------------------------------
+
+With Cc into the cascode source and no other help, the transfer loop had 56 to 68 degrees and the
+autozero loop 14 to 30 degrees. The composite mirror pole near 130 MHz and the fold nodes sit under
+the 100 MHz crossover of the beta = 1 loop. Smaller cascodes, with less drain capacitance on the
+mirror node, gained about 7 degrees, and a Cc landed on F2 or split between both cascodes was
+worse. Cx (12 x 12 um, about 216 fF) is now switched onto the compensation node during SHS only.
+The autozero loop has 51.5 to 65.4 degrees and the transfer loop 67.5 to 76.9 degrees, with the
+transfer crossover unchanged.
+
+1.11 A floating Cx plate failed the operating point
+---------------------------------------------------
+
+With its switch open, the plate of Cx had no DC path, and the ota_loop operating point failed
+(gmin and source stepping) at typical and fast_cold. A second switch shorts Cx while it is out of
+the loop.
+
 2 Benches
 =========
 
@@ -175,5 +222,6 @@ Three attempts were recorded:
    pulling the second pole down.
 3. Wider mirror and source stacks: under 0.5 dB.
 
-The row stays open. A cascoded or gain-boosted first stage would change the channel's architecture and
-needs its own design review.
+These attempts were on the plain two-stage OTA. The folded-cascode first stage of the reviewed
+architecture (design review, R13 to R18) gives 80.0 dB at slow_hot and 83.9 to 85.1 dB at the other
+corners, so the row and its 76 dB stretch row are met on the schematic.

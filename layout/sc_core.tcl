@@ -209,7 +209,7 @@ set y [line $y {
     {sg13_hv_nmos 8 0.6 {CFP OUT}         {FB}    VSS}
     {sg13_hv_nmos 8 0.6 {CMP CXP}         {CX}    VSS}
     {sg13_hv_nmos 8 0.6 {CXP OUT}         {CX_B}  VSS}
-    {sg13_hv_nmos 7 0.6 {INN INN}         {AZ_B}  VSS}
+    {sg13_hv_nmos 7.4 0.6 {INN INN}       {AZ_B}  VSS}
     {sg13_hv_nmos 8 0.6 {INN OUT}         {AZ}    VSS}
 }]
 set y [line $y {
@@ -217,7 +217,7 @@ set y [line $y {
     {sg13_hv_pmos 8 0.5 {OUT CFP}         {FB_B}  VDDPIX}
     {sg13_hv_pmos 8 0.5 {CXP CMP}         {CX_B}  VDDPIX}
     {sg13_hv_pmos 8 0.5 {OUT CXP}         {CX}    VDDPIX}
-    {sg13_hv_pmos 7 0.5 {INN INN}         {AZ}    VDDPIX}
+    {sg13_hv_pmos 7.4 0.5 {INN INN}       {AZ}    VDDPIX}
     {sg13_hv_pmos 8 0.5 {INN OUT}         {AZ_B}  VDDPIX}
 }]
 
@@ -306,7 +306,7 @@ proc mim {x y size top bottom} {
     lappend ::plates [list $top $yt [expr {$edge - 2.75}]]
 }
 mim [expr {$xa + $pitchx}] [expr {$ya - 17.0}] 16.3 CMP OUT
-mim [expr {$xa + $pitchx}] [expr {$ya - 33.5}] 12.0 CXP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya - 35.0}] 14.0 CXP OUT
 
 # ----------------------------------------------------------------------------
 # Spines and ports

@@ -42,7 +42,7 @@ xscol    COLIN COLP   COL VSS                       hv_switch
 * drives CX with S_REF's phase, which opens one edge after S_AZ, when INN
 * is already held.
 xscx     CMP CXP      CX  CX_B  VDDPIX VSS          hv_tgate
-xcx      CXP OUT      cap_cmim  w=12u    l=12u    m=1
+xcx      CXP OUT      cap_cmim  w=14u    l=14u    m=1
 * Cx is shorted while out of the loop, so no node floats at DC
 xscxs    CXP OUT      CX_B CX   VDDPIX VSS          hv_tgate
 
