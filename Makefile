@@ -14,7 +14,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 SUMMARY  := awk '/^all.tcl:/ { print "cases: " $$5 " passed, " $$9 " failed" }' build/cases.txt
 
-.PHONY: all netlists rtl build cases signoff test channel column-settle sim sequencer sequencer-flow plots
+CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
+SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
+
+.PHONY: all netlists rtl build cases signoff test channel column-settle sim sequencer sequencer-flow plots crossings
 
 all: build
 
@@ -76,6 +79,14 @@ sequencer: rtl
 
 sequencer-flow:
 	bash flow/sequencer/run.sh
+
+# Crossing corners, outside CI. Each bench has its own folder and time-out, and
+# --samples 0 runs the offset bench once without mismatch.
+crossings: build
+	@status=0; for bench in $(SHORT_BENCHES); do \
+	  timeout 20m signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
+	done; exit $$status
 
 # Redraws the committed figure from the last whole sign-off run.
 plots:
