@@ -15,15 +15,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 SUMMARY  := awk '/^all.tcl:/ { print "cases: " $$5 " passed, " $$9 " failed" }' build/cases.txt
 
-<<<<<<< HEAD
-.PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
-        sequencer-flow plots
-=======
 CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
 SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 
-.PHONY: all netlists rtl build cases signoff test channel column-settle sim sequencer sequencer-flow plots crossings
->>>>>>> crossings
+.PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
+        sequencer-flow plots crossings
 
 all: build
 
