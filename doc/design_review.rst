@@ -126,7 +126,8 @@ cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation 
      - Serious
      - Each cascode gate comes from a replica of the device it protects (VBP, VCP and VCN legs
        in bias_tree). The budget is worked at slow_hot.
-     - ota_dc at slow_hot: 80.0 dB and 62.9 mV of least margin on the schematic.
+     - ota_dc at slow_hot: 80.0 dB and 62.9 mV of least margin on the schematic. At the fast,
+       hot, 1.08 V crossing the margin is -38 mV (listed as open).
    * - R16
      - A cascode bias from a 3.3 V leg cannot follow VDD and starves the PMOS cascodes at
        slow_cold.
@@ -150,12 +151,12 @@ cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation 
        nodes sit under the 100 MHz crossover of the beta = 1 loop: autozero margin 14 to 30
        degrees, transfer 56 to 68 degrees.
      - Serious
-     - Cx of about 216 fF joins Cc on the compensation node (CMP, brought out of ota2s) while
+     - Cx of about 294 fF joins Cc on the compensation node (CMP, brought out of ota2s) while
        S_REF is closed, through an hv transmission gate on two new sc_core enables (CX, CX_B)
        that the channel drives with S_REF's phase. A second gate shorts Cx while it is out of
        the loop.
-     - ota_loop at every corner: autozero 51.5 to 65.4 degrees, transfer 67.5 to 76.9 degrees
-       on the schematic.
+     - ota_loop at every corner: autozero 54.3 to 67.3 degrees, transfer 64.0 to 73.0 degrees
+       on the extracted core.
 
 2 Repairs after the first landing
 =================================

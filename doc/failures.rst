@@ -92,9 +92,10 @@ With Cc into the cascode source and no other help, the transfer loop had 56 to 6
 autozero loop 14 to 30 degrees. The composite mirror pole near 130 MHz and the fold nodes sit under
 the 100 MHz crossover of the beta = 1 loop. Smaller cascodes, with less drain capacitance on the
 mirror node, gained about 7 degrees, and a Cc landed on F2 or split between both cascodes was
-worse. Cx (12 x 12 um, about 216 fF) is now switched onto the compensation node during SHS only.
-The autozero loop has 51.5 to 65.4 degrees and the transfer loop 67.5 to 76.9 degrees, with the
-transfer crossover unchanged.
+worse. Cx is now switched onto the compensation node during SHS only. At 12 x 12 um (about 216 fF) the
+autozero loop had 51.5 to 65.4 degrees on the schematic but 45.6 degrees at fast_cold on the
+extracted core, so Cx went to 14 x 14 um (about 294 fF): 54.3 to 67.3 degrees extracted, with the
+transfer loop at 64.0 to 73.0 degrees and its crossover unchanged.
 
 1.11 A floating Cx plate failed the operating point
 ---------------------------------------------------
@@ -102,6 +103,16 @@ transfer crossover unchanged.
 With its switch open, the plate of Cx had no DC path, and the ota_loop operating point failed
 (gmin and source stepping) at typical and fast_cold. A second switch shorts Cx while it is out of
 the loop.
+
+1.12 INN wiring shifted the S_AZ residue on the drawn core
+----------------------------------------------------------
+
+With the 7 um S_AZ dummy that cancelled the residue on the schematic (+2.6 mV at typical), the
+extracted core read -11.8 mV at 7.4 um and the schematic -1.4 mV at 7.6 um. The drawn INN carries
+64 fF of wiring (5 fF was estimated) and crosses the switch control tracks, so part of the
+control edges couples onto INN. The dummy is now 5.6 um, which leaves +0.6 mV on the extracted
+core. The schematic with this dummy reads 8 to 14 mV high in the dark. Shielding INN from the
+control tracks in the layout would let the dummy return to its schematic size; that is not done.
 
 2 Benches
 =========
