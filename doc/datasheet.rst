@@ -227,7 +227,9 @@ Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical 
 --------------------
 
 Each block's shortest bench was run once at the crossings that the supply and temperature ranges
-allow (`make crossings`, schematic netlists, before the core was drawn into the benches). The
+allow (`make crossings`, schematic netlists, before the core was drawn into the benches, with Cx
+at 12 x 12 um and the S_AZ dummy at 7 um; both changed afterwards and the crossings were not run
+again). The
 offset figure is one run without mismatch. The crossings are ff at 85 C with 1.08 V and 2.97 V
 (ff_hot_low), ss at -20 C with 1.08 V and 3.63 V (ss_cold_pixel_high), ss at 85 C with bcs
 passives (ss_bcs) and ff at -20 C with wcs passives (ff_wcs).

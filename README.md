@@ -134,7 +134,8 @@ with the extracted core in place, the offset bench over 30 fixed-seed mismatch s
 sequencer's logic bench, reset test and flow, and two planted faults: Cc landed on the NMOS
 cascode's drain instead of its source, in the schematic and the layout alike, must fail the phase
 margin, and S_AZ released after S_REF must fail the logic bench. Its wall time on 8 cores was
-@@CIWALL@@ on a clean clone with an empty HOME.
+1116 s (about 19 minutes, of which `signoff run signoff/wenra.toml` took 17) on a clean clone
+with an empty HOME.
 
 The output offset of the 30 samples has a mean of +0.30 mV and a sigma of 0.31 mV on the extracted
 core; the offset bench drives the switches through the same phase drivers and level shifters as
