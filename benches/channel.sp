@@ -2,6 +2,8 @@
 * channel.sp    whole channel, priming row then a full-scale pixel read
 * ----------------------------------------------------------------------------
 
+.include ../spice/sequencer.spice
+.include ../spice/sc_core.spice
 .include ../spice/channel.spice
 .include photodiode.spice
 .include stimulus.spice

@@ -187,6 +187,42 @@ proc measure::line_fit {xs ys} {
     return [list $slope [expr {$mean_y - $slope * $mean_x}]]
 }
 
+# Least-squares parabola about x0: returns {c0 c1 c2} of
+# y = c0 + c1 (x - x0) + c2 (x - x0)^2, by the normal equations.
+proc measure::quadratic_fit {xs ys x0} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys]} {
+        error "measure: a parabola needs three or more points, with as many x as y"
+    }
+    set s {0.0 0.0 0.0 0.0 0.0}
+    set t {0.0 0.0 0.0}
+    foreach x $xs y $ys {
+        set u [expr {$x - $x0}]
+        for {set k 0} {$k < 5} {incr k} {
+            lset s $k [expr {[lindex $s $k] + $u ** $k}]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset t $k [expr {[lindex $t $k] + $y * $u ** $k}]
+        }
+    }
+
+    # Cramer's rule on the symmetric 3 x 3 system
+    lassign $s s0 s1 s2 s3 s4
+    lassign $t t0 t1 t2
+    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2)
+                   + $s2 * ($s1 * $s3 - $s2 * $s2)}]
+    if {abs($det) < 1e-30} {
+        error "measure: the points do not fix a parabola"
+    }
+    set c0 [expr {($t0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($t1 * $s4 - $s3 * $t2)
+                   + $s2 * ($t1 * $s3 - $s2 * $t2)) / $det}]
+    set c1 [expr {($s0 * ($t1 * $s4 - $s3 * $t2) - $t0 * ($s1 * $s4 - $s3 * $s2)
+                   + $s2 * ($s1 * $t2 - $t1 * $s2)) / $det}]
+    set c2 [expr {($s0 * ($s2 * $t2 - $t1 * $s3) - $s1 * ($s1 * $t2 - $t1 * $s2)
+                   + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
+    return [list $c0 $c1 $c2]
+}
+
 # Largest distance from the least-squares line, in percent of full_scale.
 proc measure::nonlinearity_pct {xs ys full_scale} {
     lassign [line_fit $xs $ys] slope intercept

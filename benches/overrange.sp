@@ -2,6 +2,8 @@
 * overrange.sp    overranged pixel read, then a dark read in the next row
 * ----------------------------------------------------------------------------
 
+.include ../spice/sequencer.spice
+.include ../spice/sc_core.spice
 .include ../spice/channel.spice
 .include photodiode.spice
 .include stimulus.spice

@@ -2,6 +2,8 @@
 * testpath.sp    pixel read, test read and dark read after test mode
 * ----------------------------------------------------------------------------
 
+.include ../spice/sequencer.spice
+.include ../spice/sc_core.spice
 .include ../spice/channel.spice
 .include photodiode.spice
 .include stimulus.spice

@@ -2,8 +2,8 @@
 * channel.spice    one Wenra column from pixel to held output
 * ----------------------------------------------------------------------------
 
-.include sequencer.spice
-.include sc_core.spice
+* Decks include sequencer.spice and sc_core.spice beside this file, so that
+* a bench can take the drawn core in place of sc_core.spice.
 
 .subckt channel VDD VDDPIX VSS IREF VCM VREF_OUT VRST VTH VTL CLK RST_N TEST_MODE PD OUT HOLD
 

@@ -96,6 +96,20 @@ test line_fit-1 {a straight line fits exactly} -body {
     format "%.6f %.6f" $slope $intercept
 } -result {2.000000 1.000000}
 
+test quadratic_fit-1 {a parabola fits exactly about its own centre} -body {
+    set xs {1.0 1.5 2.0 2.5 3.0}
+    set ys {}
+    foreach x $xs {
+        lappend ys [expr {0.5 + 0.8 * ($x - 2.0) + 0.05 * ($x - 2.0) ** 2}]
+    }
+    lassign [measure::quadratic_fit $xs $ys 2.0] c0 c1 c2
+    format "%.6f %.6f %.6f" $c0 $c1 $c2
+} -result {0.500000 0.800000 0.050000}
+
+test quadratic_fit-2 {two points fail} -body {
+    measure::quadratic_fit {0 1} {0 1} 0
+} -returnCodes error -match glob -result {*three or more points*}
+
 # Points 0, 0.1, 0.2, 0.3, 0.4 V with the middle one 1 mV high: the
 # residual there is 0.8 mV, 0.16% of 0.5 V.
 test nonlinearity-1 {one point off the line, known answer} -body {

@@ -7,16 +7,18 @@
 # Benches
 # ----------------------------------------------------------------------------
 
+# top, sources besides the sequencer, figure, run arguments
 set benches {
-    bench {tb_column_sequencer tests/sequencer/tb_column_sequencer.sv failures}
-    reset {tb_reset            tests/sequencer/tb_reset.sv            unknown_outputs}
+    bench {tb_column_sequencer {tests/sequencer/tb_column_sequencer.sv model/channel_model.sv}
+           failures {+model_params=model/typical.params}}
+    reset {tb_reset {tests/sequencer/tb_reset.sv} unknown_outputs {}}
 }
 
 if {[llength $argv] != 1 || ![dict exists $benches [lindex $argv 0]]} {
     puts stderr "usage: tclsh tests/sequencer/run.tcl [join [dict keys $benches] |]"
     exit 2
 }
-lassign [dict get $benches [lindex $argv 0]] top source figure
+lassign [dict get $benches [lindex $argv 0]] top sources figure arguments
 
 # ----------------------------------------------------------------------------
 # Compile and run
@@ -32,11 +34,11 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $folder
 set image [file join $folder $top.vvp]
 
-if {[catch {exec iverilog -g2012 -Wall -o $image -s $top rtl/column_sequencer.sv $source 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -Wall -o $image -s $top rtl/column_sequencer.sv {*}$sources 2>@1} message]} {
     puts "iverilog failed: $message"
     exit 1
 }
-if {[catch {exec vvp -n $image 2>@1} output]} {
+if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
     puts $output
     puts "vvp failed"
     exit 1

@@ -23,6 +23,7 @@ module tb_column_sequencer;
     localparam int  SHR         = 24;
     localparam int  XFER        = 32;
     localparam int  HOLD        = 46;
+    localparam int  EXPOSE      = 2;
 
     // Output vector, most significant first
     localparam int  AZ      = 9;
@@ -69,6 +70,39 @@ module tb_column_sequencer;
 
     assign outputs = {az, ref_en, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, hold};
 
+    // ------------------------------------------------------------------------
+    // Channel model on the sequencer's outputs
+    // ------------------------------------------------------------------------
+    // The parameters are the model bench's at the typical corner, named by
+    // +model_params=PATH.
+
+    localparam real PD_RESET  = 2.5;
+    localparam real VTH       = 2.52;
+    localparam real VTL       = 1.92;
+    localparam real VREF_OUT  = 0.8;
+    localparam real TOLERANCE = 10e-3;
+
+    real pd = PD_RESET;
+    real column, out;
+
+    channel_model model (
+        .pd       (pd),
+        .vth      (VTH),
+        .vtl      (VTL),
+        .vcm      (0.65),
+        .vref_out (VREF_OUT),
+        .az       (az),
+        .ref_en   (ref_en),
+        .fb       (fb),
+        .col      (col),
+        .pix_sel  (pix_sel),
+        .rep_sel  (rep_sel),
+        .lvl_hi   (lvl_hi),
+        .lvl_lo   (lvl_lo),
+        .column   (column),
+        .out      (out)
+    );
+
     always #(PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
@@ -80,6 +114,8 @@ module tb_column_sequencer;
     int test_rows     = 0;
     int priming_rows  = 0;
     int resets        = 0;
+    int reads_checked = 0;
+    int dark_reads    = 0;
 
     bit running       = 1'b0;
     bit in_reset      = 1'b1;
@@ -93,6 +129,9 @@ module tb_column_sequencer;
     bit autozero_seen = 1'b0;
 
     bit row_from_reset = 1'b0;
+    bit row_dark       = 1'b0;
+    bit primed_by_test = 1'b0;
+    real pd_signal     = PD_RESET;
 
     logic [9:0] previous = '0;
     logic [9:0] changes [ROW_CYCLES];
@@ -131,6 +170,8 @@ module tb_column_sequencer;
         row_test       = after_reset ? 1'b0 : test_mode;
         row_priming    = after_reset || (last_test && !test_mode);
         row_from_reset = after_reset;
+        row_dark       = primed_by_test && !row_test && !row_priming;
+        primed_by_test = row_priming && last_test;
         after_reset    = 1'b0;
         autozero_seen  = 1'b0;
         for (int c = 0; c < ROW_CYCLES; c++) begin
@@ -216,6 +257,8 @@ module tb_column_sequencer;
             fail($sformatf("%b moved while col and fb were on (rule 2)", changed));
 
         check_phase();
+        if (cycle == EXPOSE) expose();
+        if (cycle == ROW_CYCLES - 1) check_held_output();
         previous = outputs;
     endtask
 
@@ -253,6 +296,41 @@ module tb_column_sequencer;
             end
         end
         if (row_test && cycle >= SHR) expect_bit(LVL_HI, 1'b1, "LVL_HI from SHR in test rows");
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Photodiode and held output
+    // ------------------------------------------------------------------------
+    // The photodiode falls to its signal level while no row is selected and
+    // returns to PD_RESET with each pixel reset. Rows take full scale, half
+    // scale and dark in turn; the first pixel read after a test row is dark.
+
+    always @(posedge pix_rst) pd = PD_RESET;
+
+    task automatic expose();
+        real drops [3] = '{0.6, 0.3, 0.0};
+        pd_signal = row_dark ? PD_RESET : PD_RESET - drops[row % 3];
+        pd = pd_signal;
+    endtask
+
+    // Judged rows hold VREF_OUT less the column swing of the sampled levels:
+    // the pixel's from its signal to its reset level, or the replica's from
+    // VTL to VTH.
+    task automatic check_held_output();
+        real expected;
+
+        if (row_priming) return;
+        if (row_test)
+            expected = VREF_OUT - (model.follower(VTH) - model.follower(VTL));
+        else
+            expected = VREF_OUT - (model.follower(PD_RESET) - model.follower(pd_signal));
+
+        if (!(out > expected - TOLERANCE && out < expected + TOLERANCE))
+            fail($sformatf("%s held %.4f V, expected %.4f V within %.0f mV",
+                           row_test ? "test row" : (row_dark ? "dark read after a test row" : "pixel row"),
+                           out, expected, TOLERANCE * 1e3));
+        reads_checked++;
+        if (row_dark) dark_reads++;
     endtask
 
     // ------------------------------------------------------------------------
@@ -349,6 +427,8 @@ module tb_column_sequencer;
         $display("rows_checked = %0d", rows_checked);
         $display("test_rows = %0d", test_rows);
         $display("priming_rows = %0d", priming_rows);
+        $display("reads_checked = %0d", reads_checked);
+        $display("dark_reads = %0d", dark_reads);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -1,0 +1,258 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# model.tcl    block runs, the channel model and one transistor read
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set root   [pwd]
+set folder [measure::run_dir]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts "model: $name is not set; run this bench through signoff"
+        exit 1
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+# Each deck in benches/model is written into the run folder with the run's
+# header, netlist and paths filled in, then run on its own.
+
+set tokens [list \
+    {$SIGNOFF_HEADER}  $env(SIGNOFF_HEADER) \
+    {$SIGNOFF_NETLIST} $env(SIGNOFF_NETLIST) \
+    {$SIGNOFF_DIR}     $folder \
+    {$ROOT}            $root]
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The sequencer's d_cosim path names $ROOT, which ngspice does not expand.
+write_file [file join $folder sequencer.spice] \
+    [string map [list {$ROOT} $root] [read_file [file join $root spice sequencer.spice]]]
+
+# Runs one deck and returns its printed figures, a list of values a name.
+proc run_deck {name {extra {}}} {
+    global root folder tokens
+    set text [read_file [file join $root benches model $name.sp]]
+    set deck [file join $folder $name.sp]
+    write_file $deck [string map [concat $extra $tokens] $text]
+
+    set log [file join $folder $name.log]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' >'$log' 2>&1"} message]
+    set output [read_file $log]
+    # A failed operating point is only a warning: the transient then starts
+    # from its own initial solution, as in every channel deck.
+    if {$status != 0 || [regexp -line {^(Error|\s*meas\M.*failed|.*[Ii]nterrupted)} $output line]} {
+        puts "model: the $name deck failed"
+        puts [join [lrange [split $output \n] end-20 end] \n]
+        exit 1
+    }
+
+    set figures [dict create]
+    foreach {- key value} [regexp -all -line -inline {^(\w+)\s*=\s*([-+0-9.eE]+)} $output] {
+        dict lappend figures $key $value
+    }
+    return $figures
+}
+
+proc figure {figures name {index 0}} {
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] <= $index} {
+        error "model: no figure $name (have: [dict keys $figures])"
+    }
+    set value [lindex [dict get $figures $name] $index]
+    if {![string is double -strict $value]} {
+        error "model: $name is not a number ($value)"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+# Follower: Vcol = c0 + g (Vpd - Vpd0) + k/2 (Vpd - Vpd0)^2
+# ----------------------------------------------------------------------------
+# Fitted from a 1.9 V to 2.5 V photodiode, dark to beyond full scale.
+
+set pd_centre 2.2
+run_deck follower
+set levels {}
+set columns {}
+foreach line [lrange [split [string trim [read_file [file join $folder follower.txt]]] \n] 1 end] {
+    lassign [regexp -all -inline {\S+} $line] level column
+    if {$level >= 1.899 && $level <= 2.501} {
+        lappend levels $level
+        lappend columns $column
+    }
+}
+if {[llength $levels] < 20} {
+    error "model: the follower sweep gave [llength $levels] points in its fit range"
+}
+lassign [measure::quadratic_fit $levels $columns $pd_centre] follower_col follower_gain half_slope
+set follower_slope [expr {2.0 * $half_slope}]
+
+proc follower {level} {
+    global pd_centre follower_col follower_gain follower_slope
+    set delta [expr {$level - $pd_centre}]
+    expr {$follower_col + $follower_gain * $delta + 0.5 * $follower_slope * $delta ** 2}
+}
+
+set fit_error 0.0
+foreach level $levels column $columns {
+    set fit_error [expr {max($fit_error, abs([follower $level] - $column))}]
+}
+
+# ----------------------------------------------------------------------------
+# OTA gain at both ends of the output range, slew rate
+# ----------------------------------------------------------------------------
+
+set ota [run_deck ota]
+foreach index {0 1} {
+    if {[figure $ota level_error_v $index] > 2e-3} {
+        error "model: the OTA gain run missed its output level"
+    }
+}
+set gain_low_db   [figure $ota gain_db 0]
+set gain_high_db  [figure $ota gain_db 1]
+set slew_rise     [figure $ota slew_rise_v_per_us]
+set slew_fall     [figure $ota slew_fall_v_per_us]
+
+# ----------------------------------------------------------------------------
+# Transfer and autozero loops
+# ----------------------------------------------------------------------------
+
+set loop [run_deck loop]
+if {[figure $loop level_error_v] > 5e-3} {
+    error "model: the loop run missed its output level"
+}
+set crossover    [figure $loop crossover_mhz]
+set crossover_az [figure $loop crossover_az_mhz]
+set beta         [expr {1.0 / [figure $loop noise_gain]}]
+
+# ----------------------------------------------------------------------------
+# Charge ratio and offset from the sampling stage
+# ----------------------------------------------------------------------------
+# A dark row after the priming row, then a full-scale row, at the column
+# levels of a 2.5 V and a 1.9 V photodiode. Each held read gives
+#   Vout (1 + 1/(A beta)) - Vref - Vcm/(A beta) = Voff - (Cin/Cf) dVcol
+# with A at its output level.
+
+set vcm 0.65
+set column_reset [follower 2.5]
+set column_swing [expr {$column_reset - [follower 1.9]}]
+run_deck transfer [list {$COLUMN_RESET_V} $column_reset {$COLUMN_SWING_V} $column_swing]
+
+set table  [measure::read_table [file join $folder transfer.txt]]
+set times  [measure::column $table time]
+set reads  [measure::reads $table]
+if {[llength $reads] != 2} {
+    error "model: the transfer run held [llength $reads] reads, two expected"
+}
+
+proc loop_gain {level} {
+    global gain_low_db gain_high_db beta
+    set share [expr {min(1.0, max(0.0, ($level - 0.3) / 0.5))}]
+    expr {10.0 ** (($gain_low_db + $share * ($gain_high_db - $gain_low_db)) / 20.0) * $beta}
+}
+
+set sides {}
+set swings {}
+foreach read $reads {
+    set finish [dict get $read finish]
+    set held   [measure::value_at $times [measure::column $table out] $finish]
+    set vref   [measure::value_at $times [measure::column $table vref] $finish]
+    set loop_at [loop_gain $held]
+    lappend sides  [expr {$held * (1.0 + 1.0 / $loop_at) - $vref - $vcm / $loop_at}]
+    lappend swings [measure::read_swing $times [measure::column $table column] $read]
+}
+lassign $sides side_dark side_full
+lassign $swings swing_dark swing_full
+set charge_ratio [expr {($side_dark - $side_full) / ($swing_full - $swing_dark)}]
+set offset [expr {$side_dark + $charge_ratio * $swing_dark}]
+
+# ----------------------------------------------------------------------------
+# Transistor read
+# ----------------------------------------------------------------------------
+
+run_deck read
+set table [measure::read_table [file join $folder read.txt]]
+set times [measure::column $table time]
+set read  [lindex [measure::reads $table] end]
+set pd    [measure::column $table pd]
+set pd_signal [measure::value_at $times $pd [dict get $read sample]]
+set pd_reset  [measure::value_at $times $pd [dict get $read finish]]
+set held_transistor [measure::value_at $times [measure::column $table out] [dict get $read finish]]
+
+# ----------------------------------------------------------------------------
+# Model read
+# ----------------------------------------------------------------------------
+
+set parameters [file join $folder model.params]
+set channel [open $parameters w]
+puts $channel "# written by the model bench at corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unknown}}]"
+foreach {name value} [list \
+    follower_ref_v       $pd_centre \
+    follower_col_v       $follower_col \
+    follower_gain        $follower_gain \
+    follower_slope_per_v $follower_slope \
+    charge_ratio         $charge_ratio \
+    feedback_factor      $beta \
+    ota_gain_low_db      $gain_low_db \
+    ota_gain_high_db     $gain_high_db \
+    crossover_mhz        $crossover \
+    crossover_az_mhz     $crossover_az \
+    slew_rise_v_per_us   $slew_rise \
+    slew_fall_v_per_us   $slew_fall \
+    offset_mv            [expr {$offset * 1e3}]] {
+    puts $channel [format "%-22s %.9g" $name $value]
+}
+close $channel
+
+set image [file join $folder tb_read.vvp]
+if {[catch {exec iverilog -g2012 -Wall -o $image -s tb_read \
+        [file join $root model channel_model.sv] [file join $root model tb_read.sv] \
+        [file join $root rtl column_sequencer.sv] 2>@1} message]} {
+    puts "model: iverilog failed: $message"
+    exit 1
+}
+if {[catch {exec vvp -n $image +model_params=$parameters \
+        +pd_signal=$pd_signal +pd_reset=$pd_reset 2>@1} output]} {
+    puts $output
+    puts "model: vvp failed"
+    exit 1
+}
+if {![regexp -line {^held_v = (\S+)} $output - held_model]
+    || ![regexp -line {^ota_gain_db = (\S+)} $output - ota_gain_db]} {
+    puts $output
+    puts "model: the model printed no held output"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+measure::report follower_gain        $follower_gain
+measure::report follower_slope_per_v $follower_slope
+measure::report follower_fit_mv      [expr {$fit_error * 1e3}]
+measure::report charge_ratio         $charge_ratio
+measure::report feedback_factor      $beta
+measure::report offset_mv            [expr {$offset * 1e3}]
+measure::report crossover_mhz        $crossover
+measure::report slew_fall_v_per_us   $slew_fall
+measure::report pd_signal_v          $pd_signal
+measure::report pd_reset_v           $pd_reset
+measure::report held_transistor_v    $held_transistor
+measure::report held_model_v         $held_model
+measure::report ota_gain_db          $ota_gain_db
+measure::report agree_mv             [expr {abs($held_model - $held_transistor) * 1e3}]

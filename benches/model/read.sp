@@ -1,0 +1,41 @@
+model read: whole channel, priming row then one pixel read
+* ----------------------------------------------------------------------------
+* read.sp    one transistor read of the channel
+* ----------------------------------------------------------------------------
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $SIGNOFF_DIR/sequencer.spice
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/photodiode.spice
+.include $ROOT/benches/stimulus.spice
+
+* Exposure between the priming row's reset and the read row's SHS; the
+* level is full scale as in the channel bench.
+.param exposure_current = 116n
+
+xpd      pd vss photodiode
+.ic v(pd)=2.5
+iexpose  pd vss pulse(0 {exposure_current} 150n 1n 1n 100n 1)
+
+vtest    test_mode 0 0
+
+xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl clk rst_n test_mode pd out hold channel
+cadc     out vss 1p
+
+.control
+set num_threads=1
+save clk hold out pd vref_out xchannel.column xchannel.d_az xchannel.d_col
+tran 20p 520n
+
+let az = v(xchannel.d_az)
+let col = v(xchannel.d_col)
+let column = v(xchannel.column)
+let vref = v(vref_out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata read.txt clk az col hold out column pd vref
+.endc
+
+.end

@@ -1,0 +1,62 @@
+model transfer: sampling stage, a dark row and a full-scale row
+* ----------------------------------------------------------------------------
+* transfer.sp    held output of the sampling stage, dark and full scale
+* ----------------------------------------------------------------------------
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $SIGNOFF_DIR/sequencer.spice
+.include $ROOT/benches/stimulus.spice
+
+* ----------------------------------------------------------------------------
+* Column from a source through 2 kOhm and 2 pF
+* ----------------------------------------------------------------------------
+* Levels are the follower's at a 2.5 V and a 1.9 V photodiode. The priming
+* row (15 to 265 ns) sees the reset level, the next row is dark and the last
+* one full scale, its signal level from the select edge to the pixel reset.
+
+.param column_reset = $COLUMN_RESET_V
+.param column_swing = $COLUMN_SWING_V
+
+vcolumn  column_src 0 pwl(0 {column_reset}
++   535n {column_reset}   536n {column_reset-column_swing}
++   615n {column_reset-column_swing}   616n {column_reset})
+rcolumn  column_src column 2k
+ccolumn  column vss 2p
+
+vtest    test_mode 0 0
+
+* ----------------------------------------------------------------------------
+* Sequencer, drivers and sampling stage
+* ----------------------------------------------------------------------------
+
+xsequencer clk rst_n test_mode d_az d_ref d_fb d_col d_rst d_sel d_rep d_hi d_lo hold vdd vss sequencer
+
+xdrv_az  d_az  in_az  inb_az  vdd vss phase_driver
+xdrv_ref d_ref in_ref inb_ref vdd vss phase_driver
+xdrv_fb  d_fb  in_fb  inb_fb  vdd vss phase_driver
+xdrv_col d_col in_col inb_col vdd vss phase_driver
+xls_az   in_az  inb_az  az  az_b  vddpix vdd vss level_shifter
+xls_ref  in_ref inb_ref ref ref_b vddpix vdd vss level_shifter
+xls_fb   in_fb  inb_fb  fb  fb_b  vddpix vdd vss level_shifter
+xls_col  in_col inb_col col col_b vddpix vdd vss level_shifter
+
+xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
+xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col ref ref_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
+cadc     out vss 1p
+
+.control
+set num_threads=1
+save clk hold out column vref_out d_az d_col
+tran 20p 770n
+
+let az = v(d_az)
+let col = v(d_col)
+let vref = v(vref_out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata transfer.txt clk az col hold out column vref
+.endc
+
+.end
