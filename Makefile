@@ -13,13 +13,15 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
+CORNERS  := typical,slow_cold,slow_hot,fast_cold
 SUMMARY  := awk '/^all.tcl:/ { print "cases: " $$5 " passed, " $$9 " failed" }' build/cases.txt
 
 CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
 SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
+PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
-        sequencer-flow plots crossings
+        sequencer-flow plots plot-runs crossings splitlength
 
 all: build
 
@@ -108,6 +110,29 @@ crossings: build
 	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
 	done; exit $$status
 
-# Redraws the committed figure from the last whole sign-off run.
+# Split-length study at the four corners. The bench has no row, so signoff run
+# never reaches it.
+splitlength: build
+	timeout 10m signoff sim signoff/wenra.toml splitlength --corner $(CORNERS) -j 2 --out build/splitlength
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# The runs behind the plots, one folder a bench under build/plots/.
+plot-runs: build
+	timeout 20m signoff sim signoff/wenra.toml channel --corner typical --out build/plots/channel
+	@for bench in $(PLOT_BENCHES); do \
+	  timeout 40m signoff sim signoff/wenra.toml $$bench --corner $(CORNERS) -j 2 \
+	    --out build/plots/$$bench || exit 1; \
+	done
+
+# Redraws every plot from build/plots/BENCH (make plot-runs) and
+# build/splitlength (make splitlength); nothing is simulated here. The
+# generators need matplotlib (python3 -m pip install matplotlib).
 plots:
-	gnuplot -e "record='build/signoff/wenra/spec/channel/typical/channel.txt'; corner='typical'" doc/plots/channel.gp
+	python3 doc/plots/channel_read.py
+	python3 doc/plots/ota_gain.py
+	python3 doc/plots/ota_bode.py
+	python3 doc/plots/linearity.py
+	python3 doc/plots/splitlength.py

@@ -23,3 +23,16 @@ foreach read $reads {
 }
 
 measure::report inl_pct [measure::nonlinearity_pct $swings $held 0.5]
+
+# ----------------------------------------------------------------------------
+# Residuals from the fitted line, for the datasheet plot
+# ----------------------------------------------------------------------------
+
+lassign [measure::line_fit $swings $held] slope intercept
+set residuals [open [file join [measure::run_dir] linearity_residuals.txt] w]
+puts $residuals "swing_v held_v residual_mv"
+foreach swing $swings value $held {
+    set residual [expr {($value - ($slope * $swing + $intercept)) * 1e3}]
+    puts $residuals [format "%.6f %.7f %.4f" $swing $value $residual]
+}
+close $residuals

@@ -31,6 +31,9 @@ let worst_at = 0
 let missed = 0
 let headroom = 1
 let level = 0.30
+let point = 0
+let gain_level = vector(26)
+let gain_db = vector(26)
 
 * Each output level is found by two corrections of the drive, then the
 * small-signal gain at that point is the derivative dVout/d(VINN - VINP).
@@ -86,6 +89,9 @@ while level < 0.8001
     let worst = gain
     let worst_at = level
   end
+  let gain_level[point] = level
+  let gain_db[point] = 20 * log10(gain)
+  let point = point + 1
   let level = level + 0.02
 end
 
@@ -99,5 +105,13 @@ let headroom_min_mv = headroom * 1e3
 echo "gain_min_db = $&gain_min_db"
 echo "gain_min_at_v = $&worst_at"
 echo "headroom_min_mv = $&headroom_min_mv"
+
+* gain curve for the datasheet plot
+setplot const
+setscale gain_level
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata ota_dc.txt gain_db
 .endc
 .end

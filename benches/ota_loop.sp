@@ -69,6 +69,9 @@ let fc_least = 1e12
 let pm_az = 1000
 let fc_az = 0
 let out_error = 0
+set wr_singlescale
+set wr_vecnames
+set table = .txt
 
 * Bookkeeping lives in the const plot. Every analysis opens a new plot, so a
 * measure that fails leaves no value behind instead of an old one.
@@ -83,6 +86,8 @@ foreach level 0.3 0.55 0.8
   let loop = (tv * ti - 1) / (2 + tv + ti)
   let loop_mag = mag(loop)
   let loop_phase = 180 / pi * cph(loop)
+  let loop_db = db(loop)
+  wrdata ota_loop_$level$table loop_db loop_phase
   meas ac fcross when loop_mag=1 fall=1
   meas ac phase_cross find loop_phase at=fcross
   let margin = 180 + phase_cross
