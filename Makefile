@@ -19,7 +19,7 @@ CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
 SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
-        sequencer-flow plots crossings
+        sequencer-flow plots crossings noise
 
 all: build
 
@@ -107,6 +107,11 @@ crossings: build
 	  timeout 20m signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
 	done; exit $$status
+
+# Noise estimate at the four corners, outside CI
+noise: build
+	timeout 20m signoff sim signoff/wenra.toml noise --corner typical,slow_cold,slow_hot,fast_cold \
+	  -j 2 --out build/noise
 
 # Redraws the committed figure from the last whole sign-off run.
 plots:
