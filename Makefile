@@ -22,7 +22,7 @@ SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
-        sequencer-flow plots plot-runs crossings splitlength model model-params model-linearity
+        sequencer-flow plots plot-runs crossings splitlength noise model model-params model-linearity
 
 all: build
 
@@ -138,6 +138,10 @@ crossings: build
 # never reaches it.
 splitlength: build
 	timeout 10m signoff sim signoff/wenra.toml splitlength --corner $(CORNERS) -j 2 --out build/splitlength
+
+# Noise estimate at the four corners, outside CI
+noise: build
+	timeout 20m signoff sim signoff/wenra.toml noise --corner $(CORNERS) -j 2 --out build/noise
 
 # ----------------------------------------------------------------------------
 # Datasheet plots
