@@ -12,7 +12,8 @@ Design review record
 The architecture was reviewed before design work by reviewers who had no part in it. The table below
 lists each finding with its failing case, its severity, the fix taken and the test or run that
 covers it. R12 comes from a second review of the architecture, and R13 to R18 from a review of the
-cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation after that review.
+cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation after that review,
+and R20 in the noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +90,8 @@ cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation 
        break.
      - Minor
      - Four reported terms.
-     - Noise bench, not built yet (listed in signoff/pending).
+     - Noise bench (make noise) at every corner: 1.36 to 1.71 mV rms in all, an estimate from
+       .noise plus kT/C. The term held at the S_AZ break dominates (see R20).
    * - R11
      - About 45 whole-channel runs come near the CI time limit on two cores.
      - Minor
@@ -145,7 +147,9 @@ cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation 
        catches it.
      - Minor
      - The planted one-device slip goes into the second-stage composite source.
-     - Planted with the channel model, which is not built yet (listed as pending).
+     - Fault second_stage_source, planted twice. The goal on the model's OTA gain (at least
+       76 dB) catches it. The dc_gain row does not: the slip leaves FAULTGAIN, above the 66 dB
+       row. That entry stays as a listed miss in signoff/pending.
    * - R19
      - With cascode compensation alone the composite mirror pole (near 130 MHz) and the fold
        nodes sit under the 100 MHz crossover of the beta = 1 loop: autozero margin 14 to 30
@@ -157,6 +161,14 @@ cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation 
        the loop.
      - ota_loop at every corner: autozero 54.3 to 67.3 degrees, transfer 64.0 to 73.0 degrees
        on the extracted core.
+   * - R20
+     - VCN has no decoupling, and its replica leg's noise reaches the compensation node CMP
+       through the NMOS cascodes. It sets most of the 1.61 mV rms noise estimate at typical.
+     - Minor
+     - Not taken. A 1 pF capacitor from VCN to ground brings the estimate to 1.07 mV, but moves
+       the transfer margin at fast_cold from 64.0 to 62.1 degrees and the autozero margin from
+       54.3 to 49.8 degrees.
+     - Noise bench and ota_loop, one hand run each with the capacitor (typical, fast_cold).
 
 2 Repairs after the first landing
 =================================

@@ -185,6 +185,47 @@ tree.
 Time constants taken 5 to 15 ns into the transfer came out negative, because the OTA is still
 slewing then. They are taken at 20, 30 and 40 ns, with the leakage drift removed first.
 
+2.7 Model bench read a failed gmin step as a failed deck
+-------------------------------------------------------
+
+The model bench stopped at slow_cold and slow_hot on "Dynamic gmin stepping failed", a warning
+that every channel deck prints there before its transient starts from its own initial solution.
+The bench now fails a deck only on an ngspice error, an interruption or a failed measure.
+
+2.8 Loop gain of the drawn core levelled off at 38 dB
+-----------------------------------------------------
+
+The transfer loop gain of the drawn core read flat at 38.6 dB from 10 kHz to 300 kHz at typical,
+where the schematic gives 72.8 dB at 10 kHz and rises towards the OTA's 84 dB. The OTA itself
+still gives 85 dB inside the drawn core (407 in the first stage, 44.8 in the second, at 10 Hz).
+The drawn core carries 2.2 fF of wiring between OUT and INN, plus the off S_AZ's own coupling,
+which closes a second feedback path inside sc_core that the probe at the OTA output cannot
+break. The same 2.2 fF added to the schematic gives a flat 46.8 dB. The crossover and margin are
+not moved, and the charge ratio that the model bench measures includes the path. The loop plot
+says so.
+
+2.9 Split-length drain capacitance inflated through the master
+--------------------------------------------------------------
+
+The first split-length runs read drain capacitances several times too high (176 fF for the sink,
+518 fF for the second-stage source at typical). The device's Cgd fed the drain signal back
+through the diode master's 1/gm and the mirror ratio. The bench decouples the bias node.
+
+2.10 Photodiode hold resistor lost to gmin
+------------------------------------------
+
+In the noise bench a 1 TOhm resistor holding the photodiode at its reset level lost against
+ngspice's gmin, and the photodiode sat at 1.26 V instead of 2.52 V. A noiseless 1 GOhm resistor
+(pole near 8 kHz, below the integrated band) holds it, and the photodiode capacitance comes from
+the admittance.
+
+2.11 Per-device noise totals from OSDI models
+---------------------------------------------
+
+ngspice's integrated noise totals for each device are wrong for the kit's PSP103 and r3_cmc
+models, which load through OSDI, and some came out above the circuit's own total. The spectral
+densities are right, so the noise bench integrates them itself.
+
 3 Logic and flow
 ================
 
@@ -207,6 +248,23 @@ inside the control block.
 The stock flow's DRC deck flags chip-wide density rules (800 um windows) on the small sequencer
 block, and fill did not clear them. The flow script counts routing violations and the kit's main
 and maximal decks without the density rules, as sign-off DRC does by default.
+
+3.4 Icarus and real-number code
+-------------------------------
+
+Icarus compared a string case item as a vector of the wrong width at run time and an associative
+array of flags did not elaborate, so the model's parameter reader uses if statements and a fixed
+array. The model testbench printed a held output at time 0, because hold going from x to 0 is a
+falling edge; it waits for hold to rise first.
+
+3.5 ngspice control language
+----------------------------
+
+ngspice read ota_loop_$level.txt as the variable level.txt, strcat returned empty strings and
+${name} was not expanded, so file and figure names are built from whole variables. let const.x
+does not create a vector, so each bookkeeping vector is made before the first analysis. meas
+takes a vector, not an expression such as mag(loop). Noise plot names shift with earlier
+analyses, so the noise deck steps back with setplot previous.
 
 4 Column time constant before the OTA was tuned
 ===============================================
