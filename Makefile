@@ -19,7 +19,7 @@ CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
 SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
-        sequencer-flow plots crossings
+        sequencer-flow plots crossings ramps test-sequence
 
 all: build
 
@@ -107,6 +107,42 @@ crossings: build
 	  timeout 20m signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Pixel ramps and the test sequence, outside CI
+# ----------------------------------------------------------------------------
+
+SWEEP_CORNERS := typical slow_cold slow_hot fast_cold
+RAMP_LEVELS   := 0 29n 58n 87n 116n
+RAMP_RUNS     := $(foreach level,$(RAMP_LEVELS),$(SWEEP_CORNERS:%=build/ramps/$(level)/%.txt))
+SEQUENCE_RUNS := $(SWEEP_CORNERS:%=build/sequence/%.txt)
+
+# One signoff run per corner and level, in its own folder with a 30 minute
+# time-out, two at a time. A failed run keeps its log and exit status for
+# the table and stops no other run; the table script exits 1 after it.
+ramps: build
+	rm -rf build/ramps
+	$(MAKE) --no-print-directory -j 2 $(RAMP_RUNS)
+	tclsh benches/sweeps.tcl ramps build/ramps
+
+test-sequence: build
+	rm -rf build/sequence
+	$(MAKE) --no-print-directory -j 2 $(SEQUENCE_RUNS)
+	tclsh benches/sweeps.tcl sequence build/sequence build/ramps
+
+build/ramps/%.txt:
+	@mkdir -p $(@D)
+	@echo "ramp at $(*F), exposure_current = $(*D)"
+	@status=0; timeout 30m signoff sim benches/sweeps.toml ramp --corner $(*F) \
+	  --at exposure_current=$(*D) --out build/ramps/$* >$@ 2>&1 || status=$$?; \
+	  echo "exit $$status" >>$@
+
+build/sequence/%.txt:
+	@mkdir -p $(@D)
+	@echo "test sequence at $*"
+	@status=0; timeout 30m signoff sim benches/sweeps.toml sequence --corner $* \
+	  --out build/sequence/$* >$@ 2>&1 || status=$$?; \
+	  echo "exit $$status" >>$@
 
 # Redraws the committed figure from the last whole sign-off run.
 plots:
