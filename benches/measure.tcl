@@ -52,6 +52,25 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
+# Figures that a bench script printed as 'name = number', as a dict. Other
+# lines are skipped.
+proc measure::read_figures {path} {
+    if {![file readable $path]} {
+        error "measure: no figures at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
 # ----------------------------------------------------------------------------
 # Interpolation and crossings
 # ----------------------------------------------------------------------------
@@ -198,6 +217,16 @@ proc measure::nonlinearity_pct {xs ys full_scale} {
         }
     }
     return [expr {100.0 * $worst / $full_scale}]
+}
+
+# Distance of each point from the least-squares line, in the units of ys.
+proc measure::residuals {xs ys} {
+    lassign [line_fit $xs $ys] slope intercept
+    set result {}
+    foreach x $xs y $ys {
+        lappend result [expr {$y - ($slope * $x + $intercept)}]
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------

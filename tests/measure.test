@@ -35,6 +35,14 @@ test read_table-5 {a table without its header fails} -body {
     measure::read_table [file join $here cases table_no_header.txt]
 } -returnCodes error -match glob -result {*no 'time' header*}
 
+test read_figures-1 {figures read back, other lines skipped} -body {
+    measure::read_figures [file join $here cases figures_post.txt]
+} -result {held_v 0.556721 dds_gain 0.830923}
+
+test read_figures-2 {a missing file fails} -body {
+    measure::read_figures [file join $here cases no_such_post.txt]
+} -returnCodes error -match glob -result {*no figures at*}
+
 test column-1 {an absent column fails} -body {
     measure::column [dict create time {0 1} out {0 1}] hold
 } -returnCodes error -match glob -result {*no column 'hold'*}
@@ -98,6 +106,15 @@ test line_fit-1 {a straight line fits exactly} -body {
 
 # Points 0, 0.1, 0.2, 0.3, 0.4 V with the middle one 1 mV high: the
 # residual there is 0.8 mV, 0.16% of 0.5 V.
+test residuals-1 {a straight line leaves no residual} -body {
+    lmap residual [measure::residuals {0 1 2 3} {1 3 5 7}] {format %.6f $residual}
+} -result {0.000000 0.000000 0.000000 0.000000}
+
+# The fit through 0, 0.1, 0.201, 0.3, 0.4 lifts every point by 0.2 mV.
+test residuals-2 {one point off the line, known answer} -body {
+    lmap residual [measure::residuals {0 0.1 0.2 0.3 0.4} {0 0.1 0.201 0.3 0.4}] {format %.4f [expr {$residual * 1e3}]}
+} -result {-0.2000 -0.2000 0.8000 -0.2000 -0.2000}
+
 test nonlinearity-1 {one point off the line, known answer} -body {
     format %.4f [measure::nonlinearity_pct {0 0.1 0.2 0.3 0.4} {0 0.1 0.201 0.3 0.4} 0.5]
 } -result 0.1600
