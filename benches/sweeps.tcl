@@ -81,21 +81,22 @@ proc ramp_results {folder} {
     foreach corner $::corners {
         foreach level $::levels {
             set path [file join $folder $level $corner]
-            dict set results $corner $level [run_result $path.txt $path ramp {held_v ideal_v pd_swing_mv}]
+            dict set results $corner $level [run_result $path.txt $path ramp {held_v ideal_v column_mv pd_swing_mv}]
         }
     }
     return $results
 }
 
-# Levels of a corner that ran, with their photodiode swings, exposures and
-# held outputs.
+# Levels of a corner that ran, with their photodiode and column swings,
+# exposures and held outputs.
 proc ramp_points {results corner} {
-    set points [dict create levels {} swings {} exposures {} held {}]
+    set points [dict create levels {} swings {} columns {} exposures {} held {}]
     foreach level $::levels {
         set result [dict get $results $corner $level]
         if {[dict get $result status] eq "ok"} {
             dict lappend points levels $level
             dict lappend points swings [expr {[figure $result pd_swing_mv] * 1e-3}]
+            dict lappend points columns [expr {[figure $result column_mv] * 1e-3}]
             dict lappend points exposures [amperes $level]
             dict lappend points held [figure $result held_v]
         }
@@ -165,11 +166,12 @@ proc ramps_table {folder} {
 
     # Per corner: the slope of held output against photodiode swing, the
     # tester's two-point gain on pixel reads, and the largest residual
-    # from a line against the photodiode swing and against the exposure.
+    # from a line against the column swing, the photodiode swing and the
+    # exposure.
     lappend lines ""
-    set row "%-10s %-10s %-10s %-16s %s"
-    lappend lines [format $row corner line_gain two_point "nonlinearity_pd" "nonlinearity_exposure"]
-    lappend lines [format $row "" "" "" "% of 0.5 V" "% of 0.5 V"]
+    set row "%-10s %-10s %-10s %-12s %-12s %s"
+    lappend lines [format $row corner line_gain two_point nonlin_column nonlin_pd nonlin_exposure]
+    lappend lines [format $row "" "" "" "% of 0.5 V" "% of 0.5 V" "% of 0.5 V"]
     foreach corner $::corners {
         set points [ramp_points $results $corner]
         if {[llength [dict get $points levels]] < 3} {
@@ -179,6 +181,7 @@ proc ramps_table {folder} {
         lassign [measure::line_fit [dict get $points swings] [dict get $points held]] slope
         lappend lines [format $row $corner [format %.4f [expr {-$slope}]] \
             [optional %.4f [two_point_gain $results $corner]] \
+            [format %.4f [measure::nonlinearity_pct [dict get $points columns] [dict get $points held] $::output_span]] \
             [format %.4f [measure::nonlinearity_pct [dict get $points swings] [dict get $points held] $::output_span]] \
             [format %.4f [measure::nonlinearity_pct [dict get $points exposures] [dict get $points held] $::output_span]]]
     }
