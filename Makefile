@@ -22,7 +22,8 @@ SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
-        sequencer-flow plots plot-runs crossings splitlength noise model model-params model-linearity
+        sequencer-flow plots plot-runs crossings splitlength noise model model-params model-linearity \
+        ramps test-sequence
 
 all: build
 
@@ -142,6 +143,42 @@ splitlength: build
 # Noise estimate at the four corners, outside CI
 noise: build
 	timeout 20m signoff sim signoff/wenra.toml noise --corner $(CORNERS) -j 2 --out build/noise
+
+# ----------------------------------------------------------------------------
+# Pixel ramps and the test sequence, outside CI
+# ----------------------------------------------------------------------------
+
+SWEEP_CORNERS := typical slow_cold slow_hot fast_cold
+RAMP_LEVELS   := 0 29n 58n 87n 116n
+RAMP_RUNS     := $(foreach level,$(RAMP_LEVELS),$(SWEEP_CORNERS:%=build/ramps/$(level)/%.txt))
+SEQUENCE_RUNS := $(SWEEP_CORNERS:%=build/sequence/%.txt)
+
+# One signoff run per corner and level, in its own folder with a 30 minute
+# time-out, two at a time. A failed run keeps its log and exit status for
+# the table and stops no other run; the table script exits 1 after it.
+ramps: build
+	rm -rf build/ramps
+	$(MAKE) --no-print-directory -j 2 $(RAMP_RUNS)
+	tclsh benches/sweeps.tcl ramps build/ramps
+
+test-sequence: build
+	rm -rf build/sequence
+	$(MAKE) --no-print-directory -j 2 $(SEQUENCE_RUNS)
+	tclsh benches/sweeps.tcl sequence build/sequence build/ramps
+
+build/ramps/%.txt:
+	@mkdir -p $(@D)
+	@echo "ramp at $(*F), exposure_current = $(*D)"
+	@status=0; timeout 30m signoff sim benches/sweeps.toml ramp --corner $(*F) \
+	  --at exposure_current=$(*D) --out build/ramps/$* >$@ 2>&1 || status=$$?; \
+	  echo "exit $$status" >>$@
+
+build/sequence/%.txt:
+	@mkdir -p $(@D)
+	@echo "test sequence at $*"
+	@status=0; timeout 30m signoff sim benches/sweeps.toml sequence --corner $* \
+	  --out build/sequence/$* >$@ 2>&1 || status=$$?; \
+	  echo "exit $$status" >>$@
 
 # ----------------------------------------------------------------------------
 # Datasheet plots
