@@ -19,6 +19,7 @@ proc sequencer_copy {edits} {
     lappend ::made $copy
     file copy [file join $root rtl] [file join $copy rtl]
     file copy [file join $root tests sequencer] [file join $copy tests sequencer]
+    file copy [file join $root model] [file join $copy model]
     foreach {name old new} $edits {
         set path [file join $copy $name]
         set channel [open $path]
@@ -55,8 +56,8 @@ set ::made {}
 
 test sequencer-1 {the bench passes the sequencer over every row kind} -body {
     set figures [run_bench [sequencer_copy {}] bench]
-    dict filter $figures key resets rows_checked test_rows priming_rows failures
-} -result {resets 4 rows_checked 17 test_rows 4 priming_rows 6 failures 0}
+    dict filter $figures key resets rows_checked test_rows priming_rows reads_checked dark_reads failures
+} -result {resets 4 rows_checked 17 test_rows 4 priming_rows 6 reads_checked 11 dark_reads 1 failures 0}
 
 test sequencer-2 {reset clears every output that powered up unknown} -body {
     set figures [run_bench [sequencer_copy {}] reset]
@@ -85,6 +86,26 @@ test sequencer-5 {a hold left unreset counts as an unknown output} -body {
     }]
     dict get [run_bench $copy reset] unknown_outputs
 } -result 1
+
+# The model holds VREF_OUT less the column swing; 20 mV of offset puts every
+# judged read outside its 10 mV band.
+test sequencer-9 {a held output off by 20 mV is caught in every judged read} -body {
+    set copy [sequencer_copy {}]
+    set path [file join $copy model typical.params]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^offset_mv\s+\S+} $text {offset_mv 20}]
+    close $channel
+    dict get [run_bench $copy bench] failures
+} -result 11
+
+test sequencer-10 {missing model parameters stop the bench} -body {
+    set copy [sequencer_copy {}]
+    file delete [file join $copy model typical.params]
+    run_bench $copy bench
+} -returnCodes error -match glob -result {*cannot read model/typical.params*}
 
 test sequencer-6 {an unknown bench name fails} -body {
     run_bench [sequencer_copy {}] timing
