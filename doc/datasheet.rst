@@ -28,7 +28,8 @@ bias tree set the cascode gates, so that every source, cascode and mirror device
 
 The sampling core (the OTA, Cin, Cf, Cx and the switches) is drawn in Magic and every figure of
 the channel comes from its extracted netlist. The rest of the channel is simulated from its
-schematics.
+schematics. A real-number SystemVerilog model of the channel (section 6) takes its parameters from
+block runs at each corner and gives the held output within 0.6 mV of the transistors.
 
 2 Pins
 ======
@@ -107,7 +108,7 @@ corners. The first number is from the extracted sampling core with the other blo
 (`signoff run signoff/wenra.toml`, 2026-12-23); the second, where the drawn core enters the
 bench, is from the same benches on the schematic alone (`signoff sim ... --schematic`). The S_AZ
 dummy is sized for the drawn core, so the schematic reads 8 to 14 mV high in the dark. Model
-agreement is not given, because the real-number model is not built yet.
+agreement compares the model with a read of the drawn core (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +210,18 @@ agreement is not given, because the real-number model is not built yet.
      - 1.13
      - 1.30
      - 0.58
+   * - model agreement, mV
+     - at most 2
+     - 0.14
+     - 0.31
+     - 0.59
+     - 0.07
+   * - OTA gain of the model, dB (goal)
+     - at least 76
+     - 83.9
+     - 84.7
+     - 80.0
+     - 85.1
 
 The loop crossovers and the channel power at every corner are given below, from the first of
 those runs.
@@ -223,8 +236,300 @@ channel power, mW                   0.826     0.712     0.719     0.931
 
 Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical corner only.
 
-4.1 Crossing corners
---------------------
+4.1 Main curves
+---------------
+
+The curves below come from `make plot-runs`, which runs each bench with `signoff sim` on the drawn
+sampling core unless stated, and `make plots`, which draws them.
+
+.. figure:: plots/channel_read.png
+
+   Full-scale read at typical: column, OUT and VREF_OUT, with the clock, S_AZ, S_COL and HOLD.
+   Channel bench, drawn sampling core, other blocks as schematics.
+
+.. figure:: plots/ota_gain.png
+
+   OTA DC gain against output level at the four corners, with the 66 dB limit. ota_dc bench,
+   schematic (the bench holds no part of the drawn core).
+
+.. figure:: plots/ota_bode.png
+
+   Transfer loop gain at 0.55 V output, four corners. ota_loop bench, drawn sampling core. Below
+   about 1 MHz the measured gain levels off near 38 dB, because 2 to 6 fF between OUT and INN
+   inside the drawn core close a second feedback path that the probe at the OTA output cannot
+   break (Design failures, section 2.8). The schematic core gives 73 dB at 10 kHz. The crossover
+   and margin are not affected.
+
+.. figure:: plots/linearity.png
+
+   Held-output residuals from the least-squares line against column swing, five levels, four
+   corners, with the 0.1% limit. Linearity bench, drawn sampling core.
+
+4.2 Pixel ramps
+---------------
+
+The whole channel was read at five exposures from dark to full scale (0, 29, 58, 87 and 116 nA for
+100 ns) at each corner (`make ramps`, 2026-12-23, 20 runs, none failed, drawn sampling core). The
+error is the held output less the ideal output, VREF_OUT minus the column reset-signal difference.
+The residual is taken from a least-squares line of the held output against the photodiode swing.
+Gain and settling are not given for the dark read, which has no photodiode swing.
+
+====== ========= ======== ======== ======== ====== ========= =========
+Level  Corner    Held, V  Ideal, V Error,mV Gain   Settle,ns Resid.,mV
+====== ========= ======== ======== ======== ====== ========= =========
+0      typical   0.80064  0.80043  +0.22    -      -         -0.090
+1/4    typical   0.67865  0.67760  +1.05    0.8294 28.1      +0.089
+1/2    typical   0.55672  0.55477  +1.96    0.8309 33.5      +0.053
+3/4    typical   0.43508  0.43222  +2.86    0.8315 36.5      -0.014
+1      typical   0.31384  0.31017  +3.67    0.8317 38.7      -0.039
+0      slow_cold 0.80158  0.80300  -1.43    -      -         -0.693
+1/4    slow_cold 0.68219  0.68307  -0.88    0.8216 28.9      +0.491
+1/2    slow_cold 0.56194  0.56207  -0.14    0.8211 34.3      +0.543
+3/4    slow_cold 0.44160  0.44080  +0.80    0.8219 37.4      +0.220
+1      slow_cold 0.32114  0.31971  +1.44    0.8230 39.7      -0.560
+0      slow_hot  0.80829  0.80830  -0.01    -      -         -0.811
+1/4    slow_hot  0.69064  0.69002  +0.62    0.7997 34.4      +0.616
+1/2    slow_hot  0.57195  0.57070  +1.26    0.8059 41.6      +0.641
+3/4    slow_hot  0.45311  0.45116  +1.95    0.8091 45.3      +0.119
+1      slow_hot  0.33450  0.33176  +2.74    0.8110 47.9      -0.566
+0      fast_cold 0.80124  0.80023  +1.01    -      -         +0.081
+1/4    fast_cold 0.67673  0.67476  +1.97    0.8383 23.0      -0.001
+1/2    fast_cold 0.55244  0.54957  +2.86    0.8419 27.7      -0.105
+3/4    fast_cold 0.42853  0.42483  +3.70    0.8428 30.4      -0.111
+1      fast_cold 0.30522  0.30066  +4.55    0.8429 32.5      +0.137
+====== ========= ======== ======== ======== ====== ========= =========
+
+The full-scale reads repeat the channel bench's figures of section 4. The ramp's gains and
+nonlinearity at each corner are given below. The line gain is the slope against the photodiode
+swing, and the two-point gain is taken from the dark and full-scale reads as a tester would.
+Nonlinearity is the largest residual from a least-squares line, in percent of 0.5 V, against the
+column swing (the sampling stage alone), against the photodiode swing and against the exposure.
+
+========= ========= ========= =========== =========== =============
+Corner    Line gain Two-point From column From PD     From exposure
+========= ========= ========= =========== =========== =============
+typical   0.8322    0.8321    0.0080      0.0180      0.0578
+slow_cold 0.8211    0.8208    0.0205      0.1386      0.0809
+slow_hot  0.8118    0.8114    0.0122      0.1621      0.0866
+fast_cold 0.8447    0.8446    0.0086      0.0273      0.0870
+========= ========= ========= =========== =========== =============
+
+At slow_cold and slow_hot the operating point fails and ngspice's transient fallback drops the
+photodiode's initial level, so the photodiode starts at 0.35 to 0.45 V and the priming row resets
+it from there. It then creeps up by 3 to 6 mV before the dark read samples it, which puts the dark
+point off the line against the photodiode; without the dark read that figure is 0.044% and
+0.047%. The sampling stage transfers the creep correctly (dark errors of -1.43 and -0.01 mV), and
+the model's photodiode-to-output nonlinearity of section 6 (0.148% and 0.163%) shows the
+follower's own curvature over the same range.
+
+4.3 Test sequence
+-----------------
+
+The tester's sequence of section 5 (priming row, test row, priming row, dark pixel read) was run
+at each corner (`make test-sequence`, 2026-12-23, four runs, none failed, drawn sampling core).
+The tester's gain is (OUT_dark - OUT_test) / (VTH - VTL). The pixel gain is the two-point gain of
+section 4.2, and the match is their difference in percent. The test error is OUT_test against
+VREF_OUT minus the column difference of the test row.
+
+========= ========= ========= ======= ====== ====== ====== ========= ==========
+Corner    OUT_test  OUT_dark  VTH-VTL Tester Pixel  Match  Test err. Dark after
+========= ========= ========= ======= ====== ====== ====== ========= ==========
+typical   0.30052 V 0.80058 V 0.600 V 0.8334 0.8321 0.157% 3.25 mV   0.58 mV
+slow_cold 0.30616 V 0.79891 V 0.600 V 0.8212 0.8208 0.050% 1.53 mV   1.09 mV
+slow_hot  0.31315 V 0.80077 V 0.600 V 0.8127 0.8114 0.160% 2.84 mV   0.77 mV
+fast_cold 0.29547 V 0.80120 V 0.600 V 0.8429 0.8446 0.201% 5.91 mV   1.20 mV
+========= ========= ========= ======= ====== ====== ====== ========= ==========
+
+In this order the test path matches the pixel path within 0.201%, at fast_cold, against the 0.2%
+of the specification's row. The row itself is judged by the testpath bench, where the test row
+follows a full-scale pixel read, and is met there with 0.190% at slow_hot. The test row's held
+output depends on the row before it: after a full-scale pixel read it holds 0.7 mV higher at
+typical and 1.2 mV lower at fast_cold than after a dark row. At fast_cold OUT_test is 0.295 V, 5 mV
+below the 0.3 V end of the range that the DC gain row covers, because the 0.6 V test swing is a
+little larger than the pixel's 0.585 V full scale.
+
+5 Production test of the gain
+=============================
+
+The channel gain is measured without light by driving the replica follower from two forced levels,
+given below.
+
+====== ======= ====================================================================
+Level  Value   Condition
+====== ======= ====================================================================
+VTH    2.52 V  within 50 mV of the photodiode reset level (VRST plus 16 to 20 mV)
+VTL    1.92 V  VTH - 0.6 V
+====== ======= ====================================================================
+
+The follower gain moves by up to 3.4% a volt of input level (section 6), which sets the 50 mV
+window on VTH. TEST_MODE passes a two-stage synchroniser and is sampled at row start: it must be
+high at the clock edge two cycles (10 ns) before a row starts for that row to be a test row, and
+low at the same edge of the following row. The first row after RST_N is a priming row whatever
+TEST_MODE is. The procedure is as follows.
+
+1. Release RST_N and let the priming row run. HOLD stays low.
+2. Assert TEST_MODE for one row. That row samples the replica at VTL in SHS and at VTH after the
+   reset, and holds OUT_test.
+3. The next row is a priming row, and HOLD stays low. Read the row after it in the dark and take
+   OUT_dark.
+4. Compute the gain G = (OUT_dark - OUT_test) / (VTH - VTL) from the forced levels.
+
+The tester applies the limits below.
+
+=================== ====================== ====================================================
+Quantity            Limit                  Basis
+=================== ====================== ====================================================
+OUT_dark - VREF_OUT within 10 mV           dark read after a test row, 0.58 to 1.20 mV over
+                                           the corners (section 4.3)
+G                   0.7014 to 0.9980       gain row of 0.7 to 1.0, narrowed by the 0.2%
+                                           allowed between the test and pixel paths
+=================== ====================== ====================================================
+
+Over the four corners G lies between 0.8127 and 0.8429, and differs from the pixel path's gain by
+0.05% to 0.20% (section 4.3), so the 0.2% allowance is fully used at fast_cold.
+
+6 Channel model
+===============
+
+The real-number model (model/channel_model.sv) follows the sequencer's switch enables and
+computes the column and the held output from the equations below. Icarus runs it.
+
+- The column is Vcol = Vcol0 + g (Vpd - Vpd0) + (k/2) (Vpd - Vpd0)^2 about Vpd0 = 2.2 V, with the
+  follower gain g and its slope k (body effect and sink). The replica uses the same function on
+  VTH or VTL.
+- The charge on INN is frozen when S_AZ opens. Once S_FB closes,
+  Vout = (Vref - (Cin/Cf) dVcol + Voff + Vcm/(A beta)) / (1 + 1/(A beta)), where dVcol is the
+  column's move since the S_AZ break, A the OTA gain at the output level (linear in dB between
+  0.3 V and 0.8 V) and beta the transfer loop's feedback factor.
+- The output moves towards that value as a first-order loop at the transfer crossover, or at the
+  autozero crossover towards VCM while S_AZ is closed, and its step is bounded by the rising or
+  falling slew rate.
+
+The model bench (`model`, tclsh benches/model.tcl) makes the parameters at each corner from its
+own block runs of the transistor netlists that signoff supplies: a DC sweep of the pixel, replica,
+sink and bias tree; ota2s at both ends of the output range and as a follower on 1.25 pF for the
+slew rate; sc_core in the transfer and autozero loops for the crossovers and 1/beta; and the
+sampling stage with its drivers over a dark row and a full-scale row, at the follower's column
+levels, for Cin/Cf and the offset. It then runs one full-scale read of the whole channel, gives
+the model the photodiode levels of that read at the S_AZ break and at the end of HOLD, and
+compares the held outputs. The table below gives the parameters and the agreement
+(`signoff sim signoff/wenra.toml model`, 2026-12-23, drawn sampling core).
+
+=================================== ========= ========= ========= =========
+Parameter                           typical   slow_cold slow_hot  fast_cold
+=================================== ========= ========= ========= =========
+follower gain g                     0.8384    0.8272    0.8179    0.8506
+gain slope k, 1/V                   -0.0008   -0.0252   -0.0278   0.0076
+follower fit residual, mV           0.12      0.33      0.33      0.06
+Cin/Cf                              0.9931    0.9936    0.9942    0.9929
+feedback factor beta                0.4535    0.4572    0.4565    0.4497
+OTA gain at 0.3 V / 0.8 V, dB       83.9/84.1 87.0/84.7 80.9/80.0 85.1/86.1
+transfer / autozero crossover, MHz  46.6/67.7 47.2/67.9 35.5/48.8 60.3/91.5
+slew rate rising / falling, V/us    111/68    100/59    97/63     123/74
+offset, mV                          0.30      -1.37     0.04      1.03
+held output, transistors, V         0.3138    0.3211    0.3345    0.3052
+held output, model, V               0.3137    0.3208    0.3339    0.3051
+agreement, mV (at most 2)           0.14      0.31      0.59      0.07
+=================================== ========= ========= ========= =========
+
+Cin/Cf is 0.6 to 0.7% below one on the drawn core, where the few fF between OUT and INN (Design
+failures, section 2.8) act as part of Cf. The committed parameter file model/typical.params, which
+the sequencer's testbench reads, is the typical column, written by `make model-params`.
+
+The sequencer's self-checking testbench drives this model. Besides the switch rules of section 3
+edge by edge, it checks the held output of every judged row within 10 mV: pixel rows at full
+scale, half scale and dark, test rows against the replica swing from VTL to VTH, the priming rows
+(HOLD must stay low) and the dark read after a test row.
+
+Records too long for CI come from the model. `make model-linearity` reads 61 photodiode swings
+from 0 to 0.6 V with each corner's parameters. The nonlinearity from the photodiode to the held
+output is below, against the least-squares line, in percent of 0.5 V. It is the follower's, because
+the sampling stage is linear in the model, and the follower fit leaves up to 0.33 mV of its own.
+
+=================================== ========= ========= ========= =========
+Figure                              typical   slow_cold slow_hot  fast_cold
+=================================== ========= ========= ========= =========
+gain, photodiode to output          0.8324    0.8213    0.8124    0.8447
+nonlinearity, % of 0.5 V            0.005     0.148     0.163     0.045
+=================================== ========= ========= ========= =========
+
+7 Split-length study
+====================
+
+The column sink, the OTA's first-stage load and its second-stage source are each made of N equal
+devices in series. The split-length testbench compares each composite for N = 1, 2 and 3 with a
+single device of the same width and of length N La. Each device is biased from a diode-connected
+copy of itself at its place's current, with its drain held at the place's typical level (column
+1.1 V, CMP 0.38 V, OUT 0.55 V) and its bias node decoupled. The table below gives the figures of
+the whole place, with drain capacitance taken at 1 MHz (`make splitlength`, 2026-12-23, kit
+devices alone). They are records, not limits; each cell gives the composite, then the single
+device of equal length.
+
+======================================== ============ ============ ============ ============
+Figure                                   typical      slow_cold    slow_hot     fast_cold
+======================================== ============ ============ ============ ============
+column sink, gm rout, N = 1              63.1         63.0         62.6         63.3
+column sink, gm rout, N = 2              106 / 119    107 / 118    102 / 117    108 / 119
+column sink, gm rout, N = 3              135 / 162    138 / 162    130 / 158    140 / 164
+column sink, rout, kOhm, N = 3           188 / 257    175 / 242    211 / 289    169 / 232
+column sink, drain cap., fF, N = 3       27.0 / 26.2  27.5 / 26.7  27.6 / 26.8  26.4 / 25.6
+first-stage load, gm rout, N = 1         20.6         21.9         18.6         22.4
+first-stage load, gm rout, N = 2         29.2 / 24.1  32.0 / 25.6  24.7 / 21.3  32.7 / 26.1
+first-stage load, gm rout, N = 3         33.0 / 25.4  37.6 / 27.4  24.5 / 20.8  38.5 / 28.0
+first-stage load, rout, kOhm, N = 3      286 / 217    292 / 208    254 / 217    289 / 202
+first-stage load, drain cap., fF, N = 3  2.42 / 2.04  2.37 / 2.02  2.69 / 2.25  2.32 / 1.97
+second-stage source, gm rout, N = 1      24.9         26.7         22.5         27.6
+second-stage source, gm rout, N = 2      41.7 / 30.9  45.5 / 32.4  36.5 / 28.4  47.0 / 33.4
+second-stage source, gm rout, N = 3      52.7 / 34.8  58.0 / 36.3  45.6 / 32.2  60.1 / 37.2
+second-stage source, rout, kOhm, N = 3   31.7 / 20.4  31.3 / 18.9  32.5 / 23.0  31.3 / 18.4
+second-stage source, drain cap., fF, N=3 51.5 / 45.1  51.9 / 45.8  53.1 / 46.2  50.3 / 44.3
+======================================== ============ ============ ============ ============
+
+In the lv places the composite of three beats a single device of equal length: the second-stage
+source reaches 1.5 times the single device's gm rout and the first-stage load 1.3 times. In the
+hv column sink it reaches 0.83 times. At slow_hot the third device of the first-stage load adds
+nothing over two (24.5 against 24.7). Each composite has 3% (sink) to 19% (load) more drain
+capacitance than the single device. The masters run at Vds = Vgs, so the mirrored currents differ
+from nominal by up to 13%.
+
+.. figure:: plots/splitlength.png
+
+   gm rout and rout against N for the three places, composite solid and single device of length
+   N La dashed, typical with the four-corner spread as bars. Split-length testbench, kit devices.
+
+8 Noise estimate
+================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a
+read is an estimate from .noise plus kT/C terms. The table below gives the four terms and their
+root-sum-square at the held output (`make noise`, 2026-12-23, drawn sampling core).
+
+====================================== ======= ========= ======== =========
+Term, uV rms                           typical slow_cold slow_hot fast_cold
+====================================== ======= ========= ======== =========
+photodiode reset kT/C, two resets      533     476       557      500
+held on INN at the S_AZ break          1337    1102      1206     1471
+transfer: OTA, switches and bias       691     599       698      692
+column follower and sink, two samples  215     199       229      202
+total                                  1611    1356      1518     1713
+====================================== ======= ========= ======== =========
+
+The reset term is kT/C on the 20 fF photodiode for both resets that a read subtracts, times the
+pixel-to-output gain of 0.79 to 0.84. The other terms come from .noise in the autozero and
+transfer configurations, integrated from 1 MHz, below which DDS cancels, to 10 GHz. The break term
+is the charge held on INN over Cf, taken with the measured (Cin + Cf + Cp)/Cf of 2.19 to 2.23. It
+dominates, and most of it, like most of the transfer term, comes from the cascode bias VCN, which
+reaches the compensation node through the NMOS cascodes. The ADC's own kT/C (59 to 70 uV) and the
+reference buffers' noise are not included. The schematic core gives 1714 uV at typical.
+
+A 1 pF capacitor from VCN to ground was tried once at typical and fast_cold: the total falls to
+1073 uV at typical, but the transfer margin at fast_cold falls from 64.0 to 62.1 degrees and the
+autozero margin from 54.3 to 49.8 degrees. It is not in the design (section 13). The kit's rppd
+resistor makes its full thermal noise in .noise (ratio 1.000 to 4kTR), and the hv switches
+integrate to kT/C on 1 pF within 1%.
+
+9 Crossing corners
+==================
 
 Each block's shortest bench was run once at the crossings that the supply and temperature ranges
 allow (`make crossings`, schematic netlists, before the core was drawn into the benches, with Cx
@@ -257,8 +562,8 @@ output-side cascode sits 38 mV and the NMOS diode-side cascode 17 mV short of pi
 the replica cascode legs are centred on the four sign-off corners. The gain there still meets the
 66 dB row, and the case is listed as open.
 
-5 Pixel
-=======
+10 Pixel
+========
 
 The pixel has three sg13_hv devices: MRST (PMOS, 0.15/0.5 um), MSF (8/0.45 um) and MSEL
 (24/0.6 um). Their gate area is 18.1 um2. With a contacted source and drain of about 0.7 um on each
@@ -266,8 +571,8 @@ side, their active area is about 63 um2, and with the 4 um2 bench junction a pix
 devices alone would need a pitch of at least 8.2 um before wiring. MSEL, sized for the column time
 constant, takes three quarters of that. Area is reported only.
 
-6 Layout of the sampling core
-=============================
+11 Layout of the sampling core
+==============================
 
 The sampling core is drawn by one Magic Tcl script (`make layout`) from the kit's device
 generators. Its area is 21,753 um2. It passes the kit's KLayout DRC deck with zero errors and
@@ -289,34 +594,35 @@ Extraction gives 64 fF of wiring on INN, 106 fF on OUT and 58 fF on the compensa
 couples 9.0 fF to the Cin bottom plates and 7.2 fF to the Cf bottom plates, which moves Cin/Cf by
 about 0.3%.
 
+.. figure:: plots/sc_core_layout.png
 
-7 Production test of the gain
-=============================
+   The drawn sampling core (`make layout-plot`, from build/layout/sc_core.gds).
 
-The gain is measured without light as follows.
-
-1. Hold VTH at 2.52 V and VTL at 1.92 V.
-2. Assert TEST_MODE before the start of a row and release it before the next row starts. The row
-   reads the replica at VTL in SHS and at VTH after the reset, and holds OUT_test.
-3. The next row primes the pixel. Read the row after it in the dark and take OUT_dark.
-4. The channel gain is (OUT_dark - OUT_test) / (VTH - VTL). It matches the gain of a pixel read
-   within 0.2% at every corner.
-
-The follower gain moves by about 4% a volt of input level through body effect, so VTH must stay
-within 50 mV of the photodiode's reset level. That level is VRST plus the reset feedthrough of
-16 to 20 mV over the corners.
-
-8 Conditions of use
-===================
+12 Conditions of use
+====================
 
 The hv devices are rated for 3.3 V between gate and source. At the 3.63 V corner the level
 shifters and switches exceed that rating, and the figures at that corner are given on that
 condition. VCM, VREF_OUT and VRST are held at their values over all corners. The channel draws
 power only from VDD, VDDPIX and the references; the figures include all of them.
 
-9 Open items
-============
+13 Open items
+=============
 
-The real-number model and its agreement with the transistors, the split-length study, the noise
-estimate and the ramp targets are not built. The headroom goal is missed at the fast, hot,
-1.08 V crossing. The stretch row for settling (40 ns) is missed at slow_hot.
+The items below are open. Each stands in signoff/pending where a check reads it.
+
+- The one-device second-stage source (design review R18) is caught by the goal on the model's
+  OTA gain but not by the DC gain row: the slip leaves 72.5 dB at slow_hot, above the 66 dB row. That fault
+  entry is a listed miss.
+- The headroom goal is missed at the ff, 85 C, 1.08 V crossing (section 9), and the crossings
+  were run before Cx, the S_AZ dummy and the VCN capacitor took their present values.
+- In the tester's order the test path matches the pixel path within 0.201% at fast_cold, at the
+  0.2% of the specification's row, because the test row's held output moves by about 1 mV with
+  the row before it (section 4.3). The cause is not found.
+- VCN is not decoupled (design review R20), and its noise sets most of the 1.4 to 1.7 mV rms
+  estimate.
+- INN is not shielded from the switch control tracks in the drawn core, which is why the S_AZ
+  dummy is sized for the layout and the schematic reads 8 to 14 mV high in the dark.
+- The operating point of the channel decks fails at the slow corners, so they start from
+  ngspice's transient fallback and the photodiode starts near 0.4 V instead of its reset level.
+- The settling stretch row (40 ns) is missed at slow_hot (47.9 ns).

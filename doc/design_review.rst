@@ -148,7 +148,7 @@ and R20 in the noise estimate.
      - Minor
      - The planted one-device slip goes into the second-stage composite source.
      - Fault second_stage_source, planted twice. The goal on the model's OTA gain (at least
-       76 dB) catches it. The dc_gain row does not: the slip leaves FAULTGAIN, above the 66 dB
+       76 dB) catches it. The dc_gain row does not: the slip leaves 72.5 dB at slow_hot, above the 66 dB
        row. That entry stays as a listed miss in signoff/pending.
    * - R19
      - With cascode compensation alone the composite mirror pole (near 130 MHz) and the fold
@@ -162,13 +162,16 @@ and R20 in the noise estimate.
      - ota_loop at every corner: autozero 54.3 to 67.3 degrees, transfer 64.0 to 73.0 degrees
        on the extracted core.
    * - R20
-     - VCN has no decoupling, and its replica leg's noise reaches the compensation node CMP
-       through the NMOS cascodes. It sets most of the 1.61 mV rms noise estimate at typical.
+     - VCN has no decoupling. Its replica leg's noise reaches the compensation node CMP through
+       the NMOS cascodes and sets most of the 1.61 mV rms noise estimate at typical, and its slow
+       recovery from the output's swing makes a test row hold 1.2 mV apart after a full-scale
+       row and after a dark row at fast_cold.
      - Minor
-     - Not taken. A 1 pF capacitor from VCN to ground brings the estimate to 1.07 mV, but moves
-       the transfer margin at fast_cold from 64.0 to 62.1 degrees and the autozero margin from
-       54.3 to 49.8 degrees.
-     - Noise bench and ota_loop, one hand run each with the capacitor (typical, fast_cold).
+     - A 1 pF cap_cmim from VCN to ground in bias_tree. In the runs that decided it, the
+       estimate fell to 1.07 mV at typical and the row-to-row difference to 0.26 mV at
+       fast_cold, while the transfer margin at fast_cold fell from 64.0 to 62.1 degrees and the
+       autozero margin from 54.3 to 49.8 degrees.
+     - Noise bench (make noise); ota_loop and testpath at every corner.
 
 2 Repairs after the first landing
 =================================

@@ -50,7 +50,7 @@ PMOS. The pull-downs went to 8/0.45 and the PMOS to 0.6/0.5, with output inverte
 point; the delay is now 0.82 ns at typical and 1.30 ns at slow_hot.
 
 1.6 Test-mux gates injected 83 mV onto the replica gate
---------------------------------------------------------
+-------------------------------------------------------
 
 1 um test-mux gates left 83 mV on the 7 fF replica gate at turn-off. They were narrowed to 0.3 um
 (38 mV). The sequencer keeps the sampled level driven through the S_AZ break, so the residue does
@@ -86,7 +86,7 @@ fast_cold and low at slow_hot by 44 mV. VCN now takes the follower's level plus 
 drop, which leaves 14 mV of spread between the corners.
 
 1.10 Autozero loop at 14 to 30 degrees with cascode compensation alone
-------------------------------------------------------------------------
+----------------------------------------------------------------------
 
 With Cc into the cascode source and no other help, the transfer loop had 56 to 68 degrees and the
 autozero loop 14 to 30 degrees. The composite mirror pole near 130 MHz and the fold nodes sit under
@@ -113,6 +113,15 @@ extracted core read -11.8 mV at 7.4 um and the schematic -1.4 mV at 7.6 um. The 
 control edges couples onto INN. The dummy is now 5.6 um, which leaves +0.6 mV on the extracted
 core. The schematic with this dummy reads 8 to 14 mV high in the dark. Shielding INN from the
 control tracks in the layout would let the dummy return to its schematic size; that is not done.
+
+1.13 Undecoupled cascode bias carried noise and memory
+------------------------------------------------------
+
+The noise estimate came out at 1.6 mV rms, most of it from VCN, and a test row held 1.2 mV apart
+at fast_cold depending on whether a full-scale or a dark row came before it. VCN is a high
+impedance replica node, and it reaches the compensation node through the NMOS cascodes both ways:
+its leg's noise goes in, and the output's swing kicks it and recovers slowly. A 1 pF cap_cmim from
+VCN to ground gives 1.07 mV and 0.26 mV, for 2 degrees of transfer margin at fast_cold.
 
 2 Benches
 =========
@@ -186,7 +195,7 @@ Time constants taken 5 to 15 ns into the transfer came out negative, because the
 slewing then. They are taken at 20, 30 and 40 ns, with the leakage drift removed first.
 
 2.7 Model bench read a failed gmin step as a failed deck
--------------------------------------------------------
+--------------------------------------------------------
 
 The model bench stopped at slow_cold and slow_hot on "Dynamic gmin stepping failed", a warning
 that every channel deck prints there before its transient starts from its own initial solution.

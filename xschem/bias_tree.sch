@@ -204,3 +204,7 @@ C {lab_pin.sym} 1320 1460 0 0 {name=l122 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1360 1490 0 1 {name=l123 sig_type=std_logic lab=ZT2}
 C {lab_pin.sym} 1360 1460 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {same stack} 1430 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CVCN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1670 0 1 {name=l200 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 300 1730 0 1 {name=l201 sig_type=std_logic lab=VSS}
+T {1 pF: VCN reaches CMP through the NMOS cascodes, so its leg's noise and slow recovery are filtered here} 390 1680 0 0 0.2 0.2 {}
