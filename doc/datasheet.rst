@@ -24,12 +24,13 @@ source of the output-side NMOS cascode (cascode compensation), and a second capa
 while the OTA is autozeroed. The column sink, the OTA's first-stage load and its second-stage
 current source are composite devices of three equal transistors in series. Replica legs in the
 bias tree set the cascode gates, so that every source, cascode and mirror device keeps at least
-60 mV above its pinch-off voltage at the four corners.
+60 mV above its pinch-off voltage at the four corners, and 1 pF holds the NMOS cascode gate VCN
+against noise and the output's swing.
 
 The sampling core (the OTA, Cin, Cf, Cx and the switches) is drawn in Magic and every figure of
 the channel comes from its extracted netlist. The rest of the channel is simulated from its
 schematics. A real-number SystemVerilog model of the channel (section 6) takes its parameters from
-block runs at each corner and gives the held output within 0.6 mV of the transistors.
+block runs at each corner and gives the held output within 0.61 mV of the transistors.
 
 2 Pins
 ======
@@ -105,9 +106,9 @@ defined level when pixel mode returns.
 
 The table below gives every row of the specification and every project goal at the four
 corners. The first number is from the extracted sampling core with the other blocks as schematics
-(`signoff run signoff/wenra.toml`, 2026-12-23); the second, where the drawn core enters the
+(`signoff run signoff/wenra.toml` in `.ci/run`, 2026-12-23, commit 5d687c7); the second, where the drawn core enters the
 bench, is from the same benches on the schematic alone (`signoff sim ... --schematic`). The S_AZ
-dummy is sized for the drawn core, so the schematic reads 8 to 14 mV high in the dark. Model
+dummy is sized for the drawn core, so the schematic reads 9 to 15 mV high in the dark. Model
 agreement compares the model with a read of the drawn core (section 6).
 
 .. list-table::
@@ -122,16 +123,16 @@ agreement compares the model with a read of the drawn core (section 6).
      - fast_cold
    * - settling to 0.5 mV, ns
      - at most 60
-     - 38.7 / 36.9
-     - 39.7 / 38.2
-     - 47.9 / 46.0
-     - 32.5 / 30.7
+     - 37.9 / 36.4
+     - 39.3 / 37.8
+     - 47.4 / 45.7
+     - 31.3 / 29.9
    * - phase margin, transfer, deg
      - at least 60
-     - 69.0 / 72.6
-     - 71.2 / 75.2
-     - 73.0 / 76.9
-     - 64.0 / 67.4
+     - 67.6 / 72.3
+     - 70.0 / 74.9
+     - 72.1 / 76.8
+     - 62.1 / 66.8
    * - OTA DC gain, 0.3 to 0.8 V, dB
      - at least 66
      - 83.9
@@ -140,22 +141,22 @@ agreement compares the model with a read of the drawn core (section 6).
      - 85.1
    * - nonlinearity, % of 0.5 V
      - at most 0.1
-     - 0.0137 / 0.0112
-     - 0.0058 / 0.0080
-     - 0.0056 / 0.0073
-     - 0.0179 / 0.0047
+     - 0.0038 / 0.0085
+     - 0.0021 / 0.0096
+     - 0.0027 / 0.0067
+     - 0.0078 / 0.0074
    * - offset sigma, mV, 30 samples
      - at most 2
-     - 0.31 / 0.25
+     - 0.35 / 0.29
      -
      -
      -
    * - test-path gain match, %
      - at most 0.2
-     - 0.021 / 0.075
-     - 0.134 / 0.028
-     - 0.190 / 0.166
-     - 0.042 / 0.044
+     - 0.036 / 0.072
+     - 0.055 / 0.046
+     - 0.170 / 0.152
+     - 0.088 / 0.043
    * - power, mW
      - at most 0.9
      - 0.826 / 0.821
@@ -170,16 +171,28 @@ agreement compares the model with a read of the drawn core (section 6).
      -
    * - DDS error, mV
      - at most 10
-     - 3.67 / 10.51
-     - 1.44 / 7.91
-     - 2.74 / 8.11
-     - 4.55 / 13.92
+     - 3.47 / 10.64
+     - 1.43 / 8.02
+     - 2.69 / 8.26
+     - 4.80 / 14.07
+   * - model agreement, mV
+     - at most 2
+     - 0.22
+     - 0.54
+     - 0.61
+     - 0.11
+   * - OTA gain of the model, dB (project row)
+     - at least 76
+     - 83.9
+     - 84.7
+     - 80.0
+     - 85.1
    * - autozero phase margin, deg (goal)
      - at least 45
-     - 62.1 / 66.4
-     - 66.2 / 70.5
-     - 67.3 / 71.3
-     - 54.3 / 59.4
+     - 57.9 / 65.0
+     - 61.8 / 68.7
+     - 63.6 / 69.8
+     - 49.8 / 57.8
    * - least margin to vdsat, mV (goal)
      - at least 60
      - 65.1
@@ -188,16 +201,16 @@ agreement compares the model with a read of the drawn core (section 6).
      - 67.2
    * - dark read after test row, mV (goal)
      - at most 10
-     - 0.58 / 11.70
-     - 1.09 / 9.18
-     - 0.77 / 9.85
-     - 1.20 / 14.71
+     - 0.57 / 11.81
+     - 1.09 / 9.29
+     - 0.75 / 9.98
+     - 1.10 / 14.87
    * - dark read after overrange, mV (goal)
      - at most 10
-     - 4.85 / 15.88
-     - 1.91 / 12.07
-     - 9.76 / 18.50
-     - 3.44 / 17.04
+     - 4.93 / 16.17
+     - 1.90 / 12.14
+     - 9.91 / 18.91
+     - 3.60 / 17.39
    * - reset feedthrough, mV (goal)
      - at most 30
      - 18.7
@@ -210,18 +223,10 @@ agreement compares the model with a read of the drawn core (section 6).
      - 1.13
      - 1.30
      - 0.58
-   * - model agreement, mV
-     - at most 2
-     - 0.14
-     - 0.31
-     - 0.59
-     - 0.07
-   * - OTA gain of the model, dB (goal)
-     - at least 76
-     - 83.9
-     - 84.7
-     - 80.0
-     - 85.1
+
+The schematic offset figure is over 29 samples: sample 3 of the schematic run stopped at its
+initial time point (timestep too small at VCM), and all 30 extracted samples ran. The extracted
+offset mean is +0.16 mV.
 
 The loop crossovers and the channel power at every corner are given below, from the first of
 those runs.
@@ -229,9 +234,9 @@ those runs.
 =================================== ========= ========= ========= =========
 Figure                              typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-transfer loop crossover, MHz        46.2      46.5      35.0      59.9
-autozero loop crossover, MHz        67.7      67.9      48.8      91.5
-channel power, mW                   0.826     0.712     0.719     0.931
+transfer loop crossover, MHz        47.3      47.6      35.8      61.3
+autozero loop crossover, MHz        68.5      68.2      49.6      92.0
+channel power, mW                   0.826     0.712     0.720     0.931
 =================================== ========= ========= ========= =========
 
 Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical corner only.
@@ -269,7 +274,8 @@ sampling core unless stated, and `make plots`, which draws them.
 ---------------
 
 The whole channel was read at five exposures from dark to full scale (0, 29, 58, 87 and 116 nA for
-100 ns) at each corner (`make ramps`, 2026-12-23, 20 runs, none failed, drawn sampling core). The
+100 ns) at each corner (`make ramps`, 2026-12-23, commit 5d687c7, 20 runs, none failed, drawn
+sampling core). The
 error is the held output less the ideal output, VREF_OUT minus the column reset-signal difference.
 The residual is taken from a least-squares line of the held output against the photodiode swing.
 Gain and settling are not given for the dark read, which has no photodiode swing.
@@ -277,26 +283,26 @@ Gain and settling are not given for the dark read, which has no photodiode swing
 ====== ========= ======== ======== ======== ====== ========= =========
 Level  Corner    Held, V  Ideal, V Error,mV Gain   Settle,ns Resid.,mV
 ====== ========= ======== ======== ======== ====== ========= =========
-0      typical   0.80064  0.80043  +0.22    -      -         -0.090
-1/4    typical   0.67865  0.67760  +1.05    0.8294 28.1      +0.089
-1/2    typical   0.55672  0.55477  +1.96    0.8309 33.5      +0.053
-3/4    typical   0.43508  0.43222  +2.86    0.8315 36.5      -0.014
-1      typical   0.31384  0.31017  +3.67    0.8317 38.7      -0.039
-0      slow_cold 0.80158  0.80300  -1.43    -      -         -0.693
-1/4    slow_cold 0.68219  0.68307  -0.88    0.8216 28.9      +0.491
-1/2    slow_cold 0.56194  0.56207  -0.14    0.8211 34.3      +0.543
-3/4    slow_cold 0.44160  0.44080  +0.80    0.8219 37.4      +0.220
-1      slow_cold 0.32114  0.31971  +1.44    0.8230 39.7      -0.560
-0      slow_hot  0.80829  0.80830  -0.01    -      -         -0.811
-1/4    slow_hot  0.69064  0.69002  +0.62    0.7997 34.4      +0.616
-1/2    slow_hot  0.57195  0.57070  +1.26    0.8059 41.6      +0.641
-3/4    slow_hot  0.45311  0.45116  +1.95    0.8091 45.3      +0.119
-1      slow_hot  0.33450  0.33176  +2.74    0.8110 47.9      -0.566
-0      fast_cold 0.80124  0.80023  +1.01    -      -         +0.081
-1/4    fast_cold 0.67673  0.67476  +1.97    0.8383 23.0      -0.001
-1/2    fast_cold 0.55244  0.54957  +2.86    0.8419 27.7      -0.105
-3/4    fast_cold 0.42853  0.42483  +3.70    0.8428 30.4      -0.111
-1      fast_cold 0.30522  0.30066  +4.55    0.8429 32.5      +0.137
+0      typical   0.80064  0.80043  +0.21    -      -         -0.085
+1/4    typical   0.67861  0.67761  +0.99    0.8297 27.9      +0.104
+1/2    typical   0.55660  0.55479  +1.82    0.8313 33.1      +0.039
+3/4    typical   0.43489  0.43224  +2.65    0.8319 35.9      -0.049
+1      typical   0.31367  0.31020  +3.47    0.8320 37.9      -0.008
+0      slow_cold 0.80157  0.80303  -1.46    -      -         -0.740
+1/4    slow_cold 0.68227  0.68308  -0.82    0.8211 28.8      +0.548
+1/2    slow_cold 0.56199  0.56207  -0.09    0.8210 34.1      +0.598
+3/4    slow_cold 0.44149  0.44081  +0.68    0.8221 37.0      +0.124
+1      slow_cold 0.32114  0.31971  +1.43    0.8230 39.3      -0.530
+0      slow_hot  0.80787  0.80777  +0.09    -      -         -0.854
+1/4    slow_hot  0.69024  0.68947  +0.77    0.7985 34.0      +0.643
+1/2    slow_hot  0.57151  0.57014  +1.37    0.8054 41.3      +0.674
+3/4    slow_hot  0.45261  0.45060  +2.01    0.8090 44.9      +0.145
+1      slow_hot  0.33388  0.33119  +2.69    0.8111 47.4      -0.609
+0      fast_cold 0.80115  0.80024  +0.91    -      -         +0.149
+1/4    fast_cold 0.67661  0.67477  +1.85    0.8391 22.9      -0.040
+1/2    fast_cold 0.55238  0.54958  +2.80    0.8421 27.2      -0.173
+3/4    fast_cold 0.42861  0.42483  +3.78    0.8426 29.6      -0.130
+1      fast_cold 0.30545  0.30065  +4.80    0.8424 31.3      +0.195
 ====== ========= ======== ======== ======== ====== ========= =========
 
 The full-scale reads repeat the channel bench's figures of section 4. The ramp's gains and
@@ -308,25 +314,26 @@ column swing (the sampling stage alone), against the photodiode swing and agains
 ========= ========= ========= =========== =========== =============
 Corner    Line gain Two-point From column From PD     From exposure
 ========= ========= ========= =========== =========== =============
-typical   0.8322    0.8321    0.0080      0.0180      0.0578
-slow_cold 0.8211    0.8208    0.0205      0.1386      0.0809
-slow_hot  0.8118    0.8114    0.0122      0.1621      0.0866
-fast_cold 0.8447    0.8446    0.0086      0.0273      0.0870
+typical   0.8325    0.8324    0.0035      0.0207      0.0637
+slow_cold 0.8212    0.8208    0.0082      0.1480      0.0900
+slow_hot  0.8122    0.8118    0.0051      0.1708      0.0950
+fast_cold 0.8441    0.8440    0.0067      0.0389      0.0984
 ========= ========= ========= =========== =========== =============
 
-At slow_cold and slow_hot the operating point fails and ngspice's transient fallback drops the
-photodiode's initial level, so the photodiode starts at 0.35 to 0.45 V and the priming row resets
-it from there. It then creeps up by 3 to 6 mV before the dark read samples it, which puts the dark
-point off the line against the photodiode; without the dark read that figure is 0.044% and
-0.047%. The sampling stage transfers the creep correctly (dark errors of -1.43 and -0.01 mV), and
-the model's photodiode-to-output nonlinearity of section 6 (0.148% and 0.163%) shows the
-follower's own curvature over the same range.
+At slow_cold and slow_hot the nonlinearity against the photodiode is 0.148% and 0.171% with the
+dark read and 0.046% and 0.050% without it. The follower's gain falls near the reset level at the
+slow corners, which the model's 61-level record of section 6 shows as well (0.148% and 0.163%).
+The operating point fails at these two corners and ngspice's transient fallback drops the
+photodiode's initial level, so the priming row resets the photodiode from about 0.4 V, and it then
+moves up by 3.5 and 9.2 mV during the dark read. The limit of 0.1% applies to the column-to-output
+nonlinearity, which is 0.0082% at most here.
 
 4.3 Test sequence
 -----------------
 
 The tester's sequence of section 5 (priming row, test row, priming row, dark pixel read) was run
-at each corner (`make test-sequence`, 2026-12-23, four runs, none failed, drawn sampling core).
+at each corner (`make test-sequence`, 2026-12-23, commit 5d687c7, four runs, none failed, drawn
+sampling core).
 The tester's gain is (OUT_dark - OUT_test) / (VTH - VTL). The pixel gain is the two-point gain of
 section 4.2, and the match is their difference in percent. The test error is OUT_test against
 VREF_OUT minus the column difference of the test row.
@@ -334,19 +341,19 @@ VREF_OUT minus the column difference of the test row.
 ========= ========= ========= ======= ====== ====== ====== ========= ==========
 Corner    OUT_test  OUT_dark  VTH-VTL Tester Pixel  Match  Test err. Dark after
 ========= ========= ========= ======= ====== ====== ====== ========= ==========
-typical   0.30052 V 0.80058 V 0.600 V 0.8334 0.8321 0.157% 3.25 mV   0.58 mV
-slow_cold 0.30616 V 0.79891 V 0.600 V 0.8212 0.8208 0.050% 1.53 mV   1.09 mV
-slow_hot  0.31315 V 0.80077 V 0.600 V 0.8127 0.8114 0.160% 2.84 mV   0.77 mV
-fast_cold 0.29547 V 0.80120 V 0.600 V 0.8429 0.8446 0.201% 5.91 mV   1.20 mV
+typical   0.30040 V 0.80057 V 0.600 V 0.8336 0.8324 0.145% 3.09 mV   0.57 mV
+slow_cold 0.30612 V 0.79891 V 0.600 V 0.8213 0.8208 0.063% 1.49 mV   1.09 mV
+slow_hot  0.31331 V 0.80075 V 0.600 V 0.8124 0.8118 0.080% 3.00 mV   0.75 mV
+fast_cold 0.29504 V 0.80110 V 0.600 V 0.8434 0.8440 0.068% 5.41 mV   1.10 mV
 ========= ========= ========= ======= ====== ====== ====== ========= ==========
 
-In this order the test path matches the pixel path within 0.201%, at fast_cold, against the 0.2%
-of the specification's row. The row itself is judged by the testpath bench, where the test row
-follows a full-scale pixel read, and is met there with 0.190% at slow_hot. The test row's held
-output depends on the row before it: after a full-scale pixel read it holds 0.7 mV higher at
-typical and 1.2 mV lower at fast_cold than after a dark row. At fast_cold OUT_test is 0.295 V, 5 mV
-below the 0.3 V end of the range that the DC gain row covers, because the 0.6 V test swing is a
-little larger than the pixel's 0.585 V full scale.
+In this order the test path matches the pixel path within 0.145%, at typical, against the 0.2% of
+the specification's row, which the testpath bench judges with the test row after a full-scale
+pixel read (0.170% at slow_hot). Before VCN was decoupled (design review R20) the test row held
+1.2 mV apart at fast_cold after a full-scale and after a dark row, and the match in this order
+was 0.201% there. At fast_cold OUT_test is 0.295 V, 5 mV below the 0.3 V end of the range that the
+DC gain row covers, because the 0.6 V test swing is a little larger than the pixel's 0.585 V full
+scale.
 
 5 Production test of the gain
 =============================
@@ -379,14 +386,14 @@ The tester applies the limits below.
 =================== ====================== ====================================================
 Quantity            Limit                  Basis
 =================== ====================== ====================================================
-OUT_dark - VREF_OUT within 10 mV           dark read after a test row, 0.58 to 1.20 mV over
+OUT_dark - VREF_OUT within 10 mV           dark read after a test row, 0.57 to 1.10 mV over
                                            the corners (section 4.3)
 G                   0.7014 to 0.9980       gain row of 0.7 to 1.0, narrowed by the 0.2%
                                            allowed between the test and pixel paths
 =================== ====================== ====================================================
 
-Over the four corners G lies between 0.8127 and 0.8429, and differs from the pixel path's gain by
-0.05% to 0.20% (section 4.3), so the 0.2% allowance is fully used at fast_cold.
+Over the four corners G lies between 0.8124 and 0.8434, and differs from the pixel path's gain by
+0.063% to 0.145% (section 4.3).
 
 6 Channel model
 ===============
@@ -412,8 +419,8 @@ slew rate; sc_core in the transfer and autozero loops for the crossovers and 1/b
 sampling stage with its drivers over a dark row and a full-scale row, at the follower's column
 levels, for Cin/Cf and the offset. It then runs one full-scale read of the whole channel, gives
 the model the photodiode levels of that read at the S_AZ break and at the end of HOLD, and
-compares the held outputs. The table below gives the parameters and the agreement
-(`signoff sim signoff/wenra.toml model`, 2026-12-23, drawn sampling core).
+compares the held outputs. The table below gives the parameters and the agreement from the
+model bench in the sign-off run of section 4 (2026-12-23, drawn sampling core).
 
 =================================== ========= ========= ========= =========
 Parameter                           typical   slow_cold slow_hot  fast_cold
@@ -421,18 +428,18 @@ Parameter                           typical   slow_cold slow_hot  fast_cold
 follower gain g                     0.8384    0.8272    0.8179    0.8506
 gain slope k, 1/V                   -0.0008   -0.0252   -0.0278   0.0076
 follower fit residual, mV           0.12      0.33      0.33      0.06
-Cin/Cf                              0.9931    0.9936    0.9942    0.9929
+Cin/Cf                              0.9935    0.9942    0.9943    0.9923
 feedback factor beta                0.4535    0.4572    0.4565    0.4497
 OTA gain at 0.3 V / 0.8 V, dB       83.9/84.1 87.0/84.7 80.9/80.0 85.1/86.1
-transfer / autozero crossover, MHz  46.6/67.7 47.2/67.9 35.5/48.8 60.3/91.5
-slew rate rising / falling, V/us    111/68    100/59    97/63     123/74
-offset, mV                          0.30      -1.37     0.04      1.03
-held output, transistors, V         0.3138    0.3211    0.3345    0.3052
-held output, model, V               0.3137    0.3208    0.3339    0.3051
-agreement, mV (at most 2)           0.14      0.31      0.59      0.07
+transfer / autozero crossover, MHz  47.7/68.5 48.4/68.2 36.4/49.6 61.7/92.0
+slew rate rising / falling, V/us    107/68    94/59     92/61     120/75
+offset, mV                          0.23      -1.33     0.03      0.92
+held output, transistors, V         0.31367   0.32114   0.33388   0.30545
+held output, model, V               0.31345   0.32060   0.33327   0.30535
+agreement, mV (at most 2)           0.22      0.54      0.61      0.11
 =================================== ========= ========= ========= =========
 
-Cin/Cf is 0.6 to 0.7% below one on the drawn core, where the few fF between OUT and INN (Design
+Cin/Cf is 0.6 to 0.8% below one on the drawn core, where the few fF between OUT and INN (Design
 failures, section 2.8) act as part of Cf. The committed parameter file model/typical.params, which
 the sequencer's testbench reads, is the typical column, written by `make model-params`.
 
@@ -442,14 +449,14 @@ scale, half scale and dark, test rows against the replica swing from VTL to VTH,
 (HOLD must stay low) and the dark read after a test row.
 
 Records too long for CI come from the model. `make model-linearity` reads 61 photodiode swings
-from 0 to 0.6 V with each corner's parameters. The nonlinearity from the photodiode to the held
+from 0 to 0.6 V with each corner's parameters (here those of the sign-off run). The nonlinearity from the photodiode to the held
 output is below, against the least-squares line, in percent of 0.5 V. It is the follower's, because
 the sampling stage is linear in the model, and the follower fit leaves up to 0.33 mV of its own.
 
 =================================== ========= ========= ========= =========
 Figure                              typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-gain, photodiode to output          0.8324    0.8213    0.8124    0.8447
+gain, photodiode to output          0.8328    0.8218    0.8125    0.8441
 nonlinearity, % of 0.5 V            0.005     0.148     0.163     0.045
 =================================== ========= ========= ========= =========
 
@@ -508,25 +515,21 @@ root-sum-square at the held output (`make noise`, 2026-12-23, drawn sampling cor
 Term, uV rms                           typical slow_cold slow_hot fast_cold
 ====================================== ======= ========= ======== =========
 photodiode reset kT/C, two resets      533     476       557      500
-held on INN at the S_AZ break          1337    1102      1206     1471
-transfer: OTA, switches and bias       691     599       698      692
+held on INN at the S_AZ break          757     633       732      773
+transfer: OTA, switches and bias       498     430       521      477
 column follower and sink, two samples  215     199       229      202
-total                                  1611    1356      1518     1713
+total                                  1073    923       1082     1056
 ====================================== ======= ========= ======== =========
 
 The reset term is kT/C on the 20 fF photodiode for both resets that a read subtracts, times the
 pixel-to-output gain of 0.79 to 0.84. The other terms come from .noise in the autozero and
 transfer configurations, integrated from 1 MHz, below which DDS cancels, to 10 GHz. The break term
-is the charge held on INN over Cf, taken with the measured (Cin + Cf + Cp)/Cf of 2.19 to 2.23. It
-dominates, and most of it, like most of the transfer term, comes from the cascode bias VCN, which
-reaches the compensation node through the NMOS cascodes. The ADC's own kT/C (59 to 70 uV) and the
-reference buffers' noise are not included. The schematic core gives 1714 uV at typical.
-
-A 1 pF capacitor from VCN to ground was tried once at typical and fast_cold: the total falls to
-1073 uV at typical, but the transfer margin at fast_cold falls from 64.0 to 62.1 degrees and the
-autozero margin from 54.3 to 49.8 degrees. It is not in the design (section 13). The kit's rppd
-resistor makes its full thermal noise in .noise (ratio 1.000 to 4kTR), and the hv switches
-integrate to kT/C on 1 pF within 1%.
+is the charge held on INN over Cf, taken with the measured (Cin + Cf + Cp)/Cf of 2.19 to 2.23, and
+it is the largest. The 1 pF capacitor on VCN (design review R20) halves it: without that capacitor
+the total was 1.61 mV at typical. The ADC's own kT/C (59 to 70 uV) and the reference buffers' noise
+are not included. The schematic core gives 972 uV at typical. The kit's rppd resistor makes its
+full thermal noise in .noise (ratio 1.000 to 4kTR), and the hv switches integrate to kT/C on
+1 pF within 1%.
 
 9 Crossing corners
 ==================
@@ -609,20 +612,15 @@ power only from VDD, VDDPIX and the references; the figures include all of them.
 13 Open items
 =============
 
-The items below are open. Each stands in signoff/pending where a check reads it.
+The items below are open. The first two stand in signoff/pending; the others are reported here.
 
-- The one-device second-stage source (design review R18) is caught by the goal on the model's
-  OTA gain but not by the DC gain row: the slip leaves 72.5 dB at slow_hot, above the 66 dB row. That fault
-  entry is a listed miss.
+- The one-device second-stage source (design review R18) is caught by the project row on the
+  model's OTA gain but not by the DC gain row: the slip leaves 72.5 dB at slow_hot, above the
+  66 dB row. That fault entry is a listed miss.
 - The headroom goal is missed at the ff, 85 C, 1.08 V crossing (section 9), and the crossings
   were run before Cx, the S_AZ dummy and the VCN capacitor took their present values.
-- In the tester's order the test path matches the pixel path within 0.201% at fast_cold, at the
-  0.2% of the specification's row, because the test row's held output moves by about 1 mV with
-  the row before it (section 4.3). The cause is not found.
-- VCN is not decoupled (design review R20), and its noise sets most of the 1.4 to 1.7 mV rms
-  estimate.
 - INN is not shielded from the switch control tracks in the drawn core, which is why the S_AZ
-  dummy is sized for the layout and the schematic reads 8 to 14 mV high in the dark.
+  dummy is sized for the layout and the schematic reads 9 to 15 mV high in the dark.
 - The operating point of the channel decks fails at the slow corners, so they start from
   ngspice's transient fallback and the photodiode starts near 0.4 V instead of its reset level.
-- The settling stretch row (40 ns) is missed at slow_hot (47.9 ns).
+- The settling stretch row (40 ns) is missed at slow_hot (47.4 ns).

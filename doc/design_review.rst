@@ -90,8 +90,8 @@ and R20 in the noise estimate.
        break.
      - Minor
      - Four reported terms.
-     - Noise bench (make noise) at every corner: 1.36 to 1.71 mV rms in all, an estimate from
-       .noise plus kT/C. The term held at the S_AZ break dominates (see R20).
+     - Noise bench (make noise) at every corner: 0.92 to 1.08 mV rms in all, an estimate from
+       .noise plus kT/C. The term held at the S_AZ break is the largest (see R20).
    * - R11
      - About 45 whole-channel runs come near the CI time limit on two cores.
      - Minor
@@ -147,9 +147,9 @@ and R20 in the noise estimate.
        catches it.
      - Minor
      - The planted one-device slip goes into the second-stage composite source.
-     - Fault second_stage_source, planted twice. The goal on the model's OTA gain (at least
-       76 dB) catches it. The dc_gain row does not: the slip leaves 72.5 dB at slow_hot, above the 66 dB
-       row. That entry stays as a listed miss in signoff/pending.
+     - Fault second_stage_source, planted twice. The project row on the model's OTA gain (at
+       least 76 dB) catches it with 72.5 dB at slow_hot. The dc_gain row does not, because the
+       same 72.5 dB is above its 66 dB. That entry stays as a listed miss in signoff/pending.
    * - R19
      - With cascode compensation alone the composite mirror pole (near 130 MHz) and the fold
        nodes sit under the 100 MHz crossover of the beta = 1 loop: autozero margin 14 to 30

@@ -235,6 +235,15 @@ ngspice's integrated noise totals for each device are wrong for the kit's PSP103
 models, which load through OSDI, and some came out above the circuit's own total. The spectral
 densities are right, so the noise bench integrates them itself.
 
+2.12 One schematic offset sample stopped at its initial time point
+------------------------------------------------------------------
+
+In the schematic run for the datasheet's side-by-side table, mismatch sample 3 of the offset bench
+stopped with "timestep too small" at VCM at the transient's initial time point, after the
+operating point had failed. The other 29 samples ran, and all 30 ran on the extracted core in the
+sign-off run. The cause was not investigated; the datasheet gives the schematic sigma over 29
+samples.
+
 3 Logic and flow
 ================
 
@@ -303,3 +312,23 @@ Three attempts were recorded:
 These attempts were on the plain two-stage OTA. The folded-cascode first stage of the reviewed
 architecture (design review, R13 to R18) gives 80.0 dB at slow_hot and 83.9 to 85.1 dB at the other
 corners, so the row and its 76 dB stretch row are met on the schematic.
+
+6 Headroom at the fast, hot, 1.08 V crossing
+=============================================
+
+At ff transistors, 85 C, 1.08 V and 2.97 V (ff_hot_low, `make crossings`) the output-side PMOS
+cascode sits 38 mV and the diode-side NMOS cascode 17 mV short of pinch-off, against the headroom
+goal of 60 mV, while the four sign-off corners keep 62.9 mV or more. The first-stage output D2 sits
+at VDD less the second-stage PMOS's Vsg, which falls at ff and hot, while the mirror node D1 falls
+with the NMOS threshold, so the two drains part by more than the window that the cascodes leave.
+Three attempts were run with ota_dc at the four sign-off corners and ff_hot_low:
+
+1. Second-stage PMOS M6 of 128 um instead of 160 um, to lower D2: ff_hot_low -23.7 mV, but slow_hot
+   falls from 62.9 to 50.3 mV.
+2. M6 of 104 um: ff_hot_low -17.1 mV, slow_hot 34.7 mV.
+3. Mirror devices of 1.5 um instead of 2 um, to raise D1: ff_hot_low unchanged (-38.1 mV), and the
+   sign-off corners fall to 8.7 to 38.3 mV.
+
+Each step that helps the crossing takes the same amount from slow_hot, so the design keeps its
+sizes, and the goal stays missed at that crossing with -38.1 mV. The DC gain there is 71.2 dB,
+above the 66 dB row.

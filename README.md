@@ -46,40 +46,47 @@ fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 
 | figure | limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| settling to 0.5 mV, ns | at most 60 | 38.7 / 36.9 | 39.7 / 38.2 | 47.9 / 46.0 | 32.5 / 30.7 |
-| phase margin, transfer, deg | at least 60 | 69.0 / 72.6 | 71.2 / 75.2 | 73.0 / 76.9 | 64.0 / 67.4 |
+| settling to 0.5 mV, ns | at most 60 | 37.9 / 36.4 | 39.3 / 37.8 | 47.4 / 45.7 | 31.3 / 29.9 |
+| phase margin, transfer, deg | at least 60 | 67.6 / 72.3 | 70.0 / 74.9 | 72.1 / 76.8 | 62.1 / 66.8 |
 | OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 83.9 | 84.7 | 80.0 | 85.1 |
-| nonlinearity, % of 0.5 V | at most 0.1 | 0.0137 / 0.0112 | 0.0058 / 0.0080 | 0.0056 / 0.0073 | 0.0179 / 0.0047 |
-| offset sigma, mV, 30 samples | at most 2 | 0.31 / 0.25 | | | |
-| test-path gain match, % | at most 0.2 | 0.021 / 0.075 | 0.134 / 0.028 | 0.190 / 0.166 | 0.042 / 0.044 |
+| nonlinearity, % of 0.5 V | at most 0.1 | 0.0038 / 0.0085 | 0.0021 / 0.0096 | 0.0027 / 0.0067 | 0.0078 / 0.0074 |
+| offset sigma, mV, 30 samples | at most 2 | 0.35 / 0.29 |  |  |  |
+| test-path gain match, % | at most 0.2 | 0.036 / 0.072 | 0.055 / 0.046 | 0.170 / 0.152 | 0.088 / 0.043 |
 | power, mW | at most 0.9 | 0.826 / 0.821 |  |  |  |
 | DDS gain, PD to output | 0.7 to 1.0 | 0.832 / 0.820 |  |  |  |
-| DDS error, mV | at most 10 | 3.67 / 10.51 | 1.44 / 7.91 | 2.74 / 8.11 | 4.55 / 13.92 |
-| autozero phase margin, deg (goal) | at least 45 | 62.1 / 66.4 | 66.2 / 70.5 | 67.3 / 71.3 | 54.3 / 59.4 |
+| DDS error, mV | at most 10 | 3.47 / 10.64 | 1.43 / 8.02 | 2.69 / 8.26 | 4.80 / 14.07 |
+| model agreement, mV | at most 2 | 0.22 | 0.54 | 0.61 | 0.11 |
+| OTA gain of the model, dB (project row) | at least 76 | 83.9 | 84.7 | 80.0 | 85.1 |
+| autozero phase margin, deg (goal) | at least 45 | 57.9 / 65.0 | 61.8 / 68.7 | 63.6 / 69.8 | 49.8 / 57.8 |
 | least margin to vdsat, mV (goal) | at least 60 | 65.1 | 62.9 | 62.9 | 67.2 |
-| dark read after test row, mV (goal) | at most 10 | 0.58 / 11.70 | 1.09 / 9.18 | 0.77 / 9.85 | 1.20 / 14.71 |
-| dark read after overrange, mV (goal) | at most 10 | 4.85 / 15.88 | 1.91 / 12.07 | 9.76 / 18.50 | 3.44 / 17.04 |
+| dark read after test row, mV (goal) | at most 10 | 0.57 / 11.81 | 1.09 / 9.29 | 0.75 / 9.98 | 1.10 / 14.87 |
+| dark read after overrange, mV (goal) | at most 10 | 4.93 / 16.17 | 1.90 / 12.14 | 9.91 / 18.91 | 3.60 / 17.39 |
 | reset feedthrough, mV (goal) | at most 30 | 18.7 | 17.4 | 17.9 | 19.9 |
 | level shifter delay, ns (goal) | at most 2 | 0.82 | 1.13 | 1.30 | 0.58 |
 
 The S_AZ dummy is sized for the drawn core, where INN's wiring shifts the residue of S_AZ by about
--12 mV (Design failures, section 1.12). The schematic therefore reads 8 to 14 mV high in the dark
-and misses the DDS error row and the dark-read goals; the rows are judged on the extracted core.
-The sequencer rows are met as before (0 bench failures, 0 unknown outputs after reset, slack
-0.328 ns slow and 0.081 ns fast, 0 routing violations). The real-number model is not built, so
-model agreement is open. The settling stretch row of 40 ns is missed at slow_hot (47.9 ns); the
-DC gain stretch row of 76 dB is met (80.0 dB at slow_hot).
+-12 mV (Design failures, section 1.12). The schematic therefore reads 9 to 15 mV high in the dark and misses
+the DDS error row and the dark-read goals; the rows are judged on the extracted core. The
+sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.328 ns slow and
+0.081 ns fast, 0 routing violations). The settling stretch row of 40 ns is missed at slow_hot
+(47.4 ns); the DC gain stretch row of 76 dB is met (80.0 dB at slow_hot).
+
+The real-number model of the channel (`model/channel_model.sv`) takes its parameters from block
+runs that its bench makes at each corner, and gives the held output of a full-scale read within
+0.22, 0.54, 0.61 and 0.11 mV of the transistors at the four corners. The sequencer's
+self-checking bench drives it and checks the held output of every judged row. The datasheet gives
+the model's parameters, the pixel ramps, the tester's sequence, the split-length study and the
+noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C).
 
 The sampling core passes its own sign-off, `signoff run signoff/sc_core.toml`: zero DRC errors,
-an LVS match, and a transfer phase margin of 69.0, 71.2, 73.0 and 64.0 degrees at the four corners
+an LVS match, and a transfer phase margin of 67.6, 70.0, 72.1 and 62.1 degrees at the four corners
 on the extracted netlist. Its area is 21,753 um2.
 
 ![Sampling core layout](doc/plots/sc_core_layout.png)
 
-The read below is the channel bench at typical from the first cut, on the schematic of the plain
-two-stage OTA; it is kept for the shape of the waveform. The photodiode is exposed before the row,
-sampled in SHS (S_AZ opens at 345 ns), reset at 365 ns, and the transfer from 425 ns carries the
-column's reset-signal difference onto the held output.
+The read below is the channel bench at typical from the sign-off run, on the drawn core. The
+photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns), reset at 365 ns, and
+the transfer from 425 ns carries the column's reset-signal difference onto the held output.
 
 ![Full-scale read at typical](doc/plots/channel_read.png)
 
@@ -102,10 +109,24 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | what CI runs: the build, the tcltest cases and `signoff run` on every configuration in `signoff/`, then the open items |
 
 `make sim BENCH=name CORNER=corner` runs one bench at one corner, `make column-settle` repeats the
-column run at slow_hot, `make sequencer` runs the logic bench and reset test alone, and
-`make plots` redraws the figure above from the last channel run (it needs gnuplot). `make layout`
+column run at slow_hot and `make sequencer` runs the logic bench and reset test alone. `make layout`
 draws the sampling core in Magic into `build/layout/sc_core.gds`, and `make layout-plot` redraws
-`doc/plots/sc_core_layout.png` from it in KLayout.
+`doc/plots/sc_core_layout.png` from it in KLayout. The targets below run outside CI and record
+what the datasheet gives, failures included.
+
+| command | what it runs |
+|---|---|
+| `make model` | the model bench at the four corners |
+| `make model-params` | the model bench at typical, rewriting `model/typical.params` for the sequencer bench |
+| `make model-linearity` | fine linearity from the model, 61 levels a corner |
+| `make ramps` | the whole channel over five pixel levels at the four corners |
+| `make test-sequence` | the tester's sequence at the four corners |
+| `make splitlength`, `make noise` | the split-length study and the noise estimate |
+| `make crossings` | the short benches at the four crossing corners |
+| `make plot-runs`, `make plots` | the runs behind the datasheet's plots, and the plots from them |
+
+`make plots` needs matplotlib (`python3 -m pip install matplotlib`); nothing else in the project
+uses it.
 
 ## 3 Contents
 
@@ -116,7 +137,8 @@ The repository is arranged as below.
 | `xschem/` | leaf cells: pixel3t, test_mux, col_sink, bias_tree, ota2s, hv_tgate, hv_tgate_dummy, hv_switch, level_shifter, phase_driver |
 | `spice/` | sc_core, channel and the sequencer's co-simulation wrapper |
 | `rtl/` | column_sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks and the Tcl measurement scripts |
+| `model/` | the real-number channel model, its read testbench, its typical parameters and the fine-linearity script |
+| `benches/` | ngspice decks and the Tcl measurement scripts; `benches/model/` holds the model bench's block decks |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, the sequencer benches and the planted faults |
 | `layout/` | the Magic script that draws sc_core |
 | `flow/sequencer/` | the sequencer through the kit's stock OpenROAD flow |
@@ -130,14 +152,18 @@ sequencer from source, runs the tcltest cases of every measurement script and th
 on each configuration in `signoff/`. `signoff/sc_core.toml` checks the drawn core alone (DRC, LVS,
 extraction and the transfer phase margin at every corner) with one planted fault, a Cf unit left
 unconnected, which LVS must catch. `signoff/wenra.toml` simulates each bench at the four corners
-with the extracted core in place, the offset bench over 30 fixed-seed mismatch samples, the
-sequencer's logic bench, reset test and flow, and two planted faults: Cc landed on the NMOS
-cascode's drain instead of its source, in the schematic and the layout alike, must fail the phase
-margin, and S_AZ released after S_REF must fail the logic bench. Its wall time on 8 cores was
-1116 s (about 19 minutes, of which `signoff run signoff/wenra.toml` took 17) on a clean clone
-with an empty HOME.
+with the extracted core in place, the offset bench over 30 fixed-seed mismatch samples, the model
+bench, the sequencer's logic bench around the model, its reset test and flow, and four planted
+faults. Cc landed on the NMOS cascode's drain instead of its source, in the schematic and the
+layout alike, must fail the phase margin, and S_AZ released after S_REF must fail the logic bench.
+The second-stage source built from one device is planted twice: the project row on the model's
+OTA gain catches it (72.5 dB at slow_hot against 76 dB), and the DC gain row does not, because
+72.5 dB is above its 66 dB; that entry is a listed miss in `signoff/pending`. signoff takes a
+planted fault on a check such as a spec row, not on a goal, so the bound on the model's OTA gain
+is a project row. The wall time of `.ci/run` on 8 cores was 1649 s (27.5 minutes, of which the
+spec runs took 17 and the planted faults 9) on a clean clone with an empty HOME.
 
-The output offset of the 30 samples has a mean of +0.30 mV and a sigma of 0.31 mV on the extracted
+The output offset of the 30 samples has a mean of +0.16 mV and a sigma of 0.35 mV on the extracted
 core; the offset bench drives the switches through the same phase drivers and level shifters as
 the channel. The channel, offset, test-path, overrange and linearity decks reach their operating
 point only through ngspice's transient fallback, which signoff notes; each starts with a priming
