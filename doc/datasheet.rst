@@ -244,8 +244,9 @@ Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical 
 4.1 Main curves
 ---------------
 
-The curves below come from `make plot-runs`, which runs each bench with `signoff sim` on the drawn
-sampling core unless stated, and `make plots`, which draws them.
+The curves below are drawn by the generators beside them in doc/plots from the bench records of
+the sign-off run of section 4 (each generator takes a run folder; `make plot-runs` makes such
+folders and `make plots` draws from them).
 
 .. figure:: plots/channel_read.png
 
@@ -535,35 +536,36 @@ full thermal noise in .noise (ratio 1.000 to 4kTR), and the hv switches integrat
 ==================
 
 Each block's shortest bench was run once at the crossings that the supply and temperature ranges
-allow (`make crossings`, schematic netlists, before the core was drawn into the benches, with Cx
-at 12 x 12 um and the S_AZ dummy at 7 um; both changed afterwards and the crossings were not run
-again). The
-offset figure is one run without mismatch. The crossings are ff at 85 C with 1.08 V and 2.97 V
-(ff_hot_low), ss at -20 C with 1.08 V and 3.63 V (ss_cold_pixel_high), ss at 85 C with bcs
-passives (ss_bcs) and ff at -20 C with wcs passives (ff_wcs).
+allow (`make crossings`, 2026-12-23, commit 5d687c7, drawn sampling core). The offset figure is
+one run without mismatch. The crossings are ff at 85 C with 1.08 V and 2.97 V (ff_hot_low), ss at
+-20 C with 1.08 V and 3.63 V (ss_cold_pixel_high), ss at 85 C with bcs passives (ss_bcs) and ff at
+-20 C with wcs passives (ff_wcs).
 
 =========================== ========== ================== ======== ======== ==============
 Figure                      ff_hot_low ss_cold_pixel_high ss_bcs   ff_wcs   Limit or goal
 =========================== ========== ================== ======== ======== ==============
 OTA DC gain, dB             71.2       84.6               79.9     85.1     at least 66
 least margin to vdsat, mV   -38.1      62.9               62.8     67.2     at least 60
-transfer phase margin, deg  70.2       74.9               71.5     73.5     at least 60
-autozero phase margin, deg  55.2       64.2               57.0     61.7     at least 45
-nonlinearity, %             0.0099     0.0181             0.0129   0.0067   at most 0.1
-offset, one run, mV         5.47       -3.65              5.43     0.28     (sigma judged)
-gain match, %               0.127      0.022              0.136    0.049    at most 0.2
-dark read after test, mV    6.06       3.51               6.13     0.23     at most 10
-settling, ns                38.2       37.2               40.7     34.4     at most 60
-DDS error, mV               3.66       4.29               3.90     0.74     at most 10
-power, mW                   0.744      0.824              0.724    0.925    (typical only)
+transfer phase margin, deg  64.5       69.7               66.3     68.5     at least 60
+autozero phase margin, deg  51.7       62.5               54.4     60.8     at least 45
+nonlinearity, %             0.0130     0.0056             0.0035   0.0025   at most 0.1
+offset, one run, mV         2.39       -4.91              0.97     -0.33    (sigma judged)
+gain match, %               0.165      0.079              0.162    0.041    at most 0.2
+dark read after test, mV    2.53       4.72               1.72     0.28     at most 10
+settling, ns                39.6       37.9               41.9     35.1     at most 60
+DDS error, mV               5.14       1.64               4.29     2.72     at most 10
+power, mW                   0.748      0.827              0.720    0.931    (typical only)
 reset feedthrough, mV       21.1       16.3               17.9     19.9     at most 30
 level shifter delay, ns     0.91       1.16               1.30     0.58     at most 2
 =========================== ========== ================== ======== ======== ==============
 
 Every block works at every crossing. The headroom goal is missed at ff_hot_low, where the PMOS
-output-side cascode sits 38 mV and the NMOS diode-side cascode 17 mV short of pinch-off, because
-the replica cascode legs are centred on the four sign-off corners. The gain there still meets the
-66 dB row, and the case is listed as open.
+output-side cascode sits 38 mV and the NMOS diode-side cascode 17 mV short of pinch-off. The
+first-stage output follows the second-stage PMOS and the mirror node the NMOS threshold, and three
+recorded resizings (Design failures, section 6) each took from slow_hot what they gave there, so
+the case is listed as open. The gain there still meets the 66 dB row. make crossings exits 1,
+because the power row, which the specification sets at typical alone, is judged at every crossing
+and ff_wcs draws 0.931 mW.
 
 10 Pixel
 ========
@@ -617,8 +619,8 @@ The items below are open. The first two stand in signoff/pending; the others are
 - The one-device second-stage source (design review R18) is caught by the project row on the
   model's OTA gain but not by the DC gain row: the slip leaves 72.5 dB at slow_hot, above the
   66 dB row. That fault entry is a listed miss.
-- The headroom goal is missed at the ff, 85 C, 1.08 V crossing (section 9), and the crossings
-  were run before Cx, the S_AZ dummy and the VCN capacitor took their present values.
+- The headroom goal is missed at the ff, 85 C, 1.08 V crossing with -38.1 mV (section 9), after
+  three recorded attempts.
 - INN is not shielded from the switch control tracks in the drawn core, which is why the S_AZ
   dummy is sized for the layout and the schematic reads 9 to 15 mV high in the dark.
 - The operating point of the channel decks fails at the slow corners, so they start from

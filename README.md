@@ -34,11 +34,14 @@ devices in series acting as one device of three times the length.
 
 The table below gives each figure of the specification and each project goal at the four corners.
 The first number comes from `signoff run signoff/wenra.toml` (the run that `make test` makes, here
-on 2026-12-23), in which the sampling core is its extracted layout and the other blocks are their
+in `.ci/run` on 2026-12-23 at commit 5d687c7), in which the sampling core is its extracted layout and the other blocks are their
 schematics. The second number, where the layout touches the figure, comes from the same benches
 with every block as schematic (`signoff sim signoff/wenra.toml channel ota_loop linearity offset
-testpath overrange --schematic`). The DC gain, headroom, feedthrough and shifter figures come
-from benches that hold no part of the drawn core, so they have one number. Note that signoff
+testpath overrange --schematic`). The DC gain, headroom, feedthrough, shifter and model OTA gain
+figures come from benches or block runs that hold no part of the drawn core, so they have one
+number; the model agreement compares the model with a read of the drawn core. The schematic
+offset sigma is over 29 samples, because one schematic sample stopped at its initial time point
+(Design failures, section 2.12). Note that signoff
 labels every row of this configuration "on the schematic"; its run folders show the extracted
 sc_core netlist in every bench that includes the core. Corners are typical (tt, 1.2 V and 3.3 V,
 27 C), slow_cold (ss, 1.08 V and 2.97 V, -20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and
@@ -65,8 +68,8 @@ fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 | level shifter delay, ns (goal) | at most 2 | 0.82 | 1.13 | 1.30 | 0.58 |
 
 The S_AZ dummy is sized for the drawn core, where INN's wiring shifts the residue of S_AZ by about
--12 mV (Design failures, section 1.12). The schematic therefore reads 9 to 15 mV high in the dark and misses
-the DDS error row and the dark-read goals; the rows are judged on the extracted core. The
+-12 mV (Design failures, section 1.12). The schematic therefore reads 9 to 15 mV high in the dark
+and misses the DDS error row and the dark-read goals; the rows are judged on the extracted core. The
 sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.328 ns slow and
 0.081 ns fast, 0 routing violations). The settling stretch row of 40 ns is missed at slow_hot
 (47.4 ns); the DC gain stretch row of 76 dB is met (80.0 dB at slow_hot).
@@ -170,8 +173,9 @@ point only through ngspice's transient fallback, which signoff notes; each start
 row, and the judged rows come after it.
 
 Every block's shortest bench was run once outside CI at the four crossing corners (`make
-crossings`, schematic netlists). Every block works there; the results are in the datasheet,
-section 4.1. The headroom goal is missed at ff with 85 C and 1.08 V, which is listed as open.
+crossings`, drawn core). Every block works there; the results are in the datasheet, section 9.
+The headroom goal is missed at ff with 85 C and 1.08 V (-38.1 mV), which stays open after three
+recorded attempts (Design failures, section 6).
 
 The bench photodiode is the area part of the kit's dantenna junction plus a capacitor, 20 fF at
 the reset level. The kit card's breakdown terms are left out because they leak up to 0.86 nA at
