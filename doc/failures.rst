@@ -332,3 +332,11 @@ Three attempts were run with ota_dc at the four sign-off corners and ff_hot_low:
 Each step that helps the crossing takes the same amount from slow_hot, so the design keeps its
 sizes, and the goal stays missed at that crossing with -38.1 mV. The DC gain there is 71.2 dB,
 above the 66 dB row.
+
+7 CI time over 30 minutes
+=========================
+
+A second clean-clone run of .ci/run on the same design took 1969 s against 1649 s for the first,
+with the model bench's four corners in the fault stage taking about 6 minutes of it. The model
+bench's two transients now step at 100 ps instead of 20 ps; its held outputs move by 0.01 mV and
+the bench takes 2.0 instead of 5 minutes a corner.

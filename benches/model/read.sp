@@ -25,8 +25,10 @@ cadc     out vss 1p
 
 .control
 set num_threads=1
+* Only settled outputs are read here: a 100 ps step moves them by 0.01 mV
+* against 20 ps and takes a third of the time.
 save clk hold out pd vref_out xchannel.column xchannel.d_az xchannel.d_col
-tran 20p 520n
+tran 100p 520n
 
 let az = v(xchannel.d_az)
 let col = v(xchannel.d_col)

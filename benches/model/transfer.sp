@@ -47,8 +47,10 @@ cadc     out vss 1p
 
 .control
 set num_threads=1
+* Only settled outputs are read here: a 100 ps step moves them by 0.01 mV
+* against 20 ps and takes a third of the time.
 save clk hold out column vref_out d_az d_col
-tran 20p 770n
+tran 100p 770n
 
 let az = v(d_az)
 let col = v(d_col)
