@@ -30,7 +30,7 @@ against noise and the output's swing.
 The sampling core (the OTA, Cin, Cf, Cx and the switches) is drawn in Magic and every figure of
 the channel comes from its extracted netlist. The rest of the channel is simulated from its
 schematics. A real-number SystemVerilog model of the channel (section 6) takes its parameters from
-block runs at each corner and gives the held output within 0.61 mV of the transistors.
+block runs at each corner and gives the held output within 0.60 mV of the transistors.
 
 2 Pins
 ======
@@ -106,7 +106,7 @@ defined level when pixel mode returns.
 
 The table below gives every row of the specification and every project goal at the four
 corners. The first number is from the extracted sampling core with the other blocks as schematics
-(`signoff run signoff/wenra.toml` in `.ci/run`, 2026-12-23, commit 5d687c7); the second, where the drawn core enters the
+(`signoff run signoff/wenra.toml` in `.ci/run`, 2026-12-23, commit 56cce6a); the second, where the drawn core enters the
 bench, is from the same benches on the schematic alone (`signoff sim ... --schematic`). The S_AZ
 dummy is sized for the drawn core, so the schematic reads 9 to 15 mV high in the dark. Model
 agreement compares the model with a read of the drawn core (section 6).
@@ -179,7 +179,7 @@ agreement compares the model with a read of the drawn core (section 6).
      - at most 2
      - 0.22
      - 0.54
-     - 0.61
+     - 0.60
      - 0.11
    * - OTA gain of the model, dB (project row)
      - at least 76
@@ -434,10 +434,10 @@ feedback factor beta                0.4535    0.4572    0.4565    0.4497
 OTA gain at 0.3 V / 0.8 V, dB       83.9/84.1 87.0/84.7 80.9/80.0 85.1/86.1
 transfer / autozero crossover, MHz  47.7/68.5 48.4/68.2 36.4/49.6 61.7/92.0
 slew rate rising / falling, V/us    107/68    94/59     92/61     120/75
-offset, mV                          0.23      -1.33     0.03      0.92
-held output, transistors, V         0.31367   0.32114   0.33388   0.30545
-held output, model, V               0.31345   0.32060   0.33327   0.30535
-agreement, mV (at most 2)           0.22      0.54      0.61      0.11
+offset, mV                          0.25      -1.33     0.05      0.92
+held output, transistors, V         0.31368   0.32114   0.33390   0.30546
+held output, model, V               0.31346   0.32060   0.33329   0.30535
+agreement, mV (at most 2)           0.22      0.54      0.60      0.11
 =================================== ========= ========= ========= =========
 
 Cin/Cf is 0.6 to 0.8% below one on the drawn core, where the few fF between OUT and INN (Design
@@ -510,7 +510,8 @@ from nominal by up to 13%.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of a
 read is an estimate from .noise plus kT/C terms. The table below gives the four terms and their
-root-sum-square at the held output (`make noise`, 2026-12-23, drawn sampling core).
+root-sum-square at the held output (`make noise`, 2026-12-23, commit 5d687c7, drawn sampling
+core).
 
 ====================================== ======= ========= ======== =========
 Term, uV rms                           typical slow_cold slow_hot fast_cold

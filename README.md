@@ -34,7 +34,7 @@ devices in series acting as one device of three times the length.
 
 The table below gives each figure of the specification and each project goal at the four corners.
 The first number comes from `signoff run signoff/wenra.toml` (the run that `make test` makes, here
-in `.ci/run` on 2026-12-23 at commit 5d687c7), in which the sampling core is its extracted layout and the other blocks are their
+in `.ci/run` on 2026-12-23 at commit 56cce6a), in which the sampling core is its extracted layout and the other blocks are their
 schematics. The second number, where the layout touches the figure, comes from the same benches
 with every block as schematic (`signoff sim signoff/wenra.toml channel ota_loop linearity offset
 testpath overrange --schematic`). The DC gain, headroom, feedthrough, shifter and model OTA gain
@@ -58,7 +58,7 @@ fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 | power, mW | at most 0.9 | 0.826 / 0.821 |  |  |  |
 | DDS gain, PD to output | 0.7 to 1.0 | 0.832 / 0.820 |  |  |  |
 | DDS error, mV | at most 10 | 3.47 / 10.64 | 1.43 / 8.02 | 2.69 / 8.26 | 4.80 / 14.07 |
-| model agreement, mV | at most 2 | 0.22 | 0.54 | 0.61 | 0.11 |
+| model agreement, mV | at most 2 | 0.22 | 0.54 | 0.60 | 0.11 |
 | OTA gain of the model, dB (project row) | at least 76 | 83.9 | 84.7 | 80.0 | 85.1 |
 | autozero phase margin, deg (goal) | at least 45 | 57.9 / 65.0 | 61.8 / 68.7 | 63.6 / 69.8 | 49.8 / 57.8 |
 | least margin to vdsat, mV (goal) | at least 60 | 65.1 | 62.9 | 62.9 | 67.2 |
@@ -76,7 +76,7 @@ sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0
 
 The real-number model of the channel (`model/channel_model.sv`) takes its parameters from block
 runs that its bench makes at each corner, and gives the held output of a full-scale read within
-0.22, 0.54, 0.61 and 0.11 mV of the transistors at the four corners. The sequencer's
+0.22, 0.54, 0.60 and 0.11 mV of the transistors at the four corners. The sequencer's
 self-checking bench drives it and checks the held output of every judged row. The datasheet gives
 the model's parameters, the pixel ramps, the tester's sequence, the split-length study and the
 noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C).
@@ -163,8 +163,10 @@ The second-stage source built from one device is planted twice: the project row 
 OTA gain catches it (72.5 dB at slow_hot against 76 dB), and the DC gain row does not, because
 72.5 dB is above its 66 dB; that entry is a listed miss in `signoff/pending`. signoff takes a
 planted fault on a check such as a spec row, not on a goal, so the bound on the model's OTA gain
-is a project row. The wall time of `.ci/run` on 8 cores was 1649 s (27.5 minutes, of which the
-spec runs took 17 and the planted faults 9) on a clean clone with an empty HOME.
+is a project row. The wall time of `.ci/run` on 8 cores was 1259 s (21 minutes, of which the
+spec runs took 16.5 and the planted faults 4) on a clean clone with an empty HOME. Two earlier
+runs, before the model bench's transients stepped at 100 ps, took 1649 s and 1969 s (Design
+failures, section 7).
 
 The output offset of the 30 samples has a mean of +0.16 mV and a sigma of 0.35 mV on the extracted
 core; the offset bench drives the switches through the same phase drivers and level shifters as
