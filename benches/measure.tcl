@@ -244,13 +244,9 @@ proc measure::quadratic_fit {xs ys x0} {
 
 # Largest distance from the least-squares line, in percent of full_scale.
 proc measure::nonlinearity_pct {xs ys full_scale} {
-    lassign [line_fit $xs $ys] slope intercept
     set worst 0.0
-    foreach x $xs y $ys {
-        set error [expr {abs($y - ($slope * $x + $intercept))}]
-        if {$error > $worst} {
-            set worst $error
-        }
+    foreach error [residuals $xs $ys] {
+        set worst [expr {max($worst, abs($error))}]
     }
     return [expr {100.0 * $worst / $full_scale}]
 }

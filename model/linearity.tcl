@@ -52,12 +52,11 @@ for {set index 0} {$index < $levels} {incr index} {
 # Line fit and table
 # ----------------------------------------------------------------------------
 
-lassign [measure::line_fit $swings $held] slope intercept
+lassign [measure::line_fit $swings $held] slope
 set channel [open $table w]
 puts $channel [format "%-10s %-10s %-12s" swing_v held_v residual_mv]
-foreach swing $swings value $held {
-    puts $channel [format "%-10.4f %-10.6f %-12.4f" $swing $value \
-        [expr {($value - ($slope * $swing + $intercept)) * 1e3}]]
+foreach swing $swings value $held residual [measure::residuals $swings $held] {
+    puts $channel [format "%-10.4f %-10.6f %-12.4f" $swing $value [expr {$residual * 1e3}]]
 }
 close $channel
 
