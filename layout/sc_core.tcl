@@ -176,7 +176,7 @@ set y [line $y {
 
 # PMOS sources interdigitated by drain pairs, A B A B B A
 set y [line $y {
-    {sg13_lv_pmos 8 0.5 {VDD VDD F1 VDD F2 VDD F1 VDD F2 VDD F2 VDD F1 VDD VDD}
+    {sg13_lv_pmos 9.15 0.5 {VDD VDD F1 VDD F2 VDD F1 VDD F2 VDD F2 VDD F1 VDD VDD}
                         {VDD VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VDD}  VDD}
 }]
 
@@ -191,8 +191,8 @@ set y [line $y [list \
 
 # tail, and the input pair as A A B B B B A A
 set y [line $y {
-    {sg13_lv_nmos 4 1 {VSS VSS TAIL VSS TAIL VSS TAIL VSS TAIL TAIL}
-                      {VSS VBN VBN VBN VBN VBN VBN VBN TAIL}            VSS}
+    {sg13_lv_nmos 4 1 {VSS VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL TAIL}
+                      {VSS VBN VBN VBN VBN VBN VBN VBN VBN VBN TAIL}    VSS}
     {sg13_lv_nmos 5 1 {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL}
                       {TAIL INN INN VCM VCM VCM VCM INN INN TAIL}       VSS}
 }]
@@ -305,8 +305,8 @@ proc mim {x y size top bottom} {
     topvia [expr {$edge - 2.75}] $yt
     lappend ::plates [list $top $yt [expr {$edge - 2.75}]]
 }
-mim [expr {$xa + $pitchx}] [expr {$ya - 17.0}] 16.3 CMP OUT
-mim [expr {$xa + $pitchx}] [expr {$ya - 35.0}] 14.0 CXP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya - 18.1}] 18.5 CMP OUT
+mim [expr {$xa + $pitchx}] [expr {$ya - 37.0}] 14.0 CXP OUT
 
 # ----------------------------------------------------------------------------
 # Spines and ports

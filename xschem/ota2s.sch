@@ -30,19 +30,19 @@ C {lab_pin.sym} 800 -80 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 840 -50 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 840 -80 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {matches M1} 910 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -80 0 0 {name=M5 l=1u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -80 0 0 {name=M5 l=1u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -110 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1320 -80 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1360 -50 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -80 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {seven 5 uA tail units, 35 uA} 1430 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -80 0 0 {name=MP1 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nine 5 uA tail units, 45 uA, with Cc for the crossover} 1430 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -80 0 0 {name=MP1 l=0.5u w=54.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -110 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1840 -80 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1880 -50 0 1 {name=l15 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1880 -80 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {folded source, 35 uA, six VBP replica units} 1950 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 140 0 0 {name=MP2 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folded source, 40 uA, keeps 17.5 uA in the cascodes} 1950 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 140 0 0 {name=MP2 l=0.5u w=54.9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 110 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 140 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 170 0 1 {name=l19 sig_type=std_logic lab=F2}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 1840 3220 0 0 {name=l254 sig_type=std_logic lab=VBN_C}
 C {lab_pin.sym} 1880 3250 0 1 {name=l255 sig_type=std_logic lab=S16_2}
 C {lab_pin.sym} 1880 3220 0 1 {name=l256 sig_type=std_logic lab=VSS}
 T {same stack} 1950 3200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 3440 0 0 {name=CC model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3440 0 0 {name=CC model=cap_cmim w=18.5u l=18.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 3410 0 1 {name=l257 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 300 3470 0 1 {name=l258 sig_type=std_logic lab=OUT}
-T {cascode compensation into the NMOS cascode source} 390 3420 0 0 0.2 0.2 {}
+T {cascode compensation into the NMOS cascode source, scaled with the tail so that p2 rises} 390 3420 0 0 0.2 0.2 {}
