@@ -204,6 +204,26 @@ C {lab_pin.sym} 1320 1460 0 0 {name=l122 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1360 1490 0 1 {name=l123 sig_type=std_logic lab=ZT2}
 C {lab_pin.sym} 1360 1460 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {same stack} 1430 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 1460 0 0 {name=MR6 l=0.35u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 1430 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 1460 0 0 {name=l126 sig_type=std_logic lab=XD}
+C {lab_pin.sym} 1880 1490 0 1 {name=l127 sig_type=std_logic lab=XD}
+C {lab_pin.sym} 1880 1460 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {M6 replica at half its density, XD sits just above D2} 1950 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1700 0 0 {name=MRD l=0.35u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 1670 0 1 {name=l129 sig_type=std_logic lab=XD}
+C {lab_pin.sym} 800 1700 0 0 {name=l130 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 840 1730 0 1 {name=l131 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 840 1700 0 1 {name=l132 sig_type=std_logic lab=VDD}
+T {two MPC2 copies at low density. Beside MRC this
+diode lifts VCP only when D2 rides high (ff, hot, 1.08 V),
+so the room under D2 is shared by MP2 and MPC2} 910 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1700 0 0 {name=MLD l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 1670 0 1 {name=l133 sig_type=std_logic lab=XD}
+C {lab_pin.sym} 1320 1700 0 0 {name=l134 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1360 1730 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 1700 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {5 uA for XD, tail unit} 1430 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CVCN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1670 0 1 {name=l200 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 300 1730 0 1 {name=l201 sig_type=std_logic lab=VSS}
