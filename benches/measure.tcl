@@ -312,6 +312,72 @@ proc measure::run_dir {} {
 }
 
 # ----------------------------------------------------------------------------
+# Model parameter files
+# ----------------------------------------------------------------------------
+
+# A parameter file as a dict. Every name in names must be there once, with a
+# number, and no other name may be.
+proc measure::read_params {path names} {
+    if {![file readable $path]} {
+        error "no parameter file at $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set params [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2} {
+            error "$path line $number: '$line' is not a name and a value"
+        }
+        lassign $line name value
+        if {$name ni $names} {
+            error "$path line $number: unknown parameter $name"
+        }
+        if {[dict exists $params $name]} {
+            error "$path line $number: $name given twice"
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            error "$path line $number: '$value' is not a number"
+        }
+        dict set params $name $value
+    }
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            error "$path has no $name"
+        }
+    }
+    return $params
+}
+
+# Largest distance of fresh from committed parameters, in units of each
+# parameter's tolerance, and the parameter that sets it.
+proc measure::params_drift {fresh committed tolerances} {
+    set worst -1.0
+    set worst_name ""
+    dict for {name tolerance} $tolerances {
+        foreach {label params} [list fresh $fresh committed $committed] {
+            if {![dict exists $params $name]} {
+                error "measure: $label parameters have no $name"
+            }
+        }
+        set drift [expr {abs([dict get $fresh $name] - [dict get $committed $name]) / $tolerance}]
+        if {$drift > $worst} {
+            set worst $drift
+            set worst_name $name
+        }
+    }
+    if {$worst_name eq ""} {
+        error "measure: no tolerances given"
+    }
+    return [list $worst $worst_name]
+}
+
+# ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 

@@ -39,6 +39,38 @@ proc read_file {path} {
     return $text
 }
 
+# ----------------------------------------------------------------------------
+# Committed typical parameters
+# ----------------------------------------------------------------------------
+# The sequencer's bench reads model/typical.params, so at typical the fresh
+# parameters are held against it. Each tolerance moves a settled read by
+# about 0.5 mV, a quarter of the agreement limit, or is a loose bound where
+# the parameter hardly reaches a settled read (loop gain, speed).
+
+set tolerances {
+    follower_ref_v         1e-6
+    follower_col_v         5e-3
+    follower_gain          8e-4
+    follower_slope_per_v   2e-3
+    charge_ratio           1e-3
+    feedback_factor        0.02
+    ota_gain_low_db        1.0
+    ota_gain_high_db       1.0
+    crossover_mhz          2.5
+    crossover_az_mhz       3.5
+    slew_rise_v_per_us     5.0
+    slew_fall_v_per_us     5.0
+    offset_mv              0.5
+}
+set typical [expr {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "typical"}]
+if {$typical} {
+    if {[catch {measure::read_params [file join $root model typical.params] \
+            [dict keys $tolerances]} committed]} {
+        puts "model: $committed"
+        exit 1
+    }
+}
+
 # The sequencer's d_cosim path names $ROOT, which ngspice does not expand.
 write_file [file join $folder sequencer.spice] \
     [string map [list {$ROOT} $root] [read_file [file join $root spice sequencer.spice]]]
@@ -200,7 +232,7 @@ set held_transistor [measure::value_at $times [measure::column $table out] [dict
 set parameters [file join $folder model.params]
 set channel [open $parameters w]
 puts $channel "# written by the model bench at corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unknown}}]"
-foreach {name value} [list \
+set fresh [list \
     follower_ref_v       $pd_centre \
     follower_col_v       $follower_col \
     follower_gain        $follower_gain \
@@ -213,7 +245,8 @@ foreach {name value} [list \
     crossover_az_mhz     $crossover_az \
     slew_rise_v_per_us   $slew_rise \
     slew_fall_v_per_us   $slew_fall \
-    offset_mv            [expr {$offset * 1e3}]] {
+    offset_mv            [expr {$offset * 1e3}]]
+foreach {name value} $fresh {
     puts $channel [format "%-22s %.9g" $name $value]
 }
 close $channel
@@ -256,3 +289,9 @@ measure::report held_transistor_v    $held_transistor
 measure::report held_model_v         $held_model
 measure::report ota_gain_db          $ota_gain_db
 measure::report agree_mv             [expr {abs($held_model - $held_transistor) * 1e3}]
+
+if {$typical} {
+    lassign [measure::params_drift $fresh $committed $tolerances] drift name
+    puts "model: largest drift from model/typical.params is in $name"
+    measure::report params_drift $drift
+}

@@ -14,6 +14,7 @@
 .param row = 250n  cycle = 5n  start = 15n  edge = 100p
 
 vaz      az_src    0 pulse(0 {vdd} {start+5*cycle}  {edge} {edge} {11*cycle} {row})
+vcx      cx_src    0 pulse(0 {vdd} {start+5*cycle}  {edge} {edge} {12*cycle} {row})
 vref     ref_src   0 pulse(0 {vdd} {start+6*cycle}  {edge} {edge} {11*cycle} {row})
 vfb      fb_src    0 pulse(0 {vdd} {start+18*cycle} {edge} {edge} {32*cycle} {row})
 vcol     col_src   0 pulse(0 {vdd} {start+32*cycle} {edge} {edge} {37*cycle} {row})
@@ -22,6 +23,7 @@ vhi      hi_src    0 pulse(0 {vdd} {start+22*cycle} {edge} {edge} {30*cycle} {ro
 vrep     rep_src   0 {vdd}
 
 raz      az_src   d_az   1k
+rcx      cx_src   d_cx   1k
 rref     ref_src  d_ref  1k
 rfb      fb_src   d_fb   1k
 rcol     col_src  d_col  1k
@@ -30,6 +32,7 @@ rhi      hi_src   d_hi   1k
 rrep     rep_src  d_rep  1k
 
 xdrv_az  d_az  in_az  inb_az  vdd vss phase_driver
+xdrv_cx  d_cx  in_cx  inb_cx  vdd vss phase_driver
 xdrv_ref d_ref in_ref inb_ref vdd vss phase_driver
 xdrv_fb  d_fb  in_fb  inb_fb  vdd vss phase_driver
 xdrv_col d_col in_col inb_col vdd vss phase_driver
@@ -38,6 +41,7 @@ xdrv_hi  d_hi  in_hi  inb_hi  vdd vss phase_driver
 xdrv_rep d_rep in_rep inb_rep vdd vss phase_driver
 
 xls_az   in_az  inb_az  az      az_b     vddpix vdd vss level_shifter
+xls_cx   in_cx  inb_cx  cx      cx_b     vddpix vdd vss level_shifter
 xls_ref  in_ref inb_ref ref     ref_b    vddpix vdd vss level_shifter
 xls_fb   in_fb  inb_fb  fb      fb_b     vddpix vdd vss level_shifter
 xls_col  in_col inb_col col     col_b    vddpix vdd vss level_shifter
@@ -53,7 +57,7 @@ xreplica vth vth lvl_hi lvl_hi_b lvl_lo lvl_lo_b rep_sel column vddpix vss test_
 xsink    column vb_col vss col_sink
 xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
 cwire    column vss 2p
-xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col ref ref_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
+xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
 .control

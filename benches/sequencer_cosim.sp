@@ -32,9 +32,10 @@ cmode     test_mode 0 5f
 * ----------------------------------------------------------------------------
 * Each control is loaded with about one phase driver input.
 
-xseq clk rst_n test_mode az ref fb col pix_rst pix_sel rep_sel lvl_hi lvl_lo
+xseq clk rst_n test_mode cx az ref fb col pix_rst pix_sel rep_sel lvl_hi lvl_lo
 + hold vdd 0 sequencer
 
+ccx       cx        0 10f
 caz       az        0 10f
 cref      ref       0 10f
 cfb       fb        0 10f

@@ -32,6 +32,7 @@ module tb_read;
         .test_mode (test_mode),
         .az        (az),
         .\ref      (ref_en),
+        .cx        (),
         .fb        (fb),
         .col       (col),
         .pix_rst   (pix_rst),

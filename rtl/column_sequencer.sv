@@ -12,6 +12,7 @@ module column_sequencer (
     input  logic test_mode,
     output logic az,
     output logic \ref ,
+    output logic cx,
     output logic fb,
     output logic col,
     output logic pix_rst,
@@ -33,16 +34,16 @@ module column_sequencer (
     //    2    LVL_HI off                  SHS
     //    3    LVL_LO on (test row)        SHS
     //    4    new row select on           SHS
-    //    5    S_AZ close                  SHS
+    //    5    S_AZ and Cx close           SHS
     //    6    S_REF close                 SHS
     //   16    S_AZ open                   release
-    //   17    S_REF open                  release
+    //   17    S_REF and Cx open           release
     //   18    S_FB close                  release
     //   19    S_COL open                  column off
     //   20    RST on                      PRST
     //   21    LVL_LO off                  PRST
     //   22    LVL_HI on (test row)        PRST
-    //   24    RST off                     SHR
+    //   26    RST off                     SHR
     //   32    S_COL close                 XFER
     //   46    hold high (judged row)      HOLD
 
@@ -62,7 +63,7 @@ module column_sequencer (
     localparam logic [5:0] EDGE_RST_ON    = 6'd20;
     localparam logic [5:0] EDGE_LO_OFF    = 6'd21;
     localparam logic [5:0] EDGE_HI_ON     = 6'd22;
-    localparam logic [5:0] EDGE_RST_OFF   = 6'd24;
+    localparam logic [5:0] EDGE_RST_OFF   = 6'd26;
     localparam logic [5:0] EDGE_COL_ON    = 6'd32;
     localparam logic [5:0] EDGE_HOLD_ON   = 6'd46;
     localparam logic [5:0] LAST_CYCLE     = 6'(ROW_CYCLES - 1);
@@ -130,6 +131,9 @@ module column_sequencer (
     // and 4 only when the mode changes. S_COL is also closed at edge 1,
     // which matters only after reset.
     //
+    // Cx moves with S_AZ and S_REF, not on an edge of its own: it must be in
+    // place before the beta = 1 loop closes, and out before S_FB closes.
+    //
     // hold falls on the S_FB break edge. The ADC's hold line has no phase
     // driver or level shifter, so the ADC lets go of the output well before
     // S_FB opens.
@@ -138,6 +142,7 @@ module column_sequencer (
         if (!run_n) begin
             az      <= 1'b0;
             \ref    <= 1'b0;
+            cx      <= 1'b0;
             fb      <= 1'b0;
             col     <= 1'b0;
             pix_rst <= 1'b0;
@@ -163,10 +168,16 @@ module column_sequencer (
                     if (test_row) rep_sel <= 1'b1;
                     else          pix_sel <= 1'b1;
                 end
-                EDGE_AZ_ON:   az      <= 1'b1;
+                EDGE_AZ_ON: begin
+                    az <= 1'b1;
+                    cx <= 1'b1;
+                end
                 EDGE_REF_ON:  \ref    <= 1'b1;
                 EDGE_AZ_OFF:  az      <= 1'b0;
-                EDGE_REF_OFF: \ref    <= 1'b0;
+                EDGE_REF_OFF: begin
+                    \ref <= 1'b0;
+                    cx   <= 1'b0;
+                end
                 EDGE_FB_ON:   fb      <= 1'b1;
                 EDGE_COL_OFF: col     <= 1'b0;
                 EDGE_RST_ON:  pix_rst <= 1'b1;

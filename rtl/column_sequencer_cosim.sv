@@ -11,7 +11,7 @@
 // spice/sequencer.spice reads left to right as the vectors below.
 module column_sequencer_cosim (
     input  wire  [2:0] digital_in,
-    output wire  [9:0] digital_out
+    output wire  [10:0] digital_out
 );
 
     column_sequencer sequencer (
@@ -20,6 +20,7 @@ module column_sequencer_cosim (
         .test_mode (digital_in[0]),
         .az        (digital_out[9]),
         .\ref      (digital_out[8]),
+        .cx        (digital_out[10]),
         .fb        (digital_out[7]),
         .col       (digital_out[6]),
         .pix_rst   (digital_out[5]),

@@ -12,8 +12,9 @@
 * ----------------------------------------------------------------------------
 
 xsequencer CLK RST_N TEST_MODE
-+          d_az d_ref d_fb d_col d_rst d_sel d_rep d_hi d_lo HOLD VDD VSS sequencer
++          d_cx d_az d_ref d_fb d_col d_rst d_sel d_rep d_hi d_lo HOLD VDD VSS sequencer
 
+xdrv_cx   d_cx  in_cx  inb_cx  VDD VSS phase_driver
 xdrv_az   d_az  in_az  inb_az  VDD VSS phase_driver
 xdrv_ref  d_ref in_ref inb_ref VDD VSS phase_driver
 xdrv_fb   d_fb  in_fb  inb_fb  VDD VSS phase_driver
@@ -24,6 +25,7 @@ xdrv_rep  d_rep in_rep inb_rep VDD VSS phase_driver
 xdrv_hi   d_hi  in_hi  inb_hi  VDD VSS phase_driver
 xdrv_lo   d_lo  in_lo  inb_lo  VDD VSS phase_driver
 
+xls_cx    in_cx  inb_cx  cx     cx_b     VDDPIX VDD VSS level_shifter
 xls_az    in_az  inb_az  az     az_b     VDDPIX VDD VSS level_shifter
 xls_ref   in_ref inb_ref ref    ref_b    VDDPIX VDD VSS level_shifter
 xls_fb    in_fb  inb_fb  fb     fb_b     VDDPIX VDD VSS level_shifter
@@ -50,7 +52,7 @@ cwire_col COLUMN VSS 2p
 * Sampling stage
 * ----------------------------------------------------------------------------
 
-xcore     COLUMN OUT VCM VREF_OUT az az_b ref ref_b fb fb_b col ref ref_b
+xcore     COLUMN OUT VCM VREF_OUT az az_b ref ref_b fb fb_b col cx cx_b
 +         vbn vbn_c vbp vcp vcn VDD VDDPIX VSS sc_core
 
 .ends channel

@@ -38,9 +38,9 @@ xscol    COLIN COLP   COL VSS                       hv_switch
 * ----------------------------------------------------------------------------
 * Autozero compensation
 * ----------------------------------------------------------------------------
-* Cx joins Cc during SHS, so the beta = 1 loop crosses lower. The channel
-* drives CX with S_REF's phase, which opens one edge after S_AZ, when INN
-* is already held.
+* Cx joins Cc during SHS, so the beta = 1 loop crosses lower. The sequencer
+* closes it on S_AZ's edge and opens it on S_REF's, one edge after S_AZ,
+* when INN is already held.
 xscx     CMP CXP      CX  CX_B  VDDPIX VSS          hv_tgate
 xcx      CXP OUT      cap_cmim  w=14u    l=14u    m=1
 * Cx is shorted while out of the loop, so no node floats at DC

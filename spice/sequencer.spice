@@ -2,7 +2,7 @@
 * sequencer.spice    column sequencer under d_cosim with analog bridges
 * ----------------------------------------------------------------------------
 
-.subckt sequencer CLK RST_N TEST_MODE AZ REF FB COL PIX_RST PIX_SEL REP_SEL
+.subckt sequencer CLK RST_N TEST_MODE CX AZ REF FB COL PIX_RST PIX_SEL REP_SEL
 + LVL_HI LVL_LO HOLD VDD VSS
 
 * ----------------------------------------------------------------------------
@@ -24,7 +24,7 @@ aclk  [CLK RST_N TEST_MODE] [clk_d rst_n_d test_mode_d] sequencer_in
 * The bracket's first node is the vector's most significant bit.
 
 alogic [clk_d rst_n_d test_mode_d]
-+ [az_d ref_d fb_d col_d pix_rst_d pix_sel_d rep_sel_d lvl_hi_d lvl_lo_d hold_d]
++ [cx_d az_d ref_d fb_d col_d pix_rst_d pix_sel_d rep_sel_d lvl_hi_d lvl_lo_d hold_d]
 + sequencer_logic
 .model sequencer_logic d_cosim simulation = "ivlng" delay = 100p sim_args = ["$ROOT/build/rtl/column_sequencer.vvp"]
 
@@ -32,8 +32,8 @@ alogic [clk_d rst_n_d test_mode_d]
 * Outputs
 * ----------------------------------------------------------------------------
 
-aout  [az_d ref_d fb_d col_d pix_rst_d pix_sel_d rep_sel_d lvl_hi_d lvl_lo_d hold_d]
-+ [az_a ref_a fb_a col_a pix_rst_a pix_sel_a rep_sel_a lvl_hi_a lvl_lo_a HOLD]
+aout  [cx_d az_d ref_d fb_d col_d pix_rst_d pix_sel_d rep_sel_d lvl_hi_d lvl_lo_d hold_d]
++ [cx_a az_a ref_a fb_a col_a pix_rst_a pix_sel_a rep_sel_a lvl_hi_a lvl_lo_a HOLD]
 + sequencer_out
 .model sequencer_out dac_bridge
 + out_low    = 0
@@ -46,6 +46,7 @@ aout  [az_d ref_d fb_d col_d pix_rst_d pix_sel_d rep_sel_d lvl_hi_d lvl_lo_d hol
 * Series resistors, 1 kOhm each
 * ----------------------------------------------------------------------------
 
+xr_cx      cx_a      CX      VSS rppd w=0.5e-6 l=1.695e-6 m=1 b=0
 xr_az      az_a      AZ      VSS rppd w=0.5e-6 l=1.695e-6 m=1 b=0
 xr_ref     ref_a     REF     VSS rppd w=0.5e-6 l=1.695e-6 m=1 b=0
 xr_fb      fb_a      FB      VSS rppd w=0.5e-6 l=1.695e-6 m=1 b=0

@@ -174,4 +174,53 @@ test reads-4 {a clock that never rises fails} -body {
     measure::reads [logic_rows 1 1.0]
 } -returnCodes error -match glob -result {*clock never rises*}
 
+# ----------------------------------------------------------------------------
+# Model parameter files and their drift
+# ----------------------------------------------------------------------------
+
+set param_names {follower_gain offset_mv}
+
+test read_params-1 {a parameter file reads back as a dict} -body {
+    set path [makeFile "# comment\nfollower_gain   0.838\n\noffset_mv  -0.25\n" params_good.txt]
+    measure::read_params $path $param_names
+} -result {follower_gain 0.838 offset_mv -0.25}
+
+test read_params-2 {a missing file fails} -body {
+    measure::read_params [file join $here cases no_such.params] $param_names
+} -returnCodes error -match glob -result {no parameter file at *}
+
+test read_params-3 {a garbled value fails with its line} -body {
+    set path [makeFile "follower_gain 0.8x8\noffset_mv 0.2\n" params_garbled.txt]
+    measure::read_params $path $param_names
+} -returnCodes error -match glob -result {*line 1: '0.8x8' is not a number}
+
+test read_params-4 {a missing parameter fails} -body {
+    set path [makeFile "follower_gain 0.838\n" params_short.txt]
+    measure::read_params $path $param_names
+} -returnCodes error -match glob -result {*has no offset_mv}
+
+test read_params-5 {an unknown or repeated parameter fails} -body {
+    set unknown [makeFile "follower_gain 0.8\noffset_mv 0.2\ngain 1\n" params_unknown.txt]
+    set twice   [makeFile "follower_gain 0.8\nfollower_gain 0.8\noffset_mv 0.2\n" params_twice.txt]
+    list [catch {measure::read_params $unknown $param_names} one] $one \
+         [catch {measure::read_params $twice $param_names} two] $two
+} -match glob -result {1 {*unknown parameter gain} 1 {*follower_gain given twice}}
+
+test params_drift-1 {drift is the largest distance in tolerances, with its parameter} -body {
+    measure::params_drift {follower_gain 0.840 offset_mv 0.30} \
+        {follower_gain 0.838 offset_mv 0.10} {follower_gain 1e-3 offset_mv 0.5}
+} -match glob -result {2.0000000000000* follower_gain}
+
+test params_drift-2 {the worst parameter wins whichever order and sign} -body {
+    list [lindex [measure::params_drift {follower_gain 0.838 offset_mv -1.9} \
+                     {follower_gain 0.8385 offset_mv 0.1} {follower_gain 1e-3 offset_mv 0.5}] 1] \
+         [lindex [measure::params_drift {offset_mv 0.1 follower_gain 0.8385} \
+                     {offset_mv -1.9 follower_gain 0.838} {offset_mv 0.5 follower_gain 1e-3}] 1]
+} -result {offset_mv offset_mv}
+
+test params_drift-3 {a parameter missing on either side fails} -body {
+    measure::params_drift {follower_gain 0.84} {offset_mv 0.1 follower_gain 0.84} \
+        {follower_gain 1e-3 offset_mv 0.5}
+} -returnCodes error -result {measure: fresh parameters have no offset_mv}
+
 cleanupTests

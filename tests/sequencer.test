@@ -62,7 +62,7 @@ test sequencer-1 {the bench passes the sequencer over every row kind} -body {
 test sequencer-2 {reset clears every output that powered up unknown} -body {
     set figures [run_bench [sequencer_copy {}] reset]
     list [dict get $figures unknown_at_power_up] [dict get $figures unknown_outputs]
-} -result {10 0}
+} -result {11 0}
 
 test sequencer-3 {S_COL opening before S_FB closes is caught} -body {
     set copy [sequencer_copy {
@@ -85,6 +85,22 @@ test sequencer-5 {a hold left unreset counts as an unknown output} -body {
                                 "            lvl_lo  <= 1'b0;\n"
     }]
     dict get [run_bench $copy reset] unknown_outputs
+} -result 1
+
+# Deliberate test bugs in a copy of the RTL: Cx moved off its edges.
+test sequencer-11 {Cx joining on S_REF's edge, one after S_AZ, is caught in every row} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "az <= 1'b1;\n                    cx <= 1'b1;" "az <= 1'b1;"
+        rtl/column_sequencer.sv "EDGE_REF_ON:  \\ref    <= 1'b1;" "EDGE_REF_ON: begin\n                    \\ref <= 1'b1;\n                    cx   <= 1'b1;\n                end"
+    }]
+    expr {[dict get [run_bench $copy bench] failures] >= 17}
+} -result 1
+
+test sequencer-12 {Cx left in through the transfer is caught} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "\\ref <= 1'b0;\n                    cx   <= 1'b0;" "\\ref <= 1'b0;"
+    }]
+    expr {[dict get [run_bench $copy bench] failures] > 0}
 } -result 1
 
 # The model holds VREF_OUT less the column swing; 20 mV of offset puts every

@@ -20,7 +20,7 @@ module tb_column_sequencer;
     localparam int  RELEASE     = 16;
     localparam int  COLUMN_OFF  = 19;
     localparam int  PRST        = 20;
-    localparam int  SHR         = 24;
+    localparam int  SHR         = 26;
     localparam int  XFER        = 32;
     localparam int  HOLD        = 46;
     localparam int  EXPOSE      = 2;
@@ -49,7 +49,7 @@ module tb_column_sequencer;
     logic clk       = 1'b0;
     logic rst_n     = 1'b1;
     logic test_mode = 1'b0;
-    logic az, ref_en, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, hold;
+    logic az, ref_en, cx, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, hold;
     logic [9:0] outputs;
 
     column_sequencer dut (
@@ -58,6 +58,7 @@ module tb_column_sequencer;
         .test_mode (test_mode),
         .az        (az),
         .\ref      (ref_en),
+        .cx        (cx),
         .fb        (fb),
         .col       (col),
         .pix_rst   (pix_rst),
@@ -133,6 +134,7 @@ module tb_column_sequencer;
     bit primed_by_test = 1'b0;
     real pd_signal     = PD_RESET;
 
+    logic       cx_previous = 1'b0;
     logic [9:0] previous = '0;
     logic [9:0] changes [ROW_CYCLES];
     logic [9:0] levels  [ROW_CYCLES];
@@ -215,7 +217,9 @@ module tb_column_sequencer;
         resets++;
         #0.1;
         if (outputs !== '0) fail($sformatf("outputs %b not cleared by reset", outputs));
-        previous = '0;
+        if (cx !== 1'b0) fail("cx not cleared by reset");
+        previous    = '0;
+        cx_previous = 1'b0;
     end
 
     always @(posedge rst_n) in_reset = 1'b0;
@@ -256,10 +260,25 @@ module tb_column_sequencer;
         if (previous[FB] && previous[COL] && (changed & ~((10'b1 << FB) | (10'b1 << COL) | (10'b1 << HOLD_EN))))
             fail($sformatf("%b moved while col and fb were on (rule 2)", changed));
 
+        check_cx(changed);
         check_phase();
         if (cycle == EXPOSE) expose();
         if (cycle == ROW_CYCLES - 1) check_held_output();
         previous = outputs;
+    endtask
+
+    // Cx rides on S_AZ's close and S_REF's open, so the beta = 1 loop never
+    // runs on Cc alone and the transfer loop never carries Cx.
+    task automatic check_cx(logic [9:0] changed);
+        if ($isunknown(cx)) fail("unknown cx");
+        if (az && !cx)      fail("az closed without cx (Cx order)");
+        if (fb && cx)       fail("fb and cx on together (Cx order)");
+        if (cx !== cx_previous) begin
+            if (cx && !changed[AZ])      fail("cx closed off S_AZ's edge (Cx order)");
+            if (!cx && !changed[REF])    fail("cx opened off S_REF's edge (Cx order)");
+            if (!cx && az)               fail("cx opened before az (Cx order)");
+        end
+        cx_previous = cx;
     endtask
 
     // Phase table

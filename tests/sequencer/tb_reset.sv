@@ -19,12 +19,13 @@ module tb_reset;
     logic clk       = 1'b0;
     logic rst_n     = 1'b1;
     logic test_mode = 1'b0;
-    logic [9:0] outputs;
+    logic [10:0] outputs;
 
     column_sequencer dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .test_mode (test_mode),
+        .cx        (outputs[10]),
         .az        (outputs[9]),
         .\ref      (outputs[8]),
         .fb        (outputs[7]),
@@ -43,12 +44,12 @@ module tb_reset;
     // Count
     // ------------------------------------------------------------------------
 
-    logic [9:0] unknown  = '0;
+    logic [10:0] unknown  = '0;
     bit         watching = 1'b0;
     int         unknown_at_power_up;
 
     task automatic note_unknown();
-        for (int index = 0; index < 10; index++)
+        for (int index = 0; index < 11; index++)
             if ($isunknown(outputs[index])) unknown[index] = 1'b1;
     endtask
 
