@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {8/0.45: column time constant at slow, hot} 70 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MSEL
 l=0.6u
-w=24u
+w=48u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -52,4 +52,4 @@ C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {3x MSF: series drop and column time constant} 70 170 0 0 0.2 0.2 {}
+T {6x MSF: a small series drop that hardly moves with the level} 70 170 0 0 0.2 0.2 {}

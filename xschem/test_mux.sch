@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {copy of the pixel follower} 70 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MSEL
 l=0.6u
-w=24u
+w=48u
 ng=1
 m=1
 model=sg13_hv_nmos
