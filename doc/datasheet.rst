@@ -64,7 +64,7 @@ HOLD        out    high while OUT is valid for the ADC
 --------------
 
 A row is 50 clock cycles (250 ns). The sequencer moves at most one switch on each clock edge, in
-the order below; edge k starts cycle k of the row.
+the order below, except Cx, which moves with S_AZ and S_REF. Edge k starts cycle k of the row.
 
 ==== ============================= ==========
 Edge Change                        Phase
@@ -74,23 +74,25 @@ Edge Change                        Phase
 2    LVL_HI off                    SHS
 3    LVL_LO on (test rows)         SHS
 4    row select on                 SHS
-5    S_AZ closes                   SHS
+5    S_AZ and Cx close             SHS
 6    S_REF closes                  SHS
 16   S_AZ opens                    release
-17   S_REF opens                   release
+17   S_REF and Cx open             release
 18   S_FB closes                   release
 19   S_COL opens                   column off
 20   pixel reset on                PRST
 21   LVL_LO off                    PRST
 22   LVL_HI on (test rows)         PRST
-24   pixel reset off               SHR
+26   pixel reset off               SHR
 32   S_COL closes                  XFER
 46   HOLD high                     HOLD
 ==== ============================= ==========
 
 The signal level is sampled when S_AZ opens at edge 16, and the reset level at the end of the
-transfer. Cx is switched onto the compensation node with S_REF's phase, so it leaves the loop one
-edge after the sampling instant, while the OTA input is already held. S_COL stays closed from edge 32 until edge 19 of the next row, so the held output is
+transfer. Cx joins the compensation node on S_AZ's edge, so the autozero loop never runs on Cc
+alone, and leaves it on S_REF's edge, one edge after the sampling instant, while the OTA input is
+already held. The pixel reset lasts six cycles, so that the column has climbed back from an
+overranged read before the photodiode floats. S_COL stays closed from edge 32 until edge 19 of the next row, so the held output is
 not disturbed while HOLD is high.
 
 3.2 Start-up and mode changes
@@ -572,10 +574,12 @@ and ff_wcs draws 0.931 mW.
 ========
 
 The pixel has three sg13_hv devices: MRST (PMOS, 0.15/0.5 um), MSF (8/0.45 um) and MSEL
-(24/0.6 um). Their gate area is 18.1 um2. With a contacted source and drain of about 0.7 um on each
-side, their active area is about 63 um2, and with the 4 um2 bench junction a pixel of these
-devices alone would need a pitch of at least 8.2 um before wiring. MSEL, sized for the column time
-constant, takes three quarters of that. Area is reported only.
+(48/0.6 um). Their gate area is 32.5 um2. With a contacted source and drain of about 0.7 um on each
+side, their active area is about 111 um2, and with the 4 um2 bench junction a pixel of these
+devices alone would need a pitch of at least 10.7 um before wiring. MSEL takes 86% of that. It was
+widened from 24 um because its series drop, and the change of that drop with the level, set part
+of the difference between the pixel and test paths (Design failures, section 1.17). Area is
+reported only.
 
 11 Layout of the sampling core
 ==============================

@@ -13,7 +13,8 @@ The architecture was reviewed before design work by reviewers who had no part in
 lists each finding with its failing case, its severity, the fix taken and the test or run that
 covers it. R12 comes from a second review of the architecture, and R13 to R18 from a review of the
 cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation after that review,
-and R20 in the noise estimate.
+and R20 in the noise estimate. R21, R22 and R24 come from a review of the drawn core; R23, the
+shield of INN, comes with the redrawn core and is still open.
 
 .. list-table::
    :header-rows: 1
@@ -173,10 +174,37 @@ and R20 in the noise estimate.
        autozero margin from 54.3 to 49.8 degrees.
      - Noise bench (make noise); ota_loop and testpath at every corner.
 
+   * - R21
+     - At ff, 85 C, 1.08 V and 2.97 V, D2 follows M6's source-gate drop, which VCP does not
+       track, so the output-side PMOS cascode sits 38 mV inside pinch-off and the OTA gain falls
+       to 71.2 dB.
+     - Serious
+     - VCP also from a copy of the output branch (MR6, a copy of M6, over MRD, two copies of
+       MPC2) beside the existing leg. MPC2 now keeps 7 mV and the gain is 76.5 dB there. The
+       headroom goal stays missed at that crossing (-27.8 mV, now on the diode-side NMOS
+       cascode), as Design failures, section 6 explains.
+     - ota_dc at every corner and at the four crossings (benches/crossings.toml); startup
+       bench at slow_cold and fast_cold.
+   * - R22
+     - S_AZ closed at edge 5 and Cx joined with S_REF at edge 6, so for one cycle of every row
+       the beta = 1 loop ran on Cc alone, entered from a rail.
+     - Serious
+     - Cx has its own sequencer output, which closes on S_AZ's edge and opens on S_REF's, and
+       its own phase driver and level shifter in the channel.
+     - Sequencer bench (Cx closed whenever S_AZ is, never with S_FB, out only after S_AZ) with
+       two planted cases; ota_loop holds Cx in its autozero case; channel and offset benches.
+   * - R24
+     - The sequencer's bench reads the committed model/typical.params, which only make
+       model-params rewrites, so after a circuit change it passes against stale parameters.
+     - Minor
+     - At typical the model bench holds its fresh parameters against the committed file and
+       prints params_drift, the largest distance in each parameter's stated tolerance.
+     - Project row model_params_current (at most 1) at typical; measure tcltest cases.
+
 2 Repairs after the first landing
 =================================
 
-Three faults in the first landing were repaired. They are listed below with the run that covers
+Three faults in the first landing were repaired, and the image lag of an overranged read later. They are listed below with the run that covers
 each.
 
 .. list-table::
@@ -199,3 +227,10 @@ each.
    * - The pixel's size was not stated.
      - The datasheet states the pixel's device area and the pitch that it implies.
      - Datasheet, section on the pixel.
+   * - The dark read after an overranged read came out 9.9 mV high at slow_hot, because the
+       four-cycle pixel reset ended while the column was still climbing from ground and the
+       floating photodiode followed it.
+     - The pixel reset lasts six cycles (RST off at edge 26) and SHR six. This changes the phase
+       table of the architecture, and it was not reviewed by anyone outside the design.
+     - overrange at every corner; dark_after_overrange_mv is a project goal of at most 5 mV.
+

@@ -123,6 +123,77 @@ impedance replica node, and it reaches the compensation node through the NMOS ca
 its leg's noise goes in, and the output's swing kicks it and recovers slowly. A 1 pF cap_cmim from
 VCN to ground gives 1.07 mV and 0.26 mV, for 2 degrees of transfer margin at fast_cold.
 
+1.14 Transfer margin thin at fast_cold
+--------------------------------------
+
+The extracted core gave 62.1 degrees of transfer margin at fast_cold, and 60.3 degrees in the
+lowest of 16 mismatch samples there. The schematic gave 66.8 degrees. Adding the extracted wiring
+capacitances to the schematic one group at a time showed no single culprit: 52 fF on D2 took 1.7
+degrees, the coupling between F1 and F2 with their wiring 2.0, D1 to D2 1.7, CMP to D1 0.9 and
+CMP to ground 0.4. A larger Cc alone (17.5 um) gave 67.5 degrees but moved the slow_hot crossover
+from 35.8 to 31.8 MHz, and settling there follows the crossover by about 1 ns a step of 0.5 um.
+The tail, the folded sources and Cc were therefore scaled together (45 uA tail, 40 uA sources,
+which keep 17.5 uA in the cascodes, and an 18.5 um Cc), so that the second pole rises with Cc
+while gm1/Cc stays near its old value. The extracted margin is 67.4 degrees at fast_cold and 66.1
+degrees in the lowest of 16 samples, the slow_hot crossover 34.0 MHz, and the autozero margin
+50.0 degrees at fast_cold. The pair was left at 20 um: a 25 um pair kept the slow_hot crossover
+but took 4 degrees from the autozero margin at fast_cold.
+
+1.15 Image lag after an overranged read
+---------------------------------------
+
+After a read with the column near ground, the next dark read came out 9.9 mV high at slow_hot.
+The pixel reset lasted four cycles, and the column, which had to climb 1.29 V from ground behind
+the photodiode, was still 42 mV short when MRST opened. The floating photodiode then followed
+the column through MSF's gate capacitance and ended 16 mV above its reset level, which the next
+row reads as signal. RST now opens at edge 26 instead of 24, so the reset lasts six cycles and
+SHR six. The dark read after overrange is 2.0 mV at slow_hot and 1.35 mV at typical, and the
+settling at slow_hot moved from 47.4 to 47.5 ns.
+
+1.16 Cascode bias of the output branch at the fast, hot, low-supply crossing
+----------------------------------------------------------------------------
+
+VCP is now also set by a copy of the output branch (MR6, a copy of M6 at half its current density,
+over MRD, two copies of MPC2), beside the existing leg. Both diodes pull up one node, and the
+higher one takes the current, so the sign-off corners keep their VCP within 11 mV while at ff,
+85 C, 1.08 V the new leg lifts VCP by 56 mV. Two earlier forms failed. A stack of an M6 copy over
+an MPC2 copy in place of the old leg left MPC2 3.6 mV above pinch-off at slow_hot, because a diode
+stack only gains the density difference of its two devices. Both diodes on one shared sink pulled
+VCP down at slow_cold and left the mirror 55.8 mV. MRD's capacitance on VCP costs 0.2 degrees of
+autozero margin at fast_cold.
+
+1.17 Test-path gain match under mismatch
+----------------------------------------
+
+The test-path match of the first design was 0.160% at slow_hot on the nominal device and 0.099 to
+0.316% over the first five of 8 mismatch samples there, the test path reading higher than the
+pixel path. Three resizings of the followers were run with the same seeds:
+
+====================================  ========  ===============================  ===============
+attempt                               nominal   samples                          worst sample
+====================================  ========  ===============================  ===============
+MSF 8/0.45 um, MSEL 24/0.6 um (first)  0.160%    0.099 to 0.316% (5 of 8 run)     sample 4
+MSF 10.7/0.6 um                       0.358%    0.289 to 0.382% (3 run)          sample 2
+MSEL 48/0.6 um                        0.151%    0.067 to 0.267% (6 of 8 run)     sample 4
+MSF 10.7/0.6 um and MSEL 48/0.6 um    0.252%    0.220 to 0.436% (5 run)          sample 4
+====================================  ========  ===============================  ===============
+
+The longer MSF was run without retuning the bench photodiode's capacitor, so its larger gate
+capacitance raised the floating gate's coupling, and the nominal match doubled. The wider MSEL
+lowers its series drop and the drop's change with the level, which narrowed the nominal match and
+the samples, and it is kept. Sample 4 stays 0.12 to 0.18% above the nominal device whatever MSF and
+MSEL are, so most of the spread came from devices that no attempt changed. The samples were cut
+short when the runs were stopped to free the machine for sign-off.
+
+All four attempts ran with the four-cycle pixel reset. The six-cycle reset of section 1.15 removed
+most of both the offset and the spread: the nominal match is 0.083% at typical and 0.014% at
+slow_hot, and the 8 samples at slow_hot lie between 0.007 and 0.099% (sign-off run on a clean
+clone, commit 7928504). The match is taken against the dark read after the test row, and that
+read's signal level is the photodiode level left by the reset of the row before it. With the
+short reset that level carried the column's unfinished climb, which depends on the pixel's own
+devices (MRST's feedthrough among them), and so did the dark reference of the test gain. MSEL
+stays at 48 um.
+
 2 Benches
 =========
 
@@ -333,6 +404,25 @@ Each step that helps the crossing takes the same amount from slow_hot, so the de
 sizes, and the goal stays missed at that crossing with -38.1 mV. The DC gain there is 71.2 dB,
 above the 66 dB row.
 
+The VCP replica of section 1.16 (design review R21) then lifted MPC2 out of pinch-off there, and
+the gain rose from 71.2 to 76.5 dB. The least margin at the crossing is now the diode-side NMOS
+cascode MNC1, at -27.8 mV on the final design. D2 sits 0.354 V below VDD, and MP2 and MPC2 each
+need about 0.16 V of vdsat, so they share 31 mV above pinch-off whatever VCP is, while MNC1 and
+the mirror share 39 mV whatever VCN is. Four bias-tree forms were run at that crossing:
+
+========================================  ==================  ===========  ====================
+form                                      ff_hot_low margin   ff gain      least sign-off margin
+========================================  ==================  ===========  ====================
+replica stack alone                       -20.2 mV (MPC2)     not read     3.6 mV, slow_hot
+two diodes on one sink                    -25.9 mV (MNC1)     76.26 dB     55.8 mV, slow_cold
+M6 copy on its own sink, MR6 10 um        -22.2 mV (MNC1)     75.14 dB     62.9 mV, slow_cold
+M6 copy on its own sink, MR6 16 um        -24.7 mV (MNC1)     76.02 dB     62.9 mV, slow_cold
+========================================  ==================  ===========  ====================
+
+The last form is the design (before the OTA change of section 1.14, which moved the crossing to
+-27.8 mV). The goal needs more room under D2, which only M6's size or current can give, and stays
+open at that crossing.
+
 7 CI time over 30 minutes
 =========================
 
@@ -340,3 +430,26 @@ A second clean-clone run of .ci/run on the same design took 1969 s against 1649 
 with the model bench's four corners in the fault stage taking about 6 minutes of it. The model
 bench's two transients now step at 100 ps instead of 20 ps; its held outputs move by 0.01 mV and
 the bench takes 2.0 instead of 5 minutes a corner.
+
+8 Settling within 40 ns at slow_hot
+===================================
+
+The held output settles in 47.4 ns at slow_hot (48.8 ns after the compensation change of section
+1.14), against the 40 ns goal of the settling stretch row. The transient shows the column, not the
+OTA, setting the tail. S_COL's close shares Cin's charge with the 2 pF column, which drops by about
+42 mV and recovers with a 7.8 ns time constant, the floating-gate follower's (its photodiode
+follows the source). The OTA lags the column by a factor of about 1.9 in error. Reaching 40 ns
+needs a column time constant near 6.6 ns, about 40% more sink current. Three attempts were run
+with the channel bench at slow_hot:
+
+========================================  ==========  ========================================
+attempt                                   settling    cost
+========================================  ==========  ========================================
+sink of 120 uA (twelve stacks)            45.1 ns     0.89 mW at typical against 0.9 mW
+MSEL of 48 um                             47.1 ns     pixel area
+Cc of 15 um, a faster OTA (schematic)     43.6 ns     transfer margin 60.6 deg at fast_cold
+========================================  ==========  ========================================
+
+The schematic gives 45.7 ns with the first Cc, so the faster OTA gains 2.1 ns but leaves the
+schematic at the 60 degree row and the extracted core below it. The goal stays open. A sink fast
+enough for it would exceed the power row at typical.
