@@ -106,6 +106,11 @@ defined level when pixel mode returns.
 4 Electrical characteristics
 ============================
 
+The figures of this section come from the design before the margins work of Design failures,
+sections 1.14 to 1.17 (larger tail and Cc, Cx on S_AZ's edge, six-cycle pixel reset, 48 um row
+selects), and were not rerun per corner on the present design. The worst-corner figures of the
+present design are in the README's results, and sections 3.1 and 10 describe the present design.
+
 The table below gives every row of the specification and every project goal at the four
 corners. The first number is from the extracted sampling core with the other blocks as schematics
 (`signoff run signoff/wenra.toml` in `.ci/run`, 2026-12-23, commit 56cce6a); the second, where the drawn core enters the
@@ -585,7 +590,7 @@ reported only.
 ==============================
 
 The sampling core is drawn by one Magic Tcl script (`make layout`) from the kit's device
-generators. Its area is 21,753 um2. It passes the kit's KLayout DRC deck with zero errors and
+generators. Its area is 22,283 um2 (21,753 um2 before Cc grew to 18.5 um). It passes the kit's KLayout DRC deck with zero errors and
 matches its schematic in LVS (`signoff run signoff/sc_core.toml`, SIGNOFF PASS). Antenna and
 density rules are not run. The matching drawn is listed below.
 

@@ -32,40 +32,52 @@ devices in series acting as one device of three times the length.
 
 ## 1 Results
 
-The table below gives each figure of the specification and each project goal at the four corners.
-The first number comes from `signoff run signoff/wenra.toml` (the run that `make test` makes, here
-in `.ci/run` on 2026-12-23 at commit 56cce6a), in which the sampling core is its extracted layout and the other blocks are their
-schematics. The second number, where the layout touches the figure, comes from the same benches
-with every block as schematic (`signoff sim signoff/wenra.toml channel ota_loop linearity offset
-testpath overrange --schematic`). The DC gain, headroom, feedthrough, shifter and model OTA gain
-figures come from benches or block runs that hold no part of the drawn core, so they have one
-number; the model agreement compares the model with a read of the drawn core. The schematic
-offset sigma is over 29 samples, because one schematic sample stopped at its initial time point
-(Design failures, section 2.12). Note that signoff
-labels every row of this configuration "on the schematic"; its run folders show the extracted
-sc_core netlist in every bench that includes the core. Corners are typical (tt, 1.2 V and 3.3 V,
-27 C), slow_cold (ss, 1.08 V and 2.97 V, -20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and
-fast_cold (ff, 1.32 V and 3.63 V, -20 C).
+The table below gives each figure of the specification and each project row and goal at its worst
+corner. It comes from `signoff run signoff/wenra.toml` in `.ci/run` on a clean clone, 2026-12-23,
+commit 7928504, in which the sampling core is its extracted layout and the other blocks are their
+schematics. That run ended in SIGNOFF FAIL only because two open items had become met (the
+test-path sample row and goal) and because the regenerated compensation fault patch had lost its
+first lines; both were mended in the next commit, whose own clean-clone run is the one that CI makes
+on landing. The schematic side-by-side runs and the per-corner tables of earlier landings were not
+repeated on this design. Corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and
+2.97 V, -20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 
-| figure | limit | typical | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| settling to 0.5 mV, ns | at most 60 | 37.9 / 36.4 | 39.3 / 37.8 | 47.4 / 45.7 | 31.3 / 29.9 |
-| phase margin, transfer, deg | at least 60 | 67.6 / 72.3 | 70.0 / 74.9 | 72.1 / 76.8 | 62.1 / 66.8 |
-| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 83.9 | 84.7 | 80.0 | 85.1 |
-| nonlinearity, % of 0.5 V | at most 0.1 | 0.0038 / 0.0085 | 0.0021 / 0.0096 | 0.0027 / 0.0067 | 0.0078 / 0.0074 |
-| offset sigma, mV, 30 samples | at most 2 | 0.35 / 0.29 |  |  |  |
-| test-path gain match, % | at most 0.2 | 0.036 / 0.072 | 0.055 / 0.046 | 0.170 / 0.152 | 0.088 / 0.043 |
-| power, mW | at most 0.9 | 0.826 / 0.821 |  |  |  |
-| DDS gain, PD to output | 0.7 to 1.0 | 0.832 / 0.820 |  |  |  |
-| DDS error, mV | at most 10 | 3.47 / 10.64 | 1.43 / 8.02 | 2.69 / 8.26 | 4.80 / 14.07 |
-| model agreement, mV | at most 2 | 0.22 | 0.54 | 0.60 | 0.11 |
-| OTA gain of the model, dB (project row) | at least 76 | 83.9 | 84.7 | 80.0 | 85.1 |
-| autozero phase margin, deg (goal) | at least 45 | 57.9 / 65.0 | 61.8 / 68.7 | 63.6 / 69.8 | 49.8 / 57.8 |
-| least margin to vdsat, mV (goal) | at least 60 | 65.1 | 62.9 | 62.9 | 67.2 |
-| dark read after test row, mV (goal) | at most 10 | 0.57 / 11.81 | 1.09 / 9.29 | 0.75 / 9.98 | 1.10 / 14.87 |
-| dark read after overrange, mV (goal) | at most 10 | 4.93 / 16.17 | 1.90 / 12.14 | 9.91 / 18.91 | 3.60 / 17.39 |
-| reset feedthrough, mV (goal) | at most 30 | 18.7 | 17.4 | 17.9 | 19.9 |
-| level shifter delay, ns (goal) | at most 2 | 0.82 | 1.13 | 1.30 | 0.58 |
+| figure | limit | worst over the corners |
+|---|---|---|
+| settling to 0.5 mV, ns | at most 60 | 48.5 (slow_hot) |
+| phase margin, transfer, deg | at least 60 | 67.4 (fast_cold) |
+| phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 65.9 |
+| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 |
+| nonlinearity, % of 0.5 V | at most 0.1 | 0.0169 |
+| offset sigma, mV, 30 samples | at most 2 | 0.34 |
+| test-path gain match, % | at most 0.2 | 0.083 (typical) |
+| test-path gain match, 8 mismatch samples at slow_hot, % (project row) | at most 0.2 | 0.099 |
+| power at typical, mW | at most 0.9 | 0.850 |
+| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.836 |
+| DDS error, mV | at most 10 | 5.66 |
+| model agreement, mV | at most 2 | 0.38 |
+| OTA gain of the model, dB (project row) | at least 76 | 80.8 |
+| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.0000001 |
+| transfer phase margin, deg (goal) | at least 65 | 67.4 |
+| test-path gain match, % (goal) | at most 0.15 | 0.083 |
+| autozero phase margin, deg (goal) | at least 45 | 49.6 |
+| least margin to vdsat, mV (goal) | at least 60 | 64.2 |
+| dark read after test row, mV (goal) | at most 10 | 1.39 |
+| dark read after overrange, mV (goal) | at most 5 | 2.30 |
+| reset feedthrough, mV (goal) | at most 30 | 19.8 |
+| level shifter delay, ns (goal) | at most 2 | 1.30 |
+| settling, ns (goal and stretch row) | at most 40 | 48.5 (slow_hot), open |
+
+The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.342 ns slow
+and 0.086 ns fast, 0 routing violations). The settling goal of 40 ns stays open: the column's
+floating-gate follower sets the tail at slow_hot, and three recorded attempts did not reach it
+within the power row (Design failures, section 8). The transfer margin rose from 62.1 to 67.4
+degrees at fast_cold when the tail, the folded sources and Cc were scaled together, at a cost of
+1.1 ns of settling at slow_hot (Design failures, section 1.14). A six-cycle pixel reset took the
+dark read after an overranged read from 9.9 to 2.3 mV and the test-path match under mismatch
+from 0.316 to 0.099% (sections 1.15 and 1.17). Cx now joins on S_AZ's edge (design review R22),
+and the VCP replica of the output branch (R21) lifts the gain at the ff, 85 C, 1.08 V crossing
+from 71.2 to 76.5 dB, while its headroom goal stays open there (-27.8 mV).
 
 The S_AZ dummy is sized for the drawn core, where INN's wiring shifts the residue of S_AZ by about
 -12 mV (Design failures, section 1.12). The schematic therefore reads 9 to 15 mV high in the dark
@@ -82,8 +94,9 @@ the model's parameters, the pixel ramps, the tester's sequence, the split-length
 noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C).
 
 The sampling core passes its own sign-off, `signoff run signoff/sc_core.toml`: zero DRC errors,
-an LVS match, and a transfer phase margin of 67.6, 70.0, 72.1 and 62.1 degrees at the four corners
-on the extracted netlist. Its area is 21,753 um2.
+an LVS match, and a transfer phase margin of 72.5, 74.9, 76.6 and 67.4 degrees at the four corners
+on the extracted netlist (signoff sim, commit 2c4d3f6). Its area is 22,283 um2. The layout plot
+below was drawn before Cc grew to 18.5 um and was not redrawn.
 
 ![Sampling core layout](doc/plots/sc_core_layout.png)
 
@@ -163,21 +176,31 @@ The second-stage source built from one device is planted twice: the project row 
 OTA gain catches it (72.5 dB at slow_hot against 76 dB), and the DC gain row does not, because
 72.5 dB is above its 66 dB; that entry is a listed miss in `signoff/pending`. signoff takes a
 planted fault on a check such as a spec row, not on a goal, so the bound on the model's OTA gain
-is a project row. The wall time of `.ci/run` on 8 cores was 1259 s (21 minutes, of which the
-spec runs took 16.5 and the planted faults 4) on a clean clone with an empty HOME. Two earlier
-runs, before the model bench's transients stepped at 100 ps, took 1649 s and 1969 s (Design
-failures, section 7).
+is a project row. Three project rows hold margins under mismatch and the model's inputs: the
+transfer margin over 16 fixed-seed samples at fast_cold, the test-path match over 8 samples at
+slow_hot, and the distance of the model bench's fresh parameters from the committed
+`model/typical.params` at typical, so that a stale parameter file fails CI. The sequencer's bench
+also checks that Cx closes on S_AZ's edge and is out before S_FB closes, with two planted cases.
 
-The output offset of the 30 samples has a mean of +0.16 mV and a sigma of 0.35 mV on the extracted
-core; the offset bench drives the switches through the same phase drivers and level shifters as
+The last complete `.ci/run` on a clean clone with an empty HOME (commit 7928504) took about
+28 minutes on 8 cores: the spec runs 1401 s, of which the 8 whole-channel mismatch samples of the
+test path at slow_hot are the largest addition, the planted faults 236 s, and the build, the
+cases and the drawn core's sign-off about 2 minutes. It ended in SIGNOFF FAIL on the three items
+that the next commit mends (two open items that had become met and the fault patch's missing first
+lines). That next commit's own clean-clone run was started but had not finished when this text
+was written. Earlier runs, before the model bench's transients stepped at 100 ps, took 1649 s
+and 1969 s (Design failures, section 7).
+
+The output offset of the 30 samples has a sigma of 0.34 mV on the extracted core; the offset bench drives the switches through the same phase drivers and level shifters as
 the channel. The channel, offset, test-path, overrange and linearity decks reach their operating
 point only through ngspice's transient fallback, which signoff notes; each starts with a priming
 row, and the judged rows come after it.
 
 Every block's shortest bench was run once outside CI at the four crossing corners (`make
-crossings`, drawn core). Every block works there; the results are in the datasheet, section 9.
-The headroom goal is missed at ff with 85 C and 1.08 V (-38.1 mV), which stays open after three
-recorded attempts (Design failures, section 6).
+crossings`) on an earlier design; on this design only ota_dc and ota_loop were rerun there. The
+transfer margin is 69.9 to 74.7 degrees and the autozero margin 53.2 to 63.4 degrees at the
+crossings, and the headroom goal is missed at ff with 85 C and 1.08 V (-27.8 mV, gain 76.5 dB),
+which stays open (Design failures, section 6).
 
 The bench photodiode is the area part of the kit's dantenna junction plus a capacitor, 20 fF at
 the reset level. The kit card's breakdown terms are left out because they leak up to 0.86 nA at
