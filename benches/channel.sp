@@ -19,10 +19,7 @@
 * stays at 0.30 V or above at every corner.
 .param exposure_current = 116n
 
-* The photodiode starts at its reset level: a reset from 0 V stalls
-* ngspice's time step (Design failures, section 2.2).
 xpd      pd vss photodiode
-.ic v(pd)=2.5
 iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_width} 1)
 
 vtest    test_mode 0 0
@@ -36,7 +33,9 @@ cadc     out vss 1p
 
 .control
 set num_threads=1
-save clk hold out pd vref_out xchannel.column xchannel.d_az xchannel.d_col
+* The folded node F1 is read from the drawn core, where it keeps its
+* schematic name as xota_f1.
+save clk hold out pd vref_out xchannel.column xchannel.d_az xchannel.d_col xchannel.xcore.xota_f1
 +    vdd vddpix vcm_src vref_src vrst_src vth_src vtl_src
 +    vvdd#branch vvddpix#branch vvcm#branch vvref#branch vvrst#branch vvth#branch vvtl#branch
 tran 20p 520n
@@ -53,10 +52,11 @@ let az = v(xchannel.d_az)
 let col = v(xchannel.d_col)
 let column = v(xchannel.column)
 let vref = v(vref_out)
+let f1 = v(xchannel.xcore.xota_f1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata channel.txt clk az col hold out column pd vref
+wrdata channel.txt clk az col hold out column pd vref f1
 .endc
 
 .end

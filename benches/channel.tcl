@@ -10,6 +10,7 @@ set out   [measure::column $table out]
 set col   [measure::column $table column]
 set pd    [measure::column $table pd]
 set vref  [measure::column $table vref]
+set f1    [measure::column $table f1]
 
 set read   [lindex [measure::reads $table] end]
 set finish [dict get $read finish]
@@ -35,3 +36,11 @@ if {$pd_swing < 0.05} {
 measure::report settle_ns    [expr {$settle * 1e9}]
 measure::report dds_gain     [expr {($reference - $held) / $pd_swing}]
 measure::report dds_error_mv [expr {abs($held - ($reference - $col_swing)) * 1e3}]
+
+# ----------------------------------------------------------------------------
+# Folded node during the transfer
+# ----------------------------------------------------------------------------
+# The pair steers fully when S_COL closes and F1 dips while its cascode is
+# starved, so a change that deepens the dip shows here.
+
+measure::report f1_least_v [measure::least $times $f1 [dict get $read transfer] $finish]

@@ -175,6 +175,20 @@ proc measure::settle {times values start finish band} {
     return [expr {$last_exit - $start}]
 }
 
+# Least value of a record from start to finish, the ends interpolated.
+proc measure::least {times values start finish} {
+    if {$finish <= $start} {
+        error "measure: window ends before it starts"
+    }
+    set low [expr {min([value_at $times $values $start], [value_at $times $values $finish])}]
+    foreach t $times v $values {
+        if {$t > $start && $t < $finish} {
+            set low [expr {min($low, $v)}]
+        }
+    }
+    return $low
+}
+
 # ----------------------------------------------------------------------------
 # Straight-line fits
 # ----------------------------------------------------------------------------

@@ -10,12 +10,21 @@
 * the sequencer's bridges drive them. Rows start at 15 ns and last 250 ns;
 * edge k of a row falls k cycles of 5 ns after its start.
 * ----------------------------------------------------------------------------
+* S_AZ, S_REF and Cx start closed, as the sequencer parks them in reset, so
+* INN and the Cf plate are driven at the operating point.
 
 .param row = 250n  cycle = 5n  start = 15n  edge = 100p
+.param second = {start + row}
 
-vaz      az_src    0 pulse(0 {vdd} {start+5*cycle}  {edge} {edge} {11*cycle} {row})
-vcx      cx_src    0 pulse(0 {vdd} {start+5*cycle}  {edge} {edge} {12*cycle} {row})
-vref     ref_src   0 pulse(0 {vdd} {start+6*cycle}  {edge} {edge} {11*cycle} {row})
+vaz      az_src    0 pwl(0 {vdd} {start+16*cycle} {vdd} {start+16*cycle+edge} 0
++                        {second+5*cycle} 0 {second+5*cycle+edge} {vdd}
++                        {second+16*cycle} {vdd} {second+16*cycle+edge} 0)
+vcx      cx_src    0 pwl(0 {vdd} {start+17*cycle} {vdd} {start+17*cycle+edge} 0
++                        {second+5*cycle} 0 {second+5*cycle+edge} {vdd}
++                        {second+17*cycle} {vdd} {second+17*cycle+edge} 0)
+vref     ref_src   0 pwl(0 {vdd} {start+17*cycle} {vdd} {start+17*cycle+edge} 0
++                        {second+6*cycle} 0 {second+6*cycle+edge} {vdd}
++                        {second+17*cycle} {vdd} {second+17*cycle+edge} 0)
 vfb      fb_src    0 pulse(0 {vdd} {start+18*cycle} {edge} {edge} {32*cycle} {row})
 vcol     col_src   0 pulse(0 {vdd} {start+32*cycle} {edge} {edge} {37*cycle} {row})
 vlo      lo_src    0 pulse(0 {vdd} {start+3*cycle}  {edge} {edge} {18*cycle} {row})

@@ -18,9 +18,7 @@
 .param exposure_width = 100n
 .param exposure_current = 560n
 
-* starts at the reset level, as in the channel and testpath benches
 xpd      pd vss photodiode
-.ic v(pd)=2.5
 iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_width} 1)
 
 vtest    test_mode 0 0

@@ -13,10 +13,8 @@
 * mode, dark pixel read
 * ----------------------------------------------------------------------------
 
-* The photodiode starts at its reset level: a reset from 0 V stalls
-* ngspice's time step (Design failures, section 2.2). It is never exposed.
+* The photodiode is never exposed.
 xpd      pd vss photodiode
-.ic v(pd)=2.5
 
 * test mode is sampled at row start, so it spans the start of the second row only
 vtest    test_src 0 pwl(0 0 150n 0 150.1n {vdd} 450n {vdd} 450.1n 0)

@@ -45,7 +45,9 @@ tran 5n 10u uic
 let final = vector(7)
 let early = vector(7)
 let index = 0
+* A failed meas keeps the last value, so each starts from a 1 V error.
 foreach node vb_col vbn vbn_c vbp vcp vcn out
+  let at_early = target[index] + 1
   meas tran at_early find v($node) at=5u
   let early[index] = abs(at_early - target[index])
   let final[index] = abs(tran1.v($node)[length(tran1.time) - 1] - target[index])

@@ -17,10 +17,7 @@
 .param exposure_width = 100n
 .param exposure_current = 120n
 
-* The photodiode starts at its reset level: a reset from 0 V stalls
-* ngspice's time step (Design failures, section 2.2).
 xpd      pd vss photodiode
-.ic v(pd)=2.5
 iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_width} 1)
 
 * test mode is sampled at row start, so it spans the start of the third row only

@@ -29,7 +29,7 @@ module column_sequencer (
     // Each edge moves one switch. Edge k starts cycle k of the row.
     //
     //   edge  change                      phase
-    //    0    S_FB open, hold low         SHS
+    //    0    S_FB open, hold low, RST off SHS
     //    1    old row select off          SHS
     //    2    LVL_HI off                  SHS
     //    3    LVL_LO on (test row)        SHS
@@ -127,9 +127,13 @@ module column_sequencer (
     // Switch controls
     // ------------------------------------------------------------------------
     // Each control is set or cleared on its own edge and holds otherwise.
-    // The reset state has every switch open. Row selects move at edges 1
-    // and 4 only when the mode changes. S_COL is also closed at edge 1,
-    // which matters only after reset.
+    // Row selects move at edges 1 and 4 only when the mode changes. S_COL
+    // is also closed at edge 1, which matters only after reset.
+    //
+    // Reset parks the stage as in SHS, with S_AZ, S_REF and Cx closed and
+    // the pixel held in reset, so INN, the Cf plate and the photodiode sit
+    // on driven nodes and the channel has a true operating point. RST
+    // leaves at edge 0 of the first row, one edge before S_COL closes.
     //
     // Cx moves with S_AZ and S_REF, not on an edge of its own: it must be in
     // place before the beta = 1 loop closes, and out before S_FB closes.
@@ -140,12 +144,12 @@ module column_sequencer (
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            az      <= 1'b0;
-            \ref    <= 1'b0;
-            cx      <= 1'b0;
+            az      <= 1'b1;
+            \ref    <= 1'b1;
+            cx      <= 1'b1;
             fb      <= 1'b0;
             col     <= 1'b0;
-            pix_rst <= 1'b0;
+            pix_rst <= 1'b1;
             pix_sel <= 1'b0;
             rep_sel <= 1'b0;
             lvl_hi  <= 1'b0;
@@ -154,8 +158,9 @@ module column_sequencer (
         end else begin
             case (cycle_next)
                 EDGE_ROW: begin
-                    fb   <= 1'b0;
-                    hold <= 1'b0;
+                    fb      <= 1'b0;
+                    hold    <= 1'b0;
+                    pix_rst <= 1'b0;
                 end
                 EDGE_SEL_OFF: begin
                     if (test_row) pix_sel <= 1'b0;

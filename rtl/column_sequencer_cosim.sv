@@ -9,21 +9,32 @@
 // The first node in the d_cosim bracket is the most significant bit, for the
 // input and the output vector alike, so the bracket order in
 // spice/sequencer.spice reads left to right as the vectors below.
+//
+// cx, az, ref and pix_rst, which are high in reset, leave inverted, because
+// d_cosim gives the operating point zeros; spice/sequencer.spice inverts
+// them back.
 module column_sequencer_cosim (
     input  wire  [2:0] digital_in,
     output wire  [10:0] digital_out
 );
 
+    wire cx, az, ref_en, pix_rst;
+
+    assign digital_out[10] = ~cx;
+    assign digital_out[9]  = ~az;
+    assign digital_out[8]  = ~ref_en;
+    assign digital_out[5]  = ~pix_rst;
+
     column_sequencer sequencer (
         .clk       (digital_in[2]),
         .rst_n     (digital_in[1]),
         .test_mode (digital_in[0]),
-        .az        (digital_out[9]),
-        .\ref      (digital_out[8]),
-        .cx        (digital_out[10]),
+        .az        (az),
+        .\ref      (ref_en),
+        .cx        (cx),
         .fb        (digital_out[7]),
         .col       (digital_out[6]),
-        .pix_rst   (digital_out[5]),
+        .pix_rst   (pix_rst),
         .pix_sel   (digital_out[4]),
         .rep_sel   (digital_out[3]),
         .lvl_hi    (digital_out[2]),

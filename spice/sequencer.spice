@@ -24,9 +24,27 @@ aclk  [CLK RST_N TEST_MODE] [clk_d rst_n_d test_mode_d] sequencer_in
 * The bracket's first node is the vector's most significant bit.
 
 alogic [clk_d rst_n_d test_mode_d]
-+ [cx_d az_d ref_d fb_d col_d pix_rst_d pix_sel_d rep_sel_d lvl_hi_d lvl_lo_d hold_d]
++ [cx_n az_n ref_n fb_v col_v pix_rst_n pix_sel_v rep_sel_v lvl_hi_v lvl_lo_v hold_v]
 + sequencer_logic
-.model sequencer_logic d_cosim simulation = "ivlng" delay = 100p sim_args = ["$ROOT/build/rtl/column_sequencer.vvp"]
+.model sequencer_logic d_cosim simulation = "ivlng" delay = 50p sim_args = ["$ROOT/build/rtl/column_sequencer.vvp"]
+
+* d_cosim holds every output at zero until the logic first runs, which is
+* after the operating point. The four outputs that are high in reset leave
+* the wrapper inverted and are restored here, so the operating point sees
+* the parked stage. The rest pass a buffer of the same delay.
+ainv_cx      cx_n      cx_d      parked_output
+ainv_az      az_n      az_d      parked_output
+ainv_ref     ref_n     ref_d     parked_output
+ainv_pix_rst pix_rst_n pix_rst_d parked_output
+abuf_fb      fb_v      fb_d      plain_output
+abuf_col     col_v     col_d     plain_output
+abuf_pix_sel pix_sel_v pix_sel_d plain_output
+abuf_rep_sel rep_sel_v rep_sel_d plain_output
+abuf_lvl_hi  lvl_hi_v  lvl_hi_d  plain_output
+abuf_lvl_lo  lvl_lo_v  lvl_lo_d  plain_output
+abuf_hold    hold_v    hold_d    plain_output
+.model parked_output d_inverter rise_delay = 50p fall_delay = 50p
+.model plain_output  d_buffer   rise_delay = 50p fall_delay = 50p
 
 * ----------------------------------------------------------------------------
 * Outputs

@@ -95,6 +95,20 @@ test settle-5 {a window that ends before it starts fails} -body {
     measure::settle {0 1 2} {0 1 1} 2 1 0.1
 } -returnCodes error -match glob -result {*ends before it starts}
 
+test least-1 {dip inside the window, not the one outside} -body {
+    set times  {0 1 2 3 4 5 6}
+    set values {0.2 0.9 0.8 0.64 0.7 0.86 0.1}
+    format %.2f [measure::least $times $values 1 5]
+} -result 0.64
+
+test least-2 {a window end between samples is interpolated} -body {
+    format %.3f [measure::least {0 2 4} {0.9 0.5 0.9} 0.5 1.5]
+} -result 0.600
+
+test least-3 {a window that ends before it starts fails} -body {
+    measure::least {0 1 2} {0 1 1} 2 1
+} -returnCodes error -match glob -result {*ends before it starts}
+
 # ----------------------------------------------------------------------------
 # Straight-line fits
 # ----------------------------------------------------------------------------

@@ -71,7 +71,7 @@ proc write_table {path table names} {
 # swing, plus offset.
 proc channel_record {pd_drop offset} {
     set table [logic_rows 1 0.0]
-    foreach name {out column pd vref} {
+    foreach name {out column pd vref f1} {
         dict set table $name {}
     }
     foreach t [dict get $table time] {
@@ -83,8 +83,21 @@ proc channel_record {pd_drop offset} {
         dict lappend table column $column
         dict lappend table pd $pd
         dict lappend table vref 0.8
+        dict lappend table f1 [folded_node $t]
     }
     return $table
+}
+
+# F1 at 0.86 V, dipping to 0.64 V when S_COL closes for the transfer
+# (410.3 ns) and to 0.30 V in the first row's SHS, outside the transfer.
+proc folded_node {t} {
+    if {$t >= 50e-9 && $t < 60e-9} {
+        return 0.30
+    }
+    if {$t < 410.3e-9} {
+        return 0.86
+    }
+    expr {0.86 - 0.22 * exp(-($t - 410.3e-9) / 2e-9)}
 }
 
 # Runs a bench script on a record in a fresh folder; returns its output

@@ -15,7 +15,6 @@ model read: whole channel, priming row then one pixel read
 .param exposure_current = 116n
 
 xpd      pd vss photodiode
-.ic v(pd)=2.5
 iexpose  pd vss pulse(0 {exposure_current} 150n 1n 1n 100n 1)
 
 vtest    test_mode 0 0

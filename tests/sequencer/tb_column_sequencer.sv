@@ -17,6 +17,7 @@ module tb_column_sequencer;
     localparam int  START_EDGES = 3;
 
     localparam int  SHS         = 0;
+    localparam int  AUTOZERO    = 5;
     localparam int  RELEASE     = 16;
     localparam int  COLUMN_OFF  = 19;
     localparam int  PRST        = 20;
@@ -41,6 +42,9 @@ module tb_column_sequencer;
     localparam logic [9:0] DRIVE    = (10'b1 << PIX_SEL) | (10'b1 << REP_SEL)
                                     | (10'b1 << LVL_HI)  | (10'b1 << LVL_LO)
                                     | (10'b1 << PIX_RST);
+
+    // Reset state: S_AZ, S_REF and Cx closed, pixel in reset, all else open
+    localparam logic [9:0] PARKED   = (10'b1 << AZ) | (10'b1 << REF) | (10'b1 << PIX_RST);
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -134,8 +138,8 @@ module tb_column_sequencer;
     bit primed_by_test = 1'b0;
     real pd_signal     = PD_RESET;
 
-    logic       cx_previous = 1'b0;
-    logic [9:0] previous = '0;
+    logic       cx_previous = 1'b1;
+    logic [9:0] previous = PARKED;
     logic [9:0] changes [ROW_CYCLES];
     logic [9:0] levels  [ROW_CYCLES];
 
@@ -205,8 +209,8 @@ module tb_column_sequencer;
     // ------------------------------------------------------------------------
     // Reset
     // ------------------------------------------------------------------------
-    // Every output must fall at once when rst_n falls, and stay low until the
-    // first row starts.
+    // Every output must take its parked level at once when rst_n falls, and
+    // hold it until the first row starts.
 
     always @(negedge rst_n) begin
         in_reset    = 1'b1;
@@ -216,17 +220,17 @@ module tb_column_sequencer;
         last_test   = 1'b0;
         resets++;
         #0.1;
-        if (outputs !== '0) fail($sformatf("outputs %b not cleared by reset", outputs));
-        if (cx !== 1'b0) fail("cx not cleared by reset");
-        previous    = '0;
-        cx_previous = 1'b0;
+        if (outputs !== PARKED) fail($sformatf("outputs %b not parked by reset", outputs));
+        if (cx !== 1'b1) fail("cx not closed by reset");
+        previous    = PARKED;
+        cx_previous = 1'b1;
     end
 
     always @(posedge rst_n) in_reset = 1'b0;
 
     always @(negedge clk) begin
-        if (!running && outputs !== '0)
-            fail($sformatf("outputs %b moved before the first row", outputs));
+        if (!running && (outputs !== PARKED || cx !== 1'b1))
+            fail($sformatf("outputs %b, cx %b moved before the first row", outputs, cx));
         if (running) check_cycle();
     end
 
@@ -283,7 +287,8 @@ module tb_column_sequencer;
 
     // Phase table
     task automatic check_phase();
-        if (az) autozero_seen = 1'b1;
+        // The parked S_AZ of a row from reset is not its autozero
+        if (az && cycle >= AUTOZERO) autozero_seen = 1'b1;
 
         if (cycle < RELEASE) expect_bit(FB, 1'b0, "S_FB open in SHS");
         if (cycle >= COLUMN_OFF) expect_bit(FB, 1'b1, "S_FB closed from column off");
@@ -291,7 +296,7 @@ module tb_column_sequencer;
             expect_bit(AZ,  1'b1, "S_AZ closed at the end of SHS");
             expect_bit(REF, 1'b1, "S_REF closed at the end of SHS");
         end
-        if (cycle >= RELEASE + 2 || cycle == SHS) begin
+        if (cycle >= RELEASE + 2 || (cycle == SHS && !row_from_reset)) begin
             expect_bit(AZ,  1'b0, "S_AZ open outside SHS");
             expect_bit(REF, 1'b0, "S_REF open outside SHS");
         end
