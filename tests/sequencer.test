@@ -53,6 +53,7 @@ proc run_bench {copy bench} {
 
 set ::copies 0
 set ::made {}
+testConstraint openroad [expr {[auto_execok openroad] ne ""}]
 
 test sequencer-1 {the bench passes the sequencer over every row kind} -body {
     set figures [run_bench [sequencer_copy {}] bench]
@@ -139,6 +140,45 @@ test sequencer-8 {a bench that stops before its figure fails} -body {
     }]
     run_bench $copy bench
 } -returnCodes error -match glob -result {*printed no failures as its last figure*}
+
+# Activity for the flow's power figure
+test sequencer-13 {+vcd writes the sequencer's activity and the bench still passes} -body {
+    set copy [sequencer_copy {}]
+    set vcd [file join $copy activity.vcd]
+    set here [pwd]
+    cd $copy
+    set output [exec tclsh tests/sequencer/run.tcl bench +vcd=$vcd 2>@1]
+    cd $here
+    set channel [open $vcd]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^failures = 0$} $output] [regexp {\$scope module dut \$end} $text] \
+        [regexp {\$var reg 1 \S+ az \$end} $text] [regexp {\$var wire 1 \S+ clk \$end} $text]
+} -result {1 1 1 1}
+
+test sequencer-14 {without +vcd the bench writes no activity} -body {
+    set copy [sequencer_copy {}]
+    set figures [run_bench $copy bench]
+    list [dict get $figures failures] [glob -nocomplain -directory $copy -tails *.vcd]
+} -result {0 {}}
+
+test sequencer-15 {a missing netlist in place of the sequencer fails} -body {
+    set copy [sequencer_copy {}]
+    set ::env(SEQUENCER_DESIGN) [file join $copy routed column_sequencer.v]
+    run_bench $copy bench
+} -cleanup {
+    unset -nocomplain ::env(SEQUENCER_DESIGN)
+} -returnCodes error -match glob -result {*iverilog failed*}
+
+test sequencer-16 {the flow's power script stops on a missing activity file} -constraints {
+    openroad
+} -body {
+    set ::env(SEQUENCER_RESULTS) [tcltest::temporaryDirectory]
+    set ::env(SEQUENCER_VCD) [file join [tcltest::temporaryDirectory] none_[pid].vcd]
+    exec openroad -no_init -exit [file join $root flow sequencer power.tcl] 2>@1
+} -cleanup {
+    unset -nocomplain ::env(SEQUENCER_RESULTS) ::env(SEQUENCER_VCD)
+} -returnCodes error -match glob -result {*no activity in*}
 
 foreach copy $::made {
     file delete -force $copy

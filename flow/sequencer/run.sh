@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run.sh    sequencer through the stock flow, with slack and DRC
+# run.sh    sequencer flow with slack, power and DRC
 # ----------------------------------------------------------------------------
 
 set -euo pipefail
@@ -43,6 +43,39 @@ for corner in slow fast; do
         || fail "slack at $corner failed; see $work/slack_$corner.log"
     grep -E '^(setup|hold|slack)_' "$work/slack_$corner.log" || fail "no slack printed at $corner"
 done
+
+# ----------------------------------------------------------------------------
+# Power at typical
+# ----------------------------------------------------------------------------
+# The logic bench runs again on the routed netlist for its activity, because
+# a VCD of the RTL names only the ports and OpenSTA then gives every internal
+# net zero activity. The netlist keeps a port named ref, a keyword of
+# SystemVerilog, so it is read under Verilog-2005 keywords.
+
+routed=$work/routed
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+rm -rf "$routed"
+mkdir -p "$routed"
+{
+    echo '`timescale 1ns / 1ps'
+    echo '`begin_keywords "1364-2005"'
+    cat "$results/6_final.v"
+    echo '`end_keywords'
+} > "$routed/column_sequencer.v"
+
+(cd "$root" && SIGNOFF_DIR=$routed \
+    SEQUENCER_DESIGN="$routed/column_sequencer.v $cells/sg13g2_stdcell.v $cells/sg13g2_udp.v" \
+    tclsh tests/sequencer/run.tcl bench "+vcd=$routed/sequencer.vcd") > "$work/bench_routed.log" 2>&1 \
+    || fail "logic bench on the routed netlist failed; see $work/bench_routed.log"
+grep -qx 'failures = 0' "$work/bench_routed.log" \
+    || fail "the routed netlist fails the logic bench; see $work/bench_routed.log"
+[[ -s $routed/sequencer.vcd ]] || fail "the logic bench wrote no activity"
+
+SEQUENCER_RESULTS=$results SEQUENCER_LIBERTY=$liberty/sg13g2_stdcell_typ_1p20V_25C.lib \
+    SEQUENCER_SDC=$root/flow/sequencer/constraint.sdc SEQUENCER_VCD=$routed/sequencer.vcd \
+    openroad -no_init -exit "$root/flow/sequencer/power.tcl" > "$work/power_typical.log" 2>&1 \
+    || fail "power at typical failed; see $work/power_typical.log"
+grep -E '^(annotated|power)_' "$work/power_typical.log" || fail "no power printed at typical"
 
 # ----------------------------------------------------------------------------
 # Violations

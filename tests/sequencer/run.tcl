@@ -14,11 +14,12 @@ set benches {
     reset {tb_reset {tests/sequencer/tb_reset.sv} unknown_outputs {}}
 }
 
-if {[llength $argv] != 1 || ![dict exists $benches [lindex $argv 0]]} {
-    puts stderr "usage: tclsh tests/sequencer/run.tcl [join [dict keys $benches] |]"
+if {[llength $argv] < 1 || ![dict exists $benches [lindex $argv 0]]} {
+    puts stderr "usage: tclsh tests/sequencer/run.tcl [join [dict keys $benches] |] ?+plusarg ...?"
     exit 2
 }
 lassign [dict get $benches [lindex $argv 0]] top sources figure arguments
+lappend arguments {*}[lrange $argv 1 end]
 
 # ----------------------------------------------------------------------------
 # Compile and run
@@ -34,7 +35,14 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $folder
 set image [file join $folder $top.vvp]
 
-if {[catch {exec iverilog -g2012 -Wall -o $image -s $top rtl/column_sequencer.sv {*}$sources 2>@1} message]} {
+# The flow runs the bench on the routed netlist and its cell models instead.
+if {[info exists env(SEQUENCER_DESIGN)]} {
+    set design $env(SEQUENCER_DESIGN)
+} else {
+    set design rtl/column_sequencer.sv
+}
+
+if {[catch {exec iverilog -g2012 -Wall -o $image -s $top {*}$design {*}$sources 2>@1} message]} {
     puts "iverilog failed: $message"
     exit 1
 }

@@ -71,6 +71,15 @@ module tb_column_sequencer;
 
     assign outputs = {az, ref_en, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, hold};
 
+    // Sequencer activity for the flow's power figure, named by +vcd=PATH
+    initial begin
+        string vcd_path;
+        if ($value$plusargs("vcd=%s", vcd_path)) begin
+            $dumpfile(vcd_path);
+            $dumpvars(0, dut);
+        end
+    end
+
     // ------------------------------------------------------------------------
     // Channel model on the sequencer's outputs
     // ------------------------------------------------------------------------
