@@ -248,6 +248,26 @@ channel power, mW                   0.826     0.712     0.720     0.931
 
 Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical corner only.
 
+One sequencer serves every column of the array, and its phase lines are buffered into each
+column's phase drivers. The specification's 0.9 mW row and the channel power above therefore judge
+the column's own blocks, which are the column sink, the bias tree, the OTA, and the phase drivers
+with their level shifters. The sequencer is given once for the array in the table below. Its
+figures come from the routed block with its extracted parasitics and the kit's typical library at
+200 MHz, with the activity of the logic bench run on the routed netlist
+(`signoff sim signoff/wenra.toml sequencer_flow --corner typical`, 2026-12-23, commit bf2af12).
+
+=================================== =========
+Sequencer, once for the array       mW
+=================================== =========
+flip-flops (24)                     0.300
+clock tree                          0.075
+other logic                         0.040
+total                               0.416
+=================================== =========
+
+The total misses the project row on the sequencer's power (at most 0.35 mW). Most of it is the
+clock pins of flip-flops that move on a few edges of each row.
+
 4.1 Main curves
 ---------------
 
