@@ -23,7 +23,7 @@ PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
         sequencer-flow plots plot-runs crossings splitlength noise model model-params model-linearity \
-        ramps test-sequence
+        ramps test-sequence power
 
 all: build
 
@@ -203,3 +203,13 @@ plots:
 	python3 doc/plots/ota_bode.py
 	python3 doc/plots/linearity.py
 	python3 doc/plots/splitlength.py
+
+# ----------------------------------------------------------------------------
+# Power breakdown, outside CI
+# ----------------------------------------------------------------------------
+# Static power of the bias tree, OTA and sink at the four corners; the
+# datasheet gives the drivers and level shifters as the channel's power
+# less these.
+
+power: build
+	timeout 10m signoff sim signoff/wenra.toml power --corner $(CORNERS) -j 2 --out build/power

@@ -52,7 +52,7 @@ cadc     out vss 1p
 .control
 set num_threads=1
 save clk hold out column d_az d_col
-tran 20p 1770n
+tran 100p 1770n
 
 let az = v(d_az)
 let col = v(d_col)

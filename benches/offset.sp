@@ -69,10 +69,14 @@ cwire    column vss 2p
 xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
+* The deck has no XSPICE device, which would set trtol to 1 itself; without
+* it the switch charge needs 10 ps steps to come within 0.05 mV.
+.option trtol=1
+
 .control
 set num_threads=1
 save out vref_out column
-tran 20p 516n
+tran 100p 516n
 meas tran held find v(out) at=514.8n
 meas tran reference find v(vref_out) at=514.8n
 let offset_mv = (held - reference) * 1e3

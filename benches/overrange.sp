@@ -33,7 +33,7 @@ cadc     out vss 1p
 .control
 set num_threads=1
 save clk hold out pd vref_out xchannel.column xchannel.d_az xchannel.d_col
-tran 20p 770n
+tran 100p 770n
 
 let az = v(xchannel.d_az)
 let col = v(xchannel.d_col)

@@ -30,7 +30,7 @@ T {narrowest hv PMOS: feedthrough below 30 mV} 70 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MSF
 l=0.45u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -39,11 +39,11 @@ C {lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=VDDPIX}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {8/0.45: column time constant at slow, hot} 70 -30 0 0 0.2 0.2 {}
+T {8/0.45 in two 4 um fingers: column time constant at slow, hot} 70 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MSEL
 l=0.6u
-w=48u
-ng=1
+w=24u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -52,4 +52,4 @@ C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {6x MSF: a small series drop that hardly moves with the level} 70 170 0 0 0.2 0.2 {}
+T {3x MSF in six 4 um fingers: small series drop, pixel pitch kept} 70 170 0 0 0.2 0.2 {}

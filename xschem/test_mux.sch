@@ -72,7 +72,7 @@ T {same TG as the high level} 470 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MSF
 l=0.45u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -84,8 +84,8 @@ C {lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {copy of the pixel follower} 70 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MSEL
 l=0.6u
-w=48u
-ng=1
+w=24u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
