@@ -98,8 +98,12 @@ not disturbed while HOLD is high.
 3.2 Start-up and mode changes
 -----------------------------
 
-After RST_N rises the first row starts on the third rising clock edge. It is a priming row: the
-pixel is selected and reset, and HOLD stays low. The first pixel row after a test row is also a
+While RST_N is low the sequencer parks the stage as in SHS: S_AZ, S_REF and Cx are closed, S_FB
+and S_COL are open, the pixel is held in reset and neither follower is selected. INN, the Cf plate
+and the photodiode are then on driven nodes, so the channel has a defined operating point at
+power-up. After RST_N rises the first row starts on the third rising clock edge, and RST opens on
+that edge, one edge before S_COL closes. It is a priming row: the pixel is selected and reset, and
+HOLD stays low. The first pixel row after a test row is also a
 priming row. In test mode the pixel is not selected but is still reset every row, so it holds a
 defined level when pixel mode returns.
 
