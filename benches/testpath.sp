@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* testpath.sp    pixel read, test read and dark read after test mode
+* testpath.sp    pixel read, test rows and dark read after test mode
 * ----------------------------------------------------------------------------
 
 .include ../spice/sequencer.spice
@@ -9,8 +9,8 @@
 .include stimulus.spice
 
 * ----------------------------------------------------------------------------
-* Rows from 15 ns, 250 ns each: priming, pixel read, test read, priming
-* after test mode, dark pixel read
+* Rows from 15 ns, 250 ns each: priming, pixel read, test entry row, test
+* zero row, test span row, priming after test mode, dark pixel read
 * ----------------------------------------------------------------------------
 
 .param exposure_start = 150n
@@ -23,24 +23,40 @@ xpd      pd vss photodiode
 .ic v(pd)=2.5
 iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_width} 1)
 
-* test mode is sampled at row start, so it spans the start of the third row only
-vtest    test_src 0 pwl(0 0 400n 0 400.1n {vdd} 700n {vdd} 700.1n 0)
+* test mode is sampled at row start, so it spans the starts of the third
+* to fifth rows only
+vtest    test_src 0 pwl(0 0 400n 0 400.1n {vdd} 1200n {vdd} 1200.1n 0)
 rtest    test_src test_mode 50
+
+* VTL equals VTH in the entry and zero rows and is VTH - 0.6 V in the span
+* row. It steps in cycle 2 of the span row, after LVL_HI turns off and
+* before LVL_LO turns on, so no test gate is on. The stimulus's own VTL
+* source drives nothing here.
+*
+* The first test row after pixel mode holds a few tenths of a millivolt
+* away from the next, so it is read but kept out of the gain. The zero and
+* span rows then both follow a test row at the zero level.
+vvtl_row vtl_row_src 0 pwl(0 {vth_level} 1027n {vth_level} 1028n {vtl_level})
+rvtl_row vtl_row_src vtl_row 50
 
 * ----------------------------------------------------------------------------
 * Channel and ADC sampling load
 * ----------------------------------------------------------------------------
 
-xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl clk rst_n test_mode pd out hold channel
+xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl_row clk rst_n test_mode pd out hold channel
 cadc     out vss 1p
 
 .control
 set num_threads=1
-save clk hold out pd vref_out vth vtl xchannel.d_az xchannel.d_col
-tran 20p 1270n
+save clk hold out pd vref_out vth vtl_row xchannel.d_az xchannel.d_col
+
+* Only settled held values are read, so the step limit is 100 ps rather
+* than the 20 ps of the settling benches.
+tran 100p 1770n
 
 let az = v(xchannel.d_az)
 let col = v(xchannel.d_col)
+let vtl = v(vtl_row)
 let vref = v(vref_out)
 set wr_singlescale
 set wr_vecnames

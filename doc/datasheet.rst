@@ -339,9 +339,10 @@ nonlinearity, which is 0.0082% at most here.
 4.3 Test sequence
 -----------------
 
-The tester's sequence of section 5 (priming row, test row, priming row, dark pixel read) was run
+An earlier tester's sequence (priming row, one test row, priming row, dark pixel read) was run
 at each corner (`make test-sequence`, 2026-12-23, commit 5d687c7, four runs, none failed, drawn
-sampling core).
+sampling core). It takes the test path's zero from the dark read, which the procedure of section 5
+no longer does, and the test-sequence bench has not been rerun with the entry, zero and span rows.
 The tester's gain is (OUT_dark - OUT_test) / (VTH - VTL). The pixel gain is the two-point gain of
 section 4.2, and the match is their difference in percent. The test error is OUT_test against
 VREF_OUT minus the column difference of the test row.
@@ -366,42 +367,68 @@ scale.
 5 Production test of the gain
 =============================
 
-The channel gain is measured without light by driving the replica follower from two forced levels,
-given below.
+The channel gain is measured without light by driving the replica follower from forced levels.
+Each gain is a two-point slope of its own path. A test row with VTL equal to VTH gives the test
+path's zero and a test row with VTL 0.6 V below VTH gives its span, so an offset between the pixel
+path and the test path does not count as gain. The levels are given below.
 
-====== ======= ====================================================================
-Level  Value   Condition
-====== ======= ====================================================================
-VTH    2.52 V  within 50 mV of the photodiode reset level (VRST plus 16 to 20 mV)
-VTL    1.92 V  VTH - 0.6 V
-====== ======= ====================================================================
+====== ======== ======== ==================================================================
+Level  Zero row Span row Condition
+====== ======== ======== ==================================================================
+VTH    2.52 V   2.52 V   within 50 mV of the photodiode reset level (VRST plus 16 to 20 mV)
+VTL    2.52 V   1.92 V   equal to VTH in the zero row, VTH - 0.6 V in the span row
+====== ======== ======== ==================================================================
 
 The follower gain moves by up to 3.4% a volt of input level (section 6), which sets the 50 mV
 window on VTH. TEST_MODE passes a two-stage synchroniser and is sampled at row start: it must be
 high at the clock edge two cycles (10 ns) before a row starts for that row to be a test row, and
-low at the same edge of the following row. The first row after RST_N is a priming row whatever
-TEST_MODE is. The procedure is as follows.
+low at that edge for a pixel row. The first row after RST_N is a priming row whatever TEST_MODE
+is.
+
+The first test row after pixel rows holds a few tenths of a millivolt away from the test rows that
+follow it (from -0.33 to +0.41 mV over the corners), so it is read as an entry row and kept out of
+the gain. VTL is changed after HOLD of the zero row falls and must be settled at its span level
+when LVL_LO turns on at edge 3 of the span row. The testbench steps it in cycle 2 of that row,
+when neither test gate is on. The procedure is as follows.
 
 1. Release RST_N and let the priming row run. HOLD stays low.
-2. Assert TEST_MODE for one row. That row samples the replica at VTL in SHS and at VTH after the
-   reset, and holds OUT_test.
-3. The next row is a priming row, and HOLD stays low. Read the row after it in the dark and take
-   OUT_dark.
-4. Compute the gain G = (OUT_dark - OUT_test) / (VTH - VTL) from the forced levels.
+2. With VTL at VTH, assert TEST_MODE for three rows. The first is the entry row, whose output is
+   not used. The second is the zero row, which holds OUT_zero.
+3. Set VTL to VTH - 0.6 V at the start of the third test row, the span row, which holds OUT_span.
+4. The row after test mode ends is a priming row, and HOLD stays low. Read the row after it in
+   the dark and take OUT_dark.
+5. Compute the gain G = (OUT_zero - OUT_span) / (D_span - D_zero), where D is VTH - VTL of each
+   row as forced at the pins.
 
 The tester applies the limits below.
 
 =================== ====================== ====================================================
 Quantity            Limit                  Basis
 =================== ====================== ====================================================
-OUT_dark - VREF_OUT within 10 mV           dark read after a test row, 0.57 to 1.10 mV over
-                                           the corners (section 4.3)
+OUT_dark - VREF_OUT within 10 mV           dark read after the test rows, 0.42 to 1.39 mV over
+                                           the corners
 G                   0.7014 to 0.9980       gain row of 0.7 to 1.0, narrowed by the 0.2%
                                            allowed between the test and pixel paths
 =================== ====================== ====================================================
 
-Over the four corners G lies between 0.8124 and 0.8434, and differs from the pixel path's gain by
-0.063% to 0.145% (section 4.3).
+The testpath bench runs this procedure after an exposed pixel read. The pixel gain is the slope
+between the exposed read and the dark read, and the match is the difference of the two gains in
+percent. OUT_zero - OUT_dark is the offset between the two paths. The earlier procedure took the
+test path's zero from the dark read and so counted this offset as gain, about 0.2% a millivolt.
+The figures below come from one run at each corner (`signoff sim signoff/wenra.toml testpath`,
+2026-12-23, drawn sampling core, other blocks as schematics).
+
+========= ========== ======= ====== =================== ========= ==========
+Corner    Pixel gain G       Match  OUT_zero - OUT_dark Entry row Dark after
+========= ========== ======= ====== =================== ========= ==========
+typical   0.83691    0.83687 0.004% -0.01 mV            -0.33 mV  0.61 mV
+slow_cold 0.82908    0.82930 0.026% -0.01 mV            -0.07 mV  1.04 mV
+slow_hot  0.82210    0.82211 0.001% -0.07 mV            +0.00 mV  0.42 mV
+fast_cold 0.84576    0.84639 0.074% -0.02 mV            +0.41 mV  1.39 mV
+========= ========== ======= ====== =================== ========= ==========
+
+The entry row column is that row's output less OUT_zero, and the last column is OUT_dark less
+VREF_OUT, in magnitude. Over the four corners G lies between 0.8221 and 0.8464.
 
 6 Channel model
 ===============

@@ -104,6 +104,20 @@ proc run_script {script table names file} {
     }
 }
 
+# Runs a bench script on a table file, copied into a fresh folder as file.
+proc run_script_on_file {script path file} {
+    set folder [file join [tcltest::temporaryDirectory] run[incr ::run_count]]
+    file mkdir $folder
+    file copy $path [file join $folder $file]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        return [exec tclsh $script 2>@1]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        file delete -force $folder
+    }
+}
+
 # Figures printed as 'name = value', rounded to the given decimals.
 proc figures {output decimals} {
     set result {}
@@ -144,11 +158,15 @@ proc linearity_record {swings errors} {
     return $table
 }
 
-# Pixel read, test read and dark read (logic_rows timing). The pixel read
-# has a photodiode swing of 0.6 V; the test levels are 2.52 V and 1.92 V;
-# held outputs are dark_out less gain times swing.
-proc testpath_record {pixel_gain test_gain dark_out} {
-    set table [logic_rows 3 0.0]
+# Pixel read, test entry, zero and span rows, and dark read (logic_rows
+# timing). The pixel read has a photodiode swing of 0.6 V. VTH is 2.52 V;
+# VTL is zero_vtl until cycle 2 of the span row and 0.6 V lower after. The
+# zero row holds zero_out less the test gain times its level difference,
+# the entry row the same plus entry_shift, the span row the zero row's
+# value less the test gain times 0.6 V, the pixel read dark_out less the
+# pixel gain times 0.6 V.
+proc testpath_record {pixel_gain test_gain dark_out {zero_out 0.8} {zero_vtl 2.52} {entry_shift 0.0}} {
+    set table [logic_rows 5 0.0]
     foreach name {out pd vth vtl vref} {
         dict set table $name {}
     }
@@ -162,13 +180,16 @@ proc testpath_record {pixel_gain test_gain dark_out} {
         set held_row [expr {$cycle >= 32 ? $row : $row - 1}]
         switch -- $held_row {
             1       { set out [expr {$dark_out - $pixel_gain * 0.6}] }
-            2       { set out [expr {$dark_out - $test_gain * 0.6}] }
-            3       { set out $dark_out }
+            2       { set out [expr {$zero_out - $test_gain * (2.52 - $zero_vtl) + $entry_shift}] }
+            3       { set out [expr {$zero_out - $test_gain * (2.52 - $zero_vtl)}] }
+            4       { set out [expr {$zero_out - $test_gain * (2.52 - $zero_vtl + 0.6)}] }
+            5       { set out $dark_out }
             default { set out 0.8 }
         }
+        set span [expr {$row > 4 || ($row == 4 && $cycle >= 2)}]
         dict lappend table out $out
         dict lappend table vth 2.52
-        dict lappend table vtl 1.92
+        dict lappend table vtl [expr {$span ? $zero_vtl - 0.6 : $zero_vtl}]
         dict lappend table vref 0.8
         incr step
     }
