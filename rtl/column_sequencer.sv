@@ -68,6 +68,15 @@ module column_sequencer (
     localparam logic [5:0] EDGE_HOLD_ON   = 6'd46;
     localparam logic [5:0] LAST_CYCLE     = 6'(ROW_CYCLES - 1);
 
+    // Edges on which a switch control or the row kind moves
+    localparam logic [ROW_CYCLES-1:0] EDGE = 1;
+    localparam logic [ROW_CYCLES-1:0] SWITCH_EDGES =
+        EDGE << EDGE_ROW     | EDGE << EDGE_SEL_OFF | EDGE << EDGE_HI_OFF  | EDGE << EDGE_LO_ON   |
+        EDGE << EDGE_SEL_ON  | EDGE << EDGE_AZ_ON   | EDGE << EDGE_REF_ON  | EDGE << EDGE_AZ_OFF  |
+        EDGE << EDGE_REF_OFF | EDGE << EDGE_FB_ON   | EDGE << EDGE_COL_OFF | EDGE << EDGE_RST_ON  |
+        EDGE << EDGE_LO_OFF  | EDGE << EDGE_HI_ON   | EDGE << EDGE_RST_OFF | EDGE << EDGE_COL_ON  |
+        EDGE << EDGE_HOLD_ON;
+
     // ------------------------------------------------------------------------
     // Reset and mode synchronisers
     // ------------------------------------------------------------------------
@@ -91,6 +100,25 @@ module column_sequencer (
     end
 
     // ------------------------------------------------------------------------
+    // Clock gates
+    // ------------------------------------------------------------------------
+    // Registers that move on few edges of the row take their clock through a
+    // gate, to save the flip-flops' clock power. Each of them still holds on
+    // its own between its edges, so the gates change no output.
+    //
+    // The switch controls and the row kind move on 17 of the 50 edges. The
+    // upper five bits of the row counter move only on the edge after an odd
+    // cycle, so their clock runs at half rate.
+
+    logic [5:0] cycle;
+    logic [5:0] cycle_next;
+    logic       switch_clk;
+    logic       upper_clk;
+
+    clock_gate switch_gate (.clk(clk), .enable(SWITCH_EDGES[cycle_next]), .gated_clk(switch_clk));
+    clock_gate upper_gate  (.clk(clk), .enable(cycle[0]),                 .gated_clk(upper_clk));
+
+    // ------------------------------------------------------------------------
     // Row counter and row kind
     // ------------------------------------------------------------------------
     // A priming row is a pixel row with hold low. One follows reset, and one
@@ -98,28 +126,37 @@ module column_sequencer (
     // pixel is reset with MSEL off, so its follower source has floated up and
     // the first read after would come out low. The priming row resets the
     // pixel again with MSEL on.
+    //
+    // Every row opens S_AZ at edge 16, so S_AZ is closed at a row start only
+    // after reset, and it stands for the first-row flag.
 
-    logic [5:0] cycle;
-    logic [5:0] cycle_next;
+    logic       cycle_lower;
+    logic [4:0] cycle_upper;
     logic       first_row;
     logic       test_row;
     logic       priming;
 
+    assign cycle      = {cycle_upper, cycle_lower};
     assign cycle_next = (cycle == LAST_CYCLE) ? EDGE_ROW : cycle + 6'd1;
+    assign first_row  = az;
 
     always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) cycle_lower <= LAST_CYCLE[0];
+        else        cycle_lower <= cycle_next[0];
+    end
+
+    always_ff @(posedge upper_clk or negedge run_n) begin
+        if (!run_n) cycle_upper <= LAST_CYCLE[5:1];
+        else        cycle_upper <= cycle_next[5:1];
+    end
+
+    always_ff @(posedge switch_clk or negedge run_n) begin
         if (!run_n) begin
-            cycle     <= LAST_CYCLE;
-            first_row <= 1'b1;
-            test_row  <= 1'b0;
-            priming   <= 1'b1;
-        end else begin
-            cycle <= cycle_next;
-            if (cycle_next == EDGE_ROW) begin
-                first_row <= 1'b0;
-                test_row  <= mode_pipe[1] && !first_row;
-                priming   <= first_row || (test_row && !mode_pipe[1]);
-            end
+            test_row <= 1'b0;
+            priming  <= 1'b1;
+        end else if (cycle_next == EDGE_ROW) begin
+            test_row <= mode_pipe[1] && !first_row;
+            priming  <= first_row || (test_row && !mode_pipe[1]);
         end
     end
 
@@ -142,7 +179,7 @@ module column_sequencer (
     // driver or level shifter, so the ADC lets go of the output well before
     // S_FB opens.
 
-    always_ff @(posedge clk or negedge run_n) begin
+    always_ff @(posedge switch_clk or negedge run_n) begin
         if (!run_n) begin
             az      <= 1'b1;
             \ref    <= 1'b1;
@@ -195,5 +232,30 @@ module column_sequencer (
             endcase
         end
     end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+// The flow maps OPENROAD_CLKGATE to the kit's integrated clock gate. The latch
+// and AND below are its model for simulation.
+
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
+`else
+    logic enable_held;
+
+    always_latch
+        if (!clk) enable_held <= enable;
+
+    assign gated_clk = clk && enable_held;
+`endif
 
 endmodule

@@ -27,3 +27,16 @@ export CORE_UTILIZATION   = 25
 export PLACE_DENSITY      = 0.60
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+
+# With the flow's own choice of sg13g2_buf_4 and sg13g2_buf_8 the clock tree
+# took about a third of the block's power. On a block this small the weakest
+# buffer still meets the slew limit and both corners' slack.
+export CTS_BUF_LIST       = sg13g2_buf_1
+
+# ----------------------------------------------------------------------------
+# Clock gate
+# ----------------------------------------------------------------------------
+# Without this define the platform maps OPENROAD_CLKGATE to a plain wire, and
+# the sequencer's gated registers would run on every edge.
+
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
