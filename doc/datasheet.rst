@@ -254,19 +254,21 @@ the column's own blocks, which are the column sink, the bias tree, the OTA, and 
 with their level shifters. The sequencer is given once for the array in the table below. Its
 figures come from the routed block with its extracted parasitics and the kit's typical library at
 200 MHz, with the activity of the logic bench run on the routed netlist
-(`signoff sim signoff/wenra.toml sequencer_flow --corner typical`, 2026-12-23, commit bf2af12).
+(`signoff sim signoff/wenra.toml sequencer_flow --corner typical`, 2026-12-23, commit 4c3f49e).
 
 =================================== =========
 Sequencer, once for the array       mW
 =================================== =========
-flip-flops (24)                     0.300
-clock tree                          0.075
-other logic                         0.040
-total                               0.416
+flip-flops (23)                     0.164
+clock tree with its two clock gates 0.082
+other logic                         0.055
+total                               0.301
 =================================== =========
 
-The total misses the project row on the sequencer's power (at most 0.35 mW). Most of it is the
-clock pins of flip-flops that move on a few edges of each row.
+The total meets the project row on the sequencer's power (at most 0.35 mW). The switch controls
+and the row kind take their clock through one of the kit's integrated clock gates, which passes
+only the 17 edges of each row on which they move, and the upper five bits of the row counter run
+on a second gate at half rate. The clock tree is built of the kit's smallest buffer.
 
 4.1 Main curves
 ---------------
