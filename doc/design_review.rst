@@ -14,7 +14,8 @@ lists each finding with its failing case, its severity, the fix taken and the te
 covers it. R12 comes from a second review of the architecture, and R13 to R18 from a review of the
 cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation after that review,
 and R20 in the noise estimate. R21, R22 and R24 come from a review of the drawn core; R23, the
-shield of INN, comes with the redrawn core and is still open.
+shield of INN, comes with the redrawn core and is still open. R30 to R35 come from a review of the
+margins landing, whose figures the reviewer checked with runs of its own.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +201,65 @@ shield of INN, comes with the redrawn core and is still open.
      - At typical the model bench holds its fresh parameters against the committed file and
        prints params_drift, the largest distance in each parameter's stated tolerance.
      - Project row model_params_current (at most 1) at typical; measure tcltest cases.
+   * - R30
+     - The channel's power row held none of the sequencer, which ran as an ideal co-simulated
+       block, while the routed sequencer draws about 0.33 mW at 200 MHz.
+     - Serious
+     - One sequencer serves the array, so the channel's row covers the column's own blocks. The
+       flow bench prints the sequencer's power at typical from the routed block, its parasitics
+       and the activity of the logic bench run on the routed netlist (0.412 mW with that
+       activity). Clock gates on the registers that move on few edges and a clock tree of the
+       smallest buffer bring it to 0.301 mW (Design failures, section 3.6).
+     - Project row sequencer_power (at most 0.35 mW) on the flow bench; datasheet power tables
+       per block and corner (power bench and channel at every corner).
+   * - R31
+     - The test gain took its zero from the pixel path's dark read, so an offset between the
+       paths counted as gain, about 0.2% a millivolt.
+     - Serious
+     - Each gain is a two-point slope of its own path. The test path reads a zero row
+       (VTL = VTH) and a span row (VTL = VTH - 0.6 V) after an entry row that stays out of the
+       gain, and the tester's procedure follows the same points.
+     - testpath at every corner and its mismatch row gain_match_samples; testpath tcltest
+       cases.
+   * - R32
+     - At S_COL's close the pair steers fully, and each folded source carries less than the tail,
+       so the PMOS cascode cuts off and F1 dips about 0.2 V in the schematic core.
+     - Minor
+     - The sources stay as they are. The channel bench prints F1's least level from the XFER
+       edge to the end of the row: 0.69 V at slow_hot on the drawn core, 0.65 to 0.71 V over 8
+       mismatch samples there, and 0.68 to 0.95 V at the four crossings.
+     - channel at every corner (f1_least_v) and at the crossings (make crossings).
+   * - R33
+     - MSEL of 48 um rested on test-path runs with the four-cycle reset, took most of the pixel's
+       device area and was simulated as one 48 um finger.
+     - Moderate
+     - MSEL is 24 um in six 4 um fingers and MSF 8 um in two, in the pixel and the replica alike.
+       The channel settles in 48.3 ns at slow_hot with it, against 47.7 ns with 48 um in twelve
+       fingers and 48.6 ns with one 48 um finger.
+     - channel at slow_hot for the three forms; testpath mismatch samples (Design failures,
+       section 1.18).
+   * - R34
+     - The records had drifted from the design: a repeated README paragraph, an older model
+       agreement figure, per-corner tables and crossings of an earlier design, a pending reason
+       counting the design as an attempt, and a start-up bench without a row.
+     - Minor
+     - The start-up bench gets a row. The README, the datasheet's per-corner tables and the
+       open items were rewritten from the sign-off run of this design, and the crossings and the
+       layout plot were rerun.
+     - Project row startup (every bias node within 1 mV of its operating point 3 us after the
+       supplies settle, slow_cold and fast_cold).
+   * - R35
+     - The channel decks had no defined start, so every one converged only by ngspice's
+       transient fallback, and a mismatch sample could fail both.
+     - Moderate
+     - In reset the sequencer parks the stage as in SHS (S_AZ, S_REF and Cx closed) and holds the
+       pixel in reset, so INN, the Cf plate and the photodiode are driven. d_cosim gives its
+       outputs as zeros at the operating point, so the four outputs that are high in reset leave
+       the co-simulation wrapper inverted and are restored by XSPICE inverters. The offset bench's
+       phase sources start parked too (Design failures, section 3.7).
+     - channel over 8 mismatch samples at slow_hot (seed 7): every sample found its operating
+       point without the fallback and settled in 47.2 to 49.0 ns; sequencer bench checks the
+       parked outputs.
 
 2 Repairs after the first landing
 =================================

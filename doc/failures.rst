@@ -315,6 +315,16 @@ operating point had failed. The other 29 samples ran, and all 30 ran on the extr
 sign-off run. The cause was not investigated; the datasheet gives the schematic sigma over 29
 samples.
 
+2.13 Offset read at coarse steps
+--------------------------------
+
+Stepping the offset bench at 100 ps instead of 20 ps moved its output from 0.650 to 0.921 mV at
+slow_hot, and a 10 ps run gave 0.613 mV, so even 20 ps had not converged on the switch charge.
+The deck has no XSPICE device, which in the other decks sets trtol to 1, and the default trtol of
+7 let the solver step across the switch edges. With trtol = 1 it gives 0.672 mV at 100 ps and
+0.668 mV at 50 ps, and runs in half the time of the old 20 ps deck. The linearity and overrange
+benches, whose decks already run at trtol = 1, moved by 0.00003% and 0.02 mV at 100 ps.
+
 3 Logic and flow
 ================
 
@@ -354,6 +364,41 @@ ${name} was not expanded, so file and figure names are built from whole variable
 does not create a vector, so each bookkeeping vector is made before the first analysis. meas
 takes a vector, not an expression such as mag(loop). Noise plot names shift with earlier
 analyses, so the noise deck steps back with setplot previous.
+
+3.6 Sequencer power over its budget
+-----------------------------------
+
+With the activity of the logic bench run on the routed netlist, the sequencer drew 0.412 mW at
+typical against the 0.35 mW of its row, 0.305 mW of it in the flip-flops, mostly their clock pins.
+An activity file from the RTL bench names only the ports, so every internal net read as idle and
+the figure came out near a default toggle rate (0.33 mW). Three attempts were run through the
+flow bench, each with the outputs unchanged edge for edge:
+
+=================================================  ========  ===========  ==========  =============
+attempt                                            total     flip-flops   clock tree  slack slow
+=================================================  ========  ===========  ==========  =============
+one clock gate on the switch controls and flags    0.357 mW  0.201 mW     0.107 mW    0.271 ns
+the same, clock tree of sg13g2_buf_1 only          0.307 mW  0.199 mW     0.060 mW    0.258 ns
+a second gate on the upper counter bits            0.301 mW  0.164 mW     0.082 mW    0.253 ns
+=================================================  ========  ===========  ==========  =============
+
+The gate passes only the 17 edges of the row on which a switch control or the row kind moves. The
+stock clock tree treated the gated branch as its own tree and balanced it with strong buffers,
+which ate most of the first saving until the tree was limited to the smallest buffer. The second
+gate saves 6 uW net, because its enable toggles every cycle. The last form is the design; the
+first-row flag is taken from S_AZ, which is closed at a row start only after reset.
+
+3.7 The operating point saw every switch open
+---------------------------------------------
+
+Every channel deck reached its operating point only through ngspice's transient fallback. With all
+sequencer outputs low in reset, INN and the Cf plate had no DC path, and the photodiode was held
+only by a reverse junction and MRST's leakage. Holding the photodiode at its reset level alone did
+not help, and closing S_AZ alone did. Reset now parks the stage with S_AZ, S_REF and Cx closed and
+the pixel in reset. d_cosim still gives zeros at the operating point, before the logic first runs,
+so the four outputs that are high in reset leave the wrapper inverted and XSPICE inverters restore
+them, with buffers of the same 50 ps on the other outputs. The decks now converge by gmin or
+source stepping.
 
 4 Column time constant before the OTA was tuned
 ===============================================
