@@ -99,10 +99,11 @@ not disturbed while HOLD is high.
 -----------------------------
 
 While RST_N is low the sequencer parks the stage as in SHS: S_AZ, S_REF and Cx are closed, S_FB
-and S_COL are open, the pixel is held in reset and neither follower is selected. INN, the Cf plate
-and the photodiode are then on driven nodes, so the channel has a defined operating point at
-power-up. After RST_N rises the first row starts on the third rising clock edge, and RST opens on
-that edge, one edge before S_COL closes. It is a priming row: the pixel is selected and reset, and
+and S_COL are open, the pixel is held in reset, the replica gate is on VTH and neither follower is
+selected. INN, the Cf plate, the photodiode and the replica gate are then on driven nodes, so the
+channel has a defined operating point at power-up. After RST_N rises the first row starts on the
+third rising clock edge. RST opens on that edge, one edge before S_COL closes, and LVL_HI opens at
+edge 2 as in every row. It is a priming row: the pixel is selected and reset, and
 HOLD stays low. The first pixel row after a test row is also a
 priming row. In test mode the pixel is not selected but is still reset every row, so it holds a
 defined level when pixel mode returns.

@@ -252,9 +252,10 @@ margins landing, whose figures the reviewer checked with runs of its own.
      - The channel decks had no defined start, so every one converged only by ngspice's
        transient fallback, and a mismatch sample could fail both.
      - Moderate
-     - In reset the sequencer parks the stage as in SHS (S_AZ, S_REF and Cx closed) and holds the
-       pixel in reset, so INN, the Cf plate and the photodiode are driven. d_cosim gives its
-       outputs as zeros at the operating point, so the four outputs that are high in reset leave
+     - In reset the sequencer parks the stage as in SHS (S_AZ, S_REF and Cx closed), holds the
+       pixel in reset and the replica gate on VTH, so INN, the Cf plate, the photodiode and the
+       replica gate are driven. d_cosim gives its outputs as zeros at the operating point, so the
+       five outputs that are high in reset leave
        the co-simulation wrapper inverted and are restored by XSPICE inverters. The offset bench's
        phase sources start parked too (Design failures, section 3.7).
      - channel over 8 mismatch samples at slow_hot (seed 7): every sample found its operating

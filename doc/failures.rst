@@ -396,9 +396,10 @@ sequencer outputs low in reset, INN and the Cf plate had no DC path, and the pho
 only by a reverse junction and MRST's leakage. Holding the photodiode at its reset level alone did
 not help, and closing S_AZ alone did. Reset now parks the stage with S_AZ, S_REF and Cx closed and
 the pixel in reset. d_cosim still gives zeros at the operating point, before the logic first runs,
-so the four outputs that are high in reset leave the wrapper inverted and XSPICE inverters restore
-them, with buffers of the same 50 ps on the other outputs. The decks now converge by gmin or
-source stepping.
+so the outputs that are high in reset leave the wrapper inverted and XSPICE inverters restore
+them, with buffers of the same 50 ps on the other outputs. Four of 32 test-path mismatch samples
+still fell back, because the replica gate floated with both test gates open, so LVL_HI is also on
+in reset. The decks now converge by gmin or source stepping.
 
 4 Column time constant before the OTA was tuned
 ===============================================

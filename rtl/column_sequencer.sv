@@ -167,10 +167,11 @@ module column_sequencer (
     // Row selects move at edges 1 and 4 only when the mode changes. S_COL
     // is also closed at edge 1, which matters only after reset.
     //
-    // Reset parks the stage as in SHS, with S_AZ, S_REF and Cx closed and
-    // the pixel held in reset, so INN, the Cf plate and the photodiode sit
-    // on driven nodes and the channel has a true operating point. RST
-    // leaves at edge 0 of the first row, one edge before S_COL closes.
+    // Reset parks the stage as in SHS, with S_AZ, S_REF and Cx closed, the
+    // pixel held in reset and the replica gate on VTH, so INN, the Cf plate,
+    // the photodiode and the replica gate sit on driven nodes and the channel
+    // has a true operating point. RST leaves at edge 0 of the first row, one
+    // edge before S_COL closes, and LVL_HI at edge 2 as in every row.
     //
     // Cx moves with S_AZ and S_REF, not on an edge of its own: it must be in
     // place before the beta = 1 loop closes, and out before S_FB closes.
@@ -189,7 +190,7 @@ module column_sequencer (
             pix_rst <= 1'b1;
             pix_sel <= 1'b0;
             rep_sel <= 1'b0;
-            lvl_hi  <= 1'b0;
+            lvl_hi  <= 1'b1;
             lvl_lo  <= 1'b0;
             hold    <= 1'b0;
         end else begin

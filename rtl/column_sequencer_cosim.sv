@@ -10,20 +10,21 @@
 // input and the output vector alike, so the bracket order in
 // spice/sequencer.spice reads left to right as the vectors below.
 //
-// cx, az, ref and pix_rst, which are high in reset, leave inverted, because
-// d_cosim gives the operating point zeros; spice/sequencer.spice inverts
-// them back.
+// cx, az, ref, pix_rst and lvl_hi, which are high in reset, leave
+// inverted, because d_cosim gives the operating point zeros.
+// spice/sequencer.spice inverts them back.
 module column_sequencer_cosim (
     input  wire  [2:0] digital_in,
     output wire  [10:0] digital_out
 );
 
-    wire cx, az, ref_en, pix_rst;
+    wire cx, az, ref_en, pix_rst, lvl_hi;
 
     assign digital_out[10] = ~cx;
     assign digital_out[9]  = ~az;
     assign digital_out[8]  = ~ref_en;
     assign digital_out[5]  = ~pix_rst;
+    assign digital_out[2]  = ~lvl_hi;
 
     column_sequencer sequencer (
         .clk       (digital_in[2]),
@@ -37,7 +38,7 @@ module column_sequencer_cosim (
         .pix_rst   (pix_rst),
         .pix_sel   (digital_out[4]),
         .rep_sel   (digital_out[3]),
-        .lvl_hi    (digital_out[2]),
+        .lvl_hi    (lvl_hi),
         .lvl_lo    (digital_out[1]),
         .hold      (digital_out[0])
     );

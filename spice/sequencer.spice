@@ -24,23 +24,23 @@ aclk  [CLK RST_N TEST_MODE] [clk_d rst_n_d test_mode_d] sequencer_in
 * The bracket's first node is the vector's most significant bit.
 
 alogic [clk_d rst_n_d test_mode_d]
-+ [cx_n az_n ref_n fb_v col_v pix_rst_n pix_sel_v rep_sel_v lvl_hi_v lvl_lo_v hold_v]
++ [cx_n az_n ref_n fb_v col_v pix_rst_n pix_sel_v rep_sel_v lvl_hi_n lvl_lo_v hold_v]
 + sequencer_logic
 .model sequencer_logic d_cosim simulation = "ivlng" delay = 50p sim_args = ["$ROOT/build/rtl/column_sequencer.vvp"]
 
 * d_cosim holds every output at zero until the logic first runs, which is
-* after the operating point. The four outputs that are high in reset leave
+* after the operating point. The five outputs that are high in reset leave
 * the wrapper inverted and are restored here, so the operating point sees
 * the parked stage. The rest pass a buffer of the same delay.
 ainv_cx      cx_n      cx_d      parked_output
 ainv_az      az_n      az_d      parked_output
 ainv_ref     ref_n     ref_d     parked_output
 ainv_pix_rst pix_rst_n pix_rst_d parked_output
+ainv_lvl_hi  lvl_hi_n  lvl_hi_d  parked_output
 abuf_fb      fb_v      fb_d      plain_output
 abuf_col     col_v     col_d     plain_output
 abuf_pix_sel pix_sel_v pix_sel_d plain_output
 abuf_rep_sel rep_sel_v rep_sel_d plain_output
-abuf_lvl_hi  lvl_hi_v  lvl_hi_d  plain_output
 abuf_lvl_lo  lvl_lo_v  lvl_lo_d  plain_output
 abuf_hold    hold_v    hold_d    plain_output
 .model parked_output d_inverter rise_delay = 50p fall_delay = 50p

@@ -101,11 +101,13 @@ proc folded_node {t} {
 }
 
 # Runs a bench script on a record in a fresh folder; returns its output
-# or raises its error.
-proc run_script {script table names file} {
+# or raises its error. A table file given as source is copied in instead.
+proc run_script {script table names file {source ""}} {
     set folder [file join [tcltest::temporaryDirectory] run[incr ::run_count]]
     file mkdir $folder
-    if {$table ne ""} {
+    if {$source ne ""} {
+        file copy $source [file join $folder $file]
+    } elseif {$table ne ""} {
         write_table [file join $folder $file] $table $names
     }
     set ::env(SIGNOFF_DIR) $folder
@@ -119,16 +121,7 @@ proc run_script {script table names file} {
 
 # Runs a bench script on a table file, copied into a fresh folder as file.
 proc run_script_on_file {script path file} {
-    set folder [file join [tcltest::temporaryDirectory] run[incr ::run_count]]
-    file mkdir $folder
-    file copy $path [file join $folder $file]
-    set ::env(SIGNOFF_DIR) $folder
-    try {
-        return [exec tclsh $script 2>@1]
-    } finally {
-        unset ::env(SIGNOFF_DIR)
-        file delete -force $folder
-    }
+    run_script $script "" {} $file $path
 }
 
 # Figures printed as 'name = value', rounded to the given decimals.

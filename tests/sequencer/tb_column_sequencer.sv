@@ -43,8 +43,10 @@ module tb_column_sequencer;
                                     | (10'b1 << LVL_HI)  | (10'b1 << LVL_LO)
                                     | (10'b1 << PIX_RST);
 
-    // Reset state: S_AZ, S_REF and Cx closed, pixel in reset, all else open
-    localparam logic [9:0] PARKED   = (10'b1 << AZ) | (10'b1 << REF) | (10'b1 << PIX_RST);
+    // Reset state: S_AZ, S_REF and Cx closed, pixel in reset, replica gate
+    // on VTH, all else open
+    localparam logic [9:0] PARKED   = (10'b1 << AZ) | (10'b1 << REF) | (10'b1 << PIX_RST)
+                                    | (10'b1 << LVL_HI);
 
     // ------------------------------------------------------------------------
     // Device under test
