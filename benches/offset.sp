@@ -10,8 +10,9 @@
 * the sequencer's bridges drive them. Rows start at 15 ns and last 250 ns;
 * edge k of a row falls k cycles of 5 ns after its start.
 * ----------------------------------------------------------------------------
-* S_AZ, S_REF and Cx start closed, as the sequencer parks them in reset, so
-* INN and the Cf plate are driven at the operating point.
+* S_AZ, S_REF, Cx and LVL_HI start closed, as the sequencer parks them in
+* reset, so INN, the Cf plate and the replica gate are driven at the
+* operating point.
 
 .param row = 250n  cycle = 5n  start = 15n  edge = 100p
 .param second = {start + row}
@@ -28,7 +29,10 @@ vref     ref_src   0 pwl(0 {vdd} {start+17*cycle} {vdd} {start+17*cycle+edge} 0
 vfb      fb_src    0 pulse(0 {vdd} {start+18*cycle} {edge} {edge} {32*cycle} {row})
 vcol     col_src   0 pulse(0 {vdd} {start+32*cycle} {edge} {edge} {37*cycle} {row})
 vlo      lo_src    0 pulse(0 {vdd} {start+3*cycle}  {edge} {edge} {18*cycle} {row})
-vhi      hi_src    0 pulse(0 {vdd} {start+22*cycle} {edge} {edge} {30*cycle} {row})
+vhi      hi_src    0 pwl(0 {vdd} {start+2*cycle} {vdd} {start+2*cycle+edge} 0
++                        {start+22*cycle} 0 {start+22*cycle+edge} {vdd}
++                        {second+2*cycle} {vdd} {second+2*cycle+edge} 0
++                        {second+22*cycle} 0 {second+22*cycle+edge} {vdd})
 vrep     rep_src   0 {vdd}
 
 raz      az_src   d_az   1k

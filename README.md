@@ -138,6 +138,7 @@ what the datasheet gives, failures included.
 | `make ramps` | the whole channel over five pixel levels at the four corners |
 | `make test-sequence` | the tester's sequence at the four corners |
 | `make splitlength`, `make noise` | the split-length study and the noise estimate |
+| `make power` | the static power of the bias tree, OTA and sink at the four corners |
 | `make crossings` | the short benches at the four crossing corners |
 | `make plot-runs`, `make plots` | the runs behind the datasheet's plots, and the plots from them |
 
@@ -169,38 +170,37 @@ on each configuration in `signoff/`. `signoff/sc_core.toml` checks the drawn cor
 extraction and the transfer phase margin at every corner) with one planted fault, a Cf unit left
 unconnected, which LVS must catch. `signoff/wenra.toml` simulates each bench at the four corners
 with the extracted core in place, the offset bench over 30 fixed-seed mismatch samples, the model
-bench, the sequencer's logic bench around the model, its reset test and flow, and four planted
-faults. Cc landed on the NMOS cascode's drain instead of its source, in the schematic and the
-layout alike, must fail the phase margin, and S_AZ released after S_REF must fail the logic bench.
-The second-stage source built from one device is planted twice: the project row on the model's
-OTA gain catches it (72.5 dB at slow_hot against 76 dB), and the DC gain row does not, because
-72.5 dB is above its 66 dB; that entry is a listed miss in `signoff/pending`. signoff takes a
-planted fault on a check such as a spec row, not on a goal, so the bound on the model's OTA gain
-is a project row. Three project rows hold margins under mismatch and the model's inputs: the
-transfer margin over 16 fixed-seed samples at fast_cold, the test-path match over 8 samples at
-slow_hot, and the distance of the model bench's fresh parameters from the committed
-`model/typical.params` at typical, so that a stale parameter file fails CI. The sequencer's bench
-also checks that Cx closes on S_AZ's edge and is out before S_FB closes, with two planted cases.
+bench, the start-up bench, the sequencer's logic bench around the model, its reset test and its
+flow, and four planted faults.
 
-The last complete `.ci/run` on a clean clone with an empty HOME (commit 7928504) took about
-28 minutes on 8 cores: the spec runs 1401 s, of which the 8 whole-channel mismatch samples of the
-test path at slow_hot are the largest addition, the planted faults 236 s, and the build, the
-cases and the drawn core's sign-off about 2 minutes. It ended in SIGNOFF FAIL on the three items
-that the next commit mends (two open items that had become met and the fault patch's missing first
-lines). That next commit's own clean-clone run was started but had not finished when this text
-was written. Earlier runs, before the model bench's transients stepped at 100 ps, took 1649 s
-and 1969 s (Design failures, section 7).
+The planted faults are listed below.
 
-The output offset of the 30 samples has a sigma of 0.34 mV on the extracted core; the offset bench drives the switches through the same phase drivers and level shifters as
-the channel. The channel, offset, test-path, overrange and linearity decks reach their operating
-point only through ngspice's transient fallback, which signoff notes; each starts with a priming
-row, and the judged rows come after it.
+| fault | check that must fail |
+|---|---|
+| Cc on the NMOS cascode's drain instead of its source, schematic and layout | phase margin row |
+| S_AZ released after S_REF in the sequencer | sequencer bench row |
+| second-stage source built from one device | project row on the model's OTA gain (72.5 dB at slow_hot against 76 dB) |
+| the same patch | DC gain row, a listed miss: 72.5 dB is above its 66 dB |
 
-Every block's shortest bench was run once outside CI at the four crossing corners (`make
-crossings`) on an earlier design; on this design only ota_dc and ota_loop were rerun there. The
-transfer margin is 69.9 to 74.7 degrees and the autozero margin 53.2 to 63.4 degrees at the
-crossings, and the headroom goal is missed at ff with 85 C and 1.08 V (-27.8 mV, gain 76.5 dB),
-which stays open (Design failures, section 6).
+signoff takes a planted fault on a check such as a spec row, not on a goal, so the bound on the
+model's OTA gain is a project row. Project rows also hold margins under mismatch and the model's
+inputs. The transfer margin is held over 16 fixed-seed samples at fast_cold and the two-point
+test-path match over 8 samples at fast_cold, the corner where it is thinnest. The distance of the
+model bench's fresh parameters from the committed `model/typical.params` is held at typical, so
+that a stale parameter file fails CI. The start-up row holds every bias node within 1 mV of its
+operating point 3 us after the supplies settle, at slow_cold and fast_cold, and the sequencer's
+power at typical is held at 0.35 mW. The sequencer's bench checks the parked reset state, the
+phase rules, and that Cx closes on S_AZ's edge and is out before S_FB closes.
+
+In reset the sequencer parks the stage with S_AZ, S_REF and Cx closed, the pixel in reset and the
+replica gate on VTH, so every channel deck finds its operating point by gmin or source stepping
+rather than ngspice's transient fallback. The offset, linearity, overrange and test-path benches
+read settled values only and step at 100 ps; each figure was checked once against the 20 ps step
+(Design failures, section 2.13). The channel bench steps at 20 ps for its settling figure.
+
+@@CI_PARAGRAPH@@
+
+@@CROSSINGS@@
 
 The bench photodiode is the area part of the kit's dantenna junction plus a capacitor, 20 fF at
 the reset level. The kit card's breakdown terms are left out because they leak up to 0.86 nA at
