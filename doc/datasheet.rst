@@ -30,7 +30,7 @@ against noise and the output's swing.
 The sampling core (the OTA, Cin, Cf, Cx and the switches) is drawn in Magic and every figure of
 the channel comes from its extracted netlist. The rest of the channel is simulated from its
 schematics. A real-number SystemVerilog model of the channel (section 6) takes its parameters from
-block runs at each corner and gives the held output within 0.60 mV of the transistors.
+block runs at each corner and gives the held output within 0.84 mV of the transistors.
 
 2 Pins
 ======
@@ -111,16 +111,12 @@ defined level when pixel mode returns.
 4 Electrical characteristics
 ============================
 
-The figures of this section come from the design before the margins work of Design failures,
-sections 1.14 to 1.17 (larger tail and Cc, Cx on S_AZ's edge, six-cycle pixel reset, 48 um row
-selects), and were not rerun per corner on the present design. The worst-corner figures of the
-present design are in the README's results, and sections 3.1 and 10 describe the present design.
-
 The table below gives every row of the specification and every project goal at the four
-corners. The first number is from the extracted sampling core with the other blocks as schematics
-(`signoff run signoff/wenra.toml` in `.ci/run`, 2026-12-23, commit 56cce6a); the second, where the drawn core enters the
-bench, is from the same benches on the schematic alone (`signoff sim ... --schematic`). The S_AZ
-dummy is sized for the drawn core, so the schematic reads 9 to 15 mV high in the dark. Model
+corners. The figures come from the extracted sampling core with the other blocks as schematics
+(`signoff run signoff/wenra.toml` in the working tree, 2026-12-23, commit dafa409), except the
+offset sigma, which comes from `signoff sim signoff/wenra.toml offset --samples 30` at the next
+commit, after one sample of that run had failed its operating point (Design failures, section
+3.7). The schematic side of earlier issues of this datasheet was not rerun on this design. Model
 agreement compares the model with a read of the drawn core (section 6).
 
 .. list-table::
@@ -135,123 +131,154 @@ agreement compares the model with a read of the drawn core (section 6).
      - fast_cold
    * - settling to 0.5 mV, ns
      - at most 60
-     - 37.9 / 36.4
-     - 39.3 / 37.8
-     - 47.4 / 45.7
-     - 31.3 / 29.9
+     - 37.2
+     - 38.2
+     - 48.3
+     - 29.4
    * - phase margin, transfer, deg
      - at least 60
-     - 67.6 / 72.3
-     - 70.0 / 74.9
-     - 72.1 / 76.8
-     - 62.1 / 66.8
+     - 72.5
+     - 74.9
+     - 76.6
+     - 67.4
    * - OTA DC gain, 0.3 to 0.8 V, dB
      - at least 66
-     - 83.9
-     - 84.7
-     - 80.0
-     - 85.1
+     - 84.4
+     - 85.3
+     - 80.8
+     - 85.5
    * - nonlinearity, % of 0.5 V
      - at most 0.1
-     - 0.0038 / 0.0085
-     - 0.0021 / 0.0096
-     - 0.0027 / 0.0067
-     - 0.0078 / 0.0074
+     - 0.0078
+     - 0.0036
+     - 0.0032
+     - 0.0166
    * - offset sigma, mV, 30 samples
      - at most 2
-     - 0.35 / 0.29
+     - 0.32
      -
      -
      -
    * - test-path gain match, %
      - at most 0.2
-     - 0.036 / 0.072
-     - 0.055 / 0.046
-     - 0.170 / 0.152
-     - 0.088 / 0.043
+     - 0.016
+     - 0.031
+     - 0.043
+     - 0.064
    * - power, mW
      - at most 0.9
-     - 0.826 / 0.821
+     - 0.849
      -
      -
      -
    * - DDS gain, PD to output
      - 0.7 to 1.0
-     - 0.832 / 0.820
+     - 0.833
      -
      -
      -
    * - DDS error, mV
      - at most 10
-     - 3.47 / 10.64
-     - 1.43 / 8.02
-     - 2.69 / 8.26
-     - 4.80 / 14.07
+     - 4.30
+     - 2.19
+     - 3.52
+     - 5.71
    * - model agreement, mV
      - at most 2
-     - 0.22
-     - 0.54
-     - 0.60
-     - 0.11
+     - 0.42
+     - 0.80
+     - 0.84
+     - 0.01
    * - OTA gain of the model, dB (project row)
      - at least 76
-     - 83.9
-     - 84.7
-     - 80.0
-     - 85.1
+     - 84.4
+     - 85.3
+     - 80.8
+     - 85.5
    * - autozero phase margin, deg (goal)
      - at least 45
-     - 57.9 / 65.0
-     - 61.8 / 68.7
-     - 63.6 / 69.8
-     - 49.8 / 57.8
+     - 59.0
+     - 63.2
+     - 65.8
+     - 49.6
    * - least margin to vdsat, mV (goal)
      - at least 60
      - 65.1
-     - 62.9
-     - 62.9
-     - 67.2
-   * - dark read after test row, mV (goal)
+     - 64.2
+     - 64.7
+     - 66.0
+   * - dark read after test rows, mV (goal)
      - at most 10
-     - 0.57 / 11.81
-     - 1.09 / 9.29
-     - 0.75 / 9.98
-     - 1.10 / 14.87
+     - 0.64
+     - 1.01
+     - 0.42
+     - 1.42
    * - dark read after overrange, mV (goal)
-     - at most 10
-     - 4.93 / 16.17
-     - 1.90 / 12.14
-     - 9.91 / 18.91
-     - 3.60 / 17.39
+     - at most 5
+     - 1.30
+     - 0.96
+     - 2.28
+     - 1.70
    * - reset feedthrough, mV (goal)
      - at most 30
-     - 18.7
-     - 17.4
-     - 17.9
-     - 19.9
+     - 19.2
+     - 17.8
+     - 18.4
+     - 20.4
    * - level shifter delay, ns (goal)
      - at most 2
      - 0.82
      - 1.13
      - 1.30
      - 0.58
+   * - F1 least level in the transfer, V (record)
+     -
+     - 0.81
+     - 0.70
+     - 0.69
+     - 0.95
 
-The schematic offset figure is over 29 samples: sample 3 of the schematic run stopped at its
-initial time point (timestep too small at VCM), and all 30 extracted samples ran. The extracted
-offset mean is +0.16 mV.
+The rows under mismatch of the same run are given below.
 
-The loop crossovers and the channel power at every corner are given below, from the first of
-those runs.
+=============================================== ============ ========= ========================
+Row                                             Limit        Corner    Samples
+=============================================== ============ ========= ========================
+transfer phase margin, 16 samples, deg          at least 60  fast_cold 65.9 to 68.5
+test-path gain match, 8 samples, %              at most 0.2  fast_cold 0.003 to 0.206, open
+channel settling, 8 samples (seed 7), ns        record       slow_hot  47.2 to 49.0
+=============================================== ============ ========= ========================
+
+The test-path sample row is missed in sample 4 and stands open (Design failures, section 1.18).
+The channel's samples come from `signoff sim signoff/wenra.toml channel --samples 8 --seed 7` at
+commit 43ed440, before LVL_HI was parked, and every sample found its operating point without the
+transient fallback. Their F1 least level lies between 0.65 and 0.71 V.
+
+The loop crossovers and the channel power at every corner are given below, from the same run.
 
 =================================== ========= ========= ========= =========
 Figure                              typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-transfer loop crossover, MHz        47.3      47.6      35.8      61.3
-autozero loop crossover, MHz        68.5      68.2      49.6      92.0
-channel power, mW                   0.826     0.712     0.720     0.931
+transfer loop crossover, MHz        45.3      45.4      34.0      59.0
+autozero loop crossover, MHz        74.6      74.9      53.2      100.6
+channel power, mW                   0.849     0.740     0.748     0.959
 =================================== ========= ========= ========= =========
 
 Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical corner only.
+
+The static blocks draw the power below, from the power bench (`make power`, commit 43ed440), with
+the bias tree and the OTA on supplies of their own and the sink's current taken from VDDPIX at the
+corner's dark column level. The phase drivers, level shifters and references are the channel's
+power less these, averaged over the read row.
+
+=================================== ========= ========= ========= =========
+Block, mW                           typical   slow_cold slow_hot  fast_cold
+=================================== ========= ========= ========= =========
+column sink (from VDDPIX)           0.337     0.298     0.298     0.377
+bias tree                           0.171     0.150     0.151     0.193
+OTA                                 0.295     0.251     0.258     0.335
+drivers, level shifters, references 0.045     0.041     0.040     0.054
+channel                             0.849     0.740     0.748     0.959
+=================================== ========= ========= ========= =========
 
 One sequencer serves every column of the array, and its phase lines are buffered into each
 column's phase drivers. The specification's 0.9 mW row and the channel power above therefore judge
@@ -259,15 +286,15 @@ the column's own blocks, which are the column sink, the bias tree, the OTA, and 
 with their level shifters. The sequencer is given once for the array in the table below. Its
 figures come from the routed block with its extracted parasitics and the kit's typical library at
 200 MHz, with the activity of the logic bench run on the routed netlist
-(`signoff sim signoff/wenra.toml sequencer_flow --corner typical`, 2026-12-23, commit 4c3f49e).
+(`signoff run signoff/wenra.toml`, 2026-12-23, commit dafa409).
 
 =================================== =========
 Sequencer, once for the array       mW
 =================================== =========
-flip-flops (23)                     0.164
-clock tree with its two clock gates 0.082
-other logic                         0.055
-total                               0.301
+flip-flops (23)                     0.166
+clock tree with its two clock gates 0.084
+other logic                         0.048
+total                               0.298
 =================================== =========
 
 The total meets the project row on the sequencer's power (at most 0.35 mW). The switch controls
@@ -413,7 +440,7 @@ low at that edge for a pixel row. The first row after RST_N is a priming row wha
 is.
 
 The first test row after pixel rows holds a few tenths of a millivolt away from the test rows that
-follow it (from -0.33 to +0.41 mV over the corners), so it is read as an entry row and kept out of
+follow it (from -0.36 to +0.48 mV over the corners), so it is read as an entry row and kept out of
 the gain. VTL is changed after HOLD of the zero row falls and must be settled at its span level
 when LVL_LO turns on at edge 3 of the span row. The testbench steps it in cycle 2 of that row,
 when neither test gate is on. The procedure is as follows.
@@ -432,7 +459,7 @@ The tester applies the limits below.
 =================== ====================== ====================================================
 Quantity            Limit                  Basis
 =================== ====================== ====================================================
-OUT_dark - VREF_OUT within 10 mV           dark read after the test rows, 0.42 to 1.39 mV over
+OUT_dark - VREF_OUT within 10 mV           dark read after the test rows, 0.42 to 1.42 mV over
                                            the corners
 G                   0.7014 to 0.9980       gain row of 0.7 to 1.0, narrowed by the 0.2%
                                            allowed between the test and pixel paths
@@ -442,20 +469,22 @@ The testpath bench runs this procedure after an exposed pixel read. The pixel ga
 between the exposed read and the dark read, and the match is the difference of the two gains in
 percent. OUT_zero - OUT_dark is the offset between the two paths. The earlier procedure took the
 test path's zero from the dark read and so counted this offset as gain, about 0.2% a millivolt.
-The figures below come from one run at each corner (`signoff sim signoff/wenra.toml testpath`,
-2026-12-23, drawn sampling core, other blocks as schematics).
+The figures below come from the sign-off run of section 4 (commit dafa409, drawn sampling core,
+other blocks as schematics).
 
 ========= ========== ======= ====== =================== ========= ==========
 Corner    Pixel gain G       Match  OUT_zero - OUT_dark Entry row Dark after
 ========= ========== ======= ====== =================== ========= ==========
-typical   0.83691    0.83687 0.004% -0.01 mV            -0.33 mV  0.61 mV
-slow_cold 0.82908    0.82930 0.026% -0.01 mV            -0.07 mV  1.04 mV
-slow_hot  0.82210    0.82211 0.001% -0.07 mV            +0.00 mV  0.42 mV
-fast_cold 0.84576    0.84639 0.074% -0.02 mV            +0.41 mV  1.39 mV
+typical   0.83379    0.83392 0.016% -0.02 mV            -0.36 mV  0.64 mV
+slow_cold 0.82369    0.82394 0.031% -0.00 mV            -0.03 mV  1.01 mV
+slow_hot  0.81253    0.81288 0.043% -0.07 mV            +0.01 mV  0.42 mV
+fast_cold 0.84563    0.84616 0.064% -0.01 mV            +0.48 mV  1.42 mV
 ========= ========== ======= ====== =================== ========= ==========
 
 The entry row column is that row's output less OUT_zero, and the last column is OUT_dark less
-VREF_OUT, in magnitude. Over the four corners G lies between 0.8221 and 0.8464.
+VREF_OUT, in magnitude. Over the four corners G lies between 0.8129 and 0.8462. Over 8 mismatch
+samples at fast_cold the match reaches 0.206% in one sample, above the 0.2% row
+(Design failures, section 1.18).
 
 6 Channel model
 ===============
@@ -598,47 +627,49 @@ full thermal noise in .noise (ratio 1.000 to 4kTR), and the hv switches integrat
 ==================
 
 Each block's shortest bench was run once at the crossings that the supply and temperature ranges
-allow (`make crossings`, 2026-12-23, commit 5d687c7, drawn sampling core). The offset figure is
-one run without mismatch. The crossings are ff at 85 C with 1.08 V and 2.97 V (ff_hot_low), ss at
--20 C with 1.08 V and 3.63 V (ss_cold_pixel_high), ss at 85 C with bcs passives (ss_bcs) and ff at
--20 C with wcs passives (ff_wcs).
+allow (`signoff sim benches/crossings.toml BENCH --samples 0`, as `make crossings` runs it,
+2026-12-23, drawn sampling core). The channel ran at commit 6ce6d55 with row selects of 48 um in
+one finger, the other benches at commit dafa409. The offset figure is one run without mismatch,
+taken before the offset bench parked LVL_HI. The crossings are ff at 85 C with 1.08 V and 2.97 V
+(ff_hot_low), ss at -20 C with 1.08 V and 3.63 V (ss_cold_pixel_high), ss at 85 C with bcs
+passives (ss_bcs) and ff at -20 C with wcs passives (ff_wcs).
 
 =========================== ========== ================== ======== ======== ==============
 Figure                      ff_hot_low ss_cold_pixel_high ss_bcs   ff_wcs   Limit or goal
 =========================== ========== ================== ======== ======== ==============
-OTA DC gain, dB             71.2       84.6               79.9     85.1     at least 66
-least margin to vdsat, mV   -38.1      62.9               62.8     67.2     at least 60
-transfer phase margin, deg  64.5       69.7               66.3     68.5     at least 60
-autozero phase margin, deg  51.7       62.5               54.4     60.8     at least 45
-nonlinearity, %             0.0130     0.0056             0.0035   0.0025   at most 0.1
-offset, one run, mV         2.39       -4.91              0.97     -0.33    (sigma judged)
-gain match, %               0.165      0.079              0.162    0.041    at most 0.2
-dark read after test, mV    2.53       4.72               1.72     0.28     at most 10
-settling, ns                39.6       37.9               41.9     35.1     at most 60
-DDS error, mV               5.14       1.64               4.29     2.72     at most 10
-power, mW                   0.748      0.827              0.720    0.931    (typical only)
-reset feedthrough, mV       21.1       16.3               17.9     19.9     at most 30
-level shifter delay, ns     0.91       1.16               1.30     0.58     at most 2
+OTA DC gain, dB             76.5       85.2               80.7     85.5     at least 66
+least margin to vdsat, mV   -27.8      64.2               64.7     66.0     at least 60
+transfer phase margin, deg  69.9       74.7               70.9     73.6     at least 60
+autozero phase margin, deg  53.2       63.4               55.5     62.4     at least 45
+nonlinearity, %             0.0025     0.0081             0.0068   0.0057   at most 0.1
+offset, one run, mV         2.53       -4.44              1.62     0.02     (sigma judged)
+gain match, %               0.097      0.089              0.037    0.017    at most 0.2
+dark read after test, mV    2.40       4.46               1.40     0.02     at most 10
+settling, ns                39.3       35.9               42.1     33.8     at most 60
+F1 least level, V           0.71       0.68               0.69     0.95     (record)
+DDS error, mV               6.09       0.65               5.10     3.49     at most 10
+power, mW                   0.767      0.860              0.748    0.959    (typical only)
+reset feedthrough, mV       21.6       16.8               18.4     20.4     at most 30
+level shifter delay, ns     0.90       1.16               1.30     0.57     at most 2
 =========================== ========== ================== ======== ======== ==============
 
-Every block works at every crossing. The headroom goal is missed at ff_hot_low, where the PMOS
-output-side cascode sits 38 mV and the NMOS diode-side cascode 17 mV short of pinch-off. The
-first-stage output follows the second-stage PMOS and the mirror node the NMOS threshold, and three
-recorded resizings (Design failures, section 6) each took from slow_hot what they gave there, so
-the case is listed as open. The gain there still meets the 66 dB row. make crossings exits 1,
-because the power row, which the specification sets at typical alone, is judged at every crossing
-and ff_wcs draws 0.931 mW.
+Every block works at every crossing. The headroom goal is missed at ff_hot_low, where the
+diode-side NMOS cascode sits 27.8 mV short of pinch-off (Design failures, section 6), and the case
+is listed as open. The gain there still meets the 66 dB row. The power row, which the
+specification sets at typical alone, is judged at every crossing by signoff sim, and ff_wcs draws
+0.959 mW.
 
 10 Pixel
 ========
 
-The pixel has three sg13_hv devices: MRST (PMOS, 0.15/0.5 um), MSF (8/0.45 um) and MSEL
-(48/0.6 um). Their gate area is 32.5 um2. With a contacted source and drain of about 0.7 um on each
-side, their active area is about 111 um2, and with the 4 um2 bench junction a pixel of these
-devices alone would need a pitch of at least 10.7 um before wiring. MSEL takes 86% of that. It was
-widened from 24 um because its series drop, and the change of that drop with the level, set part
-of the difference between the pixel and test paths (Design failures, section 1.17). Area is
-reported only.
+The pixel has three sg13_hv devices: MRST (PMOS, 0.15/0.5 um), MSF (8/0.45 um in two 4 um fingers)
+and MSEL (24/0.6 um in six 4 um fingers), drawn in one 4 um diffusion. Their gate area is
+18.1 um2. With contacted diffusions of about 0.7 um between fingers, their active area is about
+46 um2, and with the 4 um2 bench junction a pixel of these devices alone would need a pitch of at
+least 7.1 um before wiring. MSEL was 48 um, which needed 10.7 um. A run of the channel at slow_hot
+settles in 48.3 ns with 24 um and 47.7 ns with 48 um in twelve fingers, and the wider device does
+not narrow the test-path spread under mismatch (Design failures, section 1.18), so 24 um is kept.
+Area is reported only.
 
 11 Layout of the sampling core
 ==============================
@@ -678,15 +709,16 @@ power only from VDD, VDDPIX and the references; the figures include all of them.
 13 Open items
 =============
 
-The items below are open. The first two stand in signoff/pending; the others are reported here.
+The items below are open. They stand in signoff/pending, except the last two, which are reported
+here.
 
 - The one-device second-stage source (design review R18) is caught by the project row on the
   model's OTA gain but not by the DC gain row: the slip leaves 72.5 dB at slow_hot, above the
   66 dB row. That fault entry is a listed miss.
-- The headroom goal is missed at the ff, 85 C, 1.08 V crossing with -38.1 mV (section 9), after
-  three recorded attempts.
+- The two-point test-path match over 8 mismatch samples at fast_cold reads 0.206% in one sample
+  against 0.2% (Design failures, section 1.18).
+- The settling goal of 40 ns is missed at slow_hot (48.3 ns), after three recorded attempts.
+- The headroom goal is missed at the ff, 85 C, 1.08 V crossing with -27.8 mV (section 9).
 - INN is not shielded from the switch control tracks in the drawn core, which is why the S_AZ
-  dummy is sized for the layout and the schematic reads 9 to 15 mV high in the dark.
-- The operating point of the channel decks fails at the slow corners, so they start from
-  ngspice's transient fallback and the photodiode starts near 0.4 V instead of its reset level.
-- The settling stretch row (40 ns) is missed at slow_hot (47.4 ns).
+  dummy is sized for the layout.
+- The test-sequence bench (section 4.3) still runs the one-row test procedure.

@@ -194,6 +194,29 @@ short reset that level carried the column's unfinished climb, which depends on t
 devices (MRST's feedthrough among them), and so did the dark reference of the test gain. MSEL
 stays at 48 um.
 
+1.18 Two-point test-path match under mismatch at fast_cold
+---------------------------------------------------------
+
+With each gain a two-point slope of its own path (design review R31), the nominal match is 0.016%
+at typical, 0.031% at slow_cold, 0.043% at slow_hot and 0.064% at fast_cold, so the 8-sample row
+moved to fast_cold. There sample 4 reads 0.206% against 0.2%, while the same 8 samples stay within
+0.148% at typical, 0.151% at slow_cold and 0.150% at slow_hot (runs of the testpath bench at
+commit dafa409). Samples 3 and 4 are the worst at every corner, so most of the spread comes from
+the mismatch of the two followers rather than from the corner. Three forms were run at fast_cold:
+
+=========================================================  =================  ===========================
+form                                                       worst of 8         run
+=========================================================  =================  ===========================
+MSEL 48 um in one finger, reset with every switch open     0.830% (seed 1)    testpath, commit 02025e2
+MSEL 48 um in twelve fingers, parked reset                 0.217%             testpath, MSEL changed only
+MSEL 24 um in six fingers, parked reset (the design)       0.206%             sign-off run, commit dafa409
+=========================================================  =================  ===========================
+
+In the first form the worst sample's INN still moved by 2 to 8 mV in the last 9 ns before the S_AZ
+break in the rows whose column moves during SHS, so part of the miss there was autozero settling.
+The wider row select lowers its series drop but does not narrow the spread, so the 24 um device
+stays. The row stays open at fast_cold with 0.206%.
+
 2 Benches
 =========
 
@@ -496,6 +519,8 @@ MSEL of 48 um                             47.1 ns     pixel area
 Cc of 15 um, a faster OTA (schematic)     43.6 ns     transfer margin 60.6 deg at fast_cold
 ========================================  ==========  ========================================
 
-The schematic gives 45.7 ns with the first Cc, so the faster OTA gains 2.1 ns but leaves the
+With the parked reset and the row selects of 24 um in six fingers the design settles in 48.3 ns
+at slow_hot, and 48 um in twelve fingers gives 47.7 ns. The schematic gives 45.7 ns with the first
+Cc, so the faster OTA gains 2.1 ns but leaves the
 schematic at the 60 degree row and the extracted core below it. The goal stays open. A sink fast
 enough for it would exceed the power row at typical.

@@ -33,74 +33,76 @@ devices in series acting as one device of three times the length.
 ## 1 Results
 
 The table below gives each figure of the specification and each project row and goal at its worst
-corner. It comes from `signoff run signoff/wenra.toml` in `.ci/run` on a clean clone, 2026-12-23,
-commit 7928504, in which the sampling core is its extracted layout and the other blocks are their
-schematics. That run ended in SIGNOFF FAIL only because two open items had become met (the
-test-path sample row and goal) and because the regenerated compensation fault patch had lost its
-first lines; both were mended in the next commit, whose own clean-clone run is the one that CI makes
-on landing. The schematic side-by-side runs and the per-corner tables of earlier landings were not
-repeated on this design. Corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and
-2.97 V, -20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
+corner. It comes from `signoff run signoff/wenra.toml` in the working tree, 2026-12-23, commit
+dafa409, in which the sampling core is its extracted layout and the other blocks are their
+schematics. The offset sigma comes from the offset bench's 30 samples at the next commit, because
+one sample of that run failed its operating point before the offset bench parked LVL_HI. Corners
+are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 2.97 V, -20 C), slow_hot (ss,
+1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 
 | figure | limit | worst over the corners |
 |---|---|---|
-| settling to 0.5 mV, ns | at most 60 | 48.5 (slow_hot) |
+| settling to 0.5 mV, ns | at most 60 | 48.3 (slow_hot) |
 | phase margin, transfer, deg | at least 60 | 67.4 (fast_cold) |
 | phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 65.9 |
-| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 |
-| nonlinearity, % of 0.5 V | at most 0.1 | 0.0169 |
-| offset sigma, mV, 30 samples | at most 2 | 0.34 |
-| test-path gain match, % | at most 0.2 | 0.083 (typical) |
-| test-path gain match, 8 mismatch samples at slow_hot, % (project row) | at most 0.2 | 0.099 |
-| power at typical, mW | at most 0.9 | 0.850 |
-| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.836 |
-| DDS error, mV | at most 10 | 5.66 |
-| model agreement, mV | at most 2 | 0.38 |
+| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 (slow_hot) |
+| nonlinearity, % of 0.5 V | at most 0.1 | 0.0166 (fast_cold) |
+| offset sigma, mV, 30 samples | at most 2 | 0.32 |
+| test-path gain match, two-point, % | at most 0.2 | 0.064 (fast_cold) |
+| test-path gain match, 8 mismatch samples at fast_cold, % (project row) | at most 0.2 | 0.206, open |
+| power at typical, mW | at most 0.9 | 0.849 |
+| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.833 |
+| DDS error, mV | at most 10 | 5.71 (fast_cold) |
+| model agreement, mV | at most 2 | 0.84 (slow_hot) |
 | OTA gain of the model, dB (project row) | at least 76 | 80.8 |
-| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.0000001 |
+| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.0000004 |
+| start-up, distance from the operating point 3 us after the supplies, mV (project row) | at most 1 | 0.00005 |
+| sequencer power at typical, once for the array, mW (project row) | at most 0.35 | 0.298 |
 | transfer phase margin, deg (goal) | at least 65 | 67.4 |
-| test-path gain match, % (goal) | at most 0.15 | 0.083 |
+| test-path gain match, % (goal) | at most 0.15 | 0.064 |
 | autozero phase margin, deg (goal) | at least 45 | 49.6 |
 | least margin to vdsat, mV (goal) | at least 60 | 64.2 |
-| dark read after test row, mV (goal) | at most 10 | 1.39 |
-| dark read after overrange, mV (goal) | at most 5 | 2.30 |
-| reset feedthrough, mV (goal) | at most 30 | 19.8 |
+| dark read after test rows, mV (goal) | at most 10 | 1.42 |
+| dark read after overrange, mV (goal) | at most 5 | 2.28 |
+| reset feedthrough, mV (goal) | at most 30 | 20.4 |
 | level shifter delay, ns (goal) | at most 2 | 1.30 |
-| settling, ns (goal and stretch row) | at most 40 | 48.5 (slow_hot), open |
+| settling, ns (goal and stretch row) | at most 40 | 48.3 (slow_hot), open |
 
-The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.342 ns slow
-and 0.086 ns fast, 0 routing violations). The settling goal of 40 ns stays open: the column's
-floating-gate follower sets the tail at slow_hot, and three recorded attempts did not reach it
-within the power row (Design failures, section 8). The transfer margin rose from 62.1 to 67.4
-degrees at fast_cold when the tail, the folded sources and Cc were scaled together, at a cost of
-1.1 ns of settling at slow_hot (Design failures, section 1.14). A six-cycle pixel reset took the
-dark read after an overranged read from 9.9 to 2.3 mV and the test-path match under mismatch
-from 0.316 to 0.099% (sections 1.15 and 1.17). Cx now joins on S_AZ's edge (design review R22),
-and the VCP replica of the output branch (R21) lifts the gain at the ff, 85 C, 1.08 V crossing
-from 71.2 to 76.5 dB, while its headroom goal stays open there (-27.8 mV).
+The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.250 ns slow
+and 0.063 ns fast, 0 routing violations). Two items stay open. The test-path match over 8 mismatch
+samples at fast_cold, its thinnest corner on the two-point figure, reads 0.206% in one sample,
+while the other corners' samples stay within 0.152% (Design failures, section 1.18). The settling
+goal of 40 ns is missed at slow_hot, where the column's floating-gate follower sets the tail
+(Design failures, section 8).
+
+In reset the sequencer now parks the stage with S_AZ, S_REF and Cx closed, the pixel in reset and
+the replica gate on VTH, so that every channel deck starts from a true operating point. The test
+gain is a two-point slope of the test path alone, read from a zero row (VTL = VTH) and a span row
+(VTL = VTH - 0.6 V). The row selects are 24 um in six fingers and the followers 8 um in two, as
+they will be drawn. The sequencer takes the clock of its switch controls through a clock gate,
+which brings its power at typical from 0.412 to 0.298 mW with the logic bench's activity. The
+channel bench prints F1's least level in the transfer, 0.69 V at slow_hot.
 
 The S_AZ dummy is sized for the drawn core, where INN's wiring shifts the residue of S_AZ by about
--12 mV (Design failures, section 1.12). The schematic therefore reads 9 to 15 mV high in the dark
-and misses the DDS error row and the dark-read goals; the rows are judged on the extracted core. The
-sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.328 ns slow and
-0.081 ns fast, 0 routing violations). The settling stretch row of 40 ns is missed at slow_hot
-(47.4 ns); the DC gain stretch row of 76 dB is met (80.0 dB at slow_hot).
+-12 mV (Design failures, section 1.12), so the schematic reads high in the dark. The rows are
+judged on the extracted core.
 
 The real-number model of the channel (`model/channel_model.sv`) takes its parameters from block
 runs that its bench makes at each corner, and gives the held output of a full-scale read within
-0.22, 0.54, 0.60 and 0.11 mV of the transistors at the four corners. The sequencer's
+0.42, 0.80, 0.84 and 0.01 mV of the transistors at the four corners. The sequencer's
 self-checking bench drives it and checks the held output of every judged row. The datasheet gives
 the model's parameters, the pixel ramps, the tester's sequence, the split-length study and the
 noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C).
 
 The sampling core passes its own sign-off, `signoff run signoff/sc_core.toml`: zero DRC errors,
 an LVS match, and a transfer phase margin of 72.5, 74.9, 76.6 and 67.4 degrees at the four corners
-on the extracted netlist (signoff sim, commit 2c4d3f6). Its area is 22,283 um2. The layout plot
-below was drawn before Cc grew to 18.5 um and was not redrawn.
+on the extracted netlist (`signoff run signoff/sc_core.toml`, commit dafa409). Its area is
+22,283 um2. The layout plot below was redrawn from the same layout (`make layout-plot`).
 
 ![Sampling core layout](doc/plots/sc_core_layout.png)
 
-The read below is the channel bench at typical from the sign-off run, on the drawn core. The
+The read below is the channel bench at typical from an earlier sign-off run on the drawn core, and
+was not redrawn for this design. The
 photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns), reset at 365 ns, and
 the transfer from 425 ns carries the column's reset-signal difference onto the held output.
 
@@ -198,9 +200,17 @@ rather than ngspice's transient fallback. The offset, linearity, overrange and t
 read settled values only and step at 100 ps; each figure was checked once against the 20 ps step
 (Design failures, section 2.13). The channel bench steps at 20 ps for its settling figure.
 
-@@CI_PARAGRAPH@@
+The sign-off run behind section 1 (working tree, commit dafa409) spent 1432 s in its spec stage
+and 418 s on the planted faults, while the crossing benches ran beside it on the same 8 cores. Its
+verdict was SIGNOFF FAIL on two items: the test-path sample row at fast_cold, now listed as open,
+and one offset sample without an operating point, which the next commit mends. The clean-clone
+`.ci/run` of the final commit is reported in the closing record of this change.
 
-@@CROSSINGS@@
+Every block's shortest bench was run once outside CI at the four crossing corners
+(`benches/crossings.toml`, commit dafa409, the channel at commit 6ce6d55). The transfer margin is
+69.9 to 74.7 degrees, the autozero margin 53.2 to 63.4 degrees, settling 33.8 to 42.1 ns and F1's
+least level 0.68 to 0.95 V there. The headroom goal is missed at ff with 85 C and 1.08 V
+(-27.8 mV, gain 76.5 dB), which stays open (Design failures, section 6).
 
 The bench photodiode is the area part of the kit's dantenna junction plus a capacitor, 20 fF at
 the reset level. The kit card's breakdown terms are left out because they leak up to 0.86 nA at
