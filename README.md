@@ -204,7 +204,11 @@ The sign-off run behind section 1 (working tree, commit dafa409) spent 1432 s in
 and 418 s on the planted faults, while the crossing benches ran beside it on the same 8 cores. Its
 verdict was SIGNOFF FAIL on two items: the test-path sample row at fast_cold, now listed as open,
 and one offset sample without an operating point, which the next commit mends. The clean-clone
-`.ci/run` of the final commit is reported in the closing record of this change.
+`.ci/run` on a clean clone with an empty HOME (commit f47a341) took 1623 s on 8 cores, with the
+spec stage at 1214 s and the planted faults at 331 s. It ended in SIGNOFF PASS for sc_core and
+SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`, and no deck fell back to the
+transient operating point. That is over the 25 minutes aimed at: the test-path bench gained two
+rows, and its 8 mismatch samples at fast_cold are the largest single part.
 
 Every block's shortest bench was run once outside CI at the four crossing corners
 (`benches/crossings.toml`, commit dafa409, the channel at commit 6ce6d55). The transfer margin is
