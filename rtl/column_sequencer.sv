@@ -29,7 +29,7 @@ module column_sequencer (
     // Each edge moves one switch. Edge k starts cycle k of the row.
     //
     //   edge  change                      phase
-    //    0    S_FB open, hold low, RST off SHS
+    //    0    S_FB open, hold and RST low SHS
     //    1    old row select off          SHS
     //    2    LVL_HI off                  SHS
     //    3    LVL_LO on (test row)        SHS
