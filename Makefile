@@ -43,19 +43,21 @@ build/netlists/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat $(@D)/$*.xschem.txt; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Sampling core layout
+# Drawn blocks
 # ----------------------------------------------------------------------------
 
-layout: build/layout/sc_core.gds
+LAYOUTS := $(filter-out paint,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic waits on its prompt after a script error, so stdin is closed and the
-# GDS is checked.
-build/layout/sc_core.gds: layout/sc_core.tcl
+# GDS and LEF are checked.
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/sc_core.magic.txt 2>&1
-	@test -s $@ || { tail -20 $(@D)/sc_core.magic.txt; exit 1; }
-	@grep 'magic drc' $(@D)/sc_core.magic.txt
+	rm -f $@ build/layout/$*.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.magic.txt 2>&1
+	@test -s $@ && test -s build/layout/$*.lef || { tail -20 $(@D)/$*.magic.txt; exit 1; }
+	@grep 'magic drc' $(@D)/$*.magic.txt
 
 layout-plot: build/layout/sc_core.gds
 	klayout -b -r doc/plots/sc_core_layout.py -rd gds=$< -rd png=doc/plots/sc_core_layout.png

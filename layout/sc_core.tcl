@@ -2,61 +2,14 @@
 # sc_core.tcl    sampling core layout, drawn in Magic batch
 # ----------------------------------------------------------------------------
 
-set out    build/layout
-set grid   0.005
+source layout/paint.tcl
+
 set tracks {}
 set plates {}
 set right  0
 
-file mkdir $out
 load sc_core
 select top cell
-
-# ----------------------------------------------------------------------------
-# Painting
-# ----------------------------------------------------------------------------
-
-proc snap {v} { return [expr {round($v / $::grid) * $::grid}] }
-
-proc range {n} {
-    set r {}
-    for {set i 0} {$i < $n} {incr i} { lappend r $i }
-    return $r
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
-}
-
-# one cut with 0.05 um of metal around it on both sides
-array set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-                  via4 {metal4 metal5}}
-proc via {name x y} {
-    foreach layer $::metals($name) { square $layer $x $y 0.15 }
-    square $name $x $y 0.1
-}
-
-# TopVia1 from Metal5 to TopMetal1
-proc topvia {x y} {
-    square metal5 $x $y 0.82
-    square metal6 $x $y 0.82
-    square via5   $x $y 0.31
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x-$h}] [expr {min($y1,$y2)-$h}] [expr {$x+$h}] [expr {max($y1,$y2)+$h}]
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
-}
 
 # ----------------------------------------------------------------------------
 # Device lines
@@ -349,9 +302,4 @@ foreach net $nets k [range [llength $nets]] {
     }
 }
 
-select top cell
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-gds write $out/sc_core.gds
-quit -noprompt
+finish sc_core
