@@ -392,6 +392,48 @@ proc measure::params_drift {fresh committed tolerances} {
 }
 
 # ----------------------------------------------------------------------------
+# Extracted wiring
+# ----------------------------------------------------------------------------
+
+# Wiring capacitance from net to every other net of one subcircuit in an
+# extracted netlist, in farads, keyed by the other net in lower case. Magic
+# writes net names in both cases, so the names are compared in lower case.
+proc measure::wiring {path cell net} {
+    if {![file readable $path]} { error "measure: no netlist at $path" }
+    set net [string tolower $net]
+    set inside 0
+    set found 0
+    set result {}
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt { set inside [expr {[lindex $words 1] eq $cell}] }
+            .ends   { set inside 0 }
+            c* {
+                if {!$inside} continue
+                lassign $words name a b value
+                if {![string is double -strict $value]} {
+                    close $file
+                    error "measure: capacitor $name has no value in farads ($value)"
+                }
+                set a [string tolower $a]
+                set b [string tolower $b]
+                foreach {here there} [list $a $b $b $a] {
+                    if {$here ne $net} continue
+                    set found 1
+                    set sum [expr {[dict exists $result $there] ? [dict get $result $there] : 0.0}]
+                    dict set result $there [expr {$sum + $value}]
+                }
+            }
+        }
+    }
+    close $file
+    if {!$found} { error "measure: no wiring on $net in $cell" }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 

@@ -7,6 +7,8 @@ source layout/paint.tcl
 set tracks {}
 set plates {}
 set right  0
+set track  0.6
+set gap    1.2
 
 load sc_core
 select top cell
@@ -17,12 +19,15 @@ select top cell
 
 # A line has a channel of Metal3 tracks below it for the source, drain and
 # body nets and one above it for the gates. Metal2 stubs drop from the
-# contacts to the tracks, and every track runs right to its net's Metal4
-# spine. Metal5 carries the capacitor nets over the spines.
+# contacts to the tracks. A track runs left to its net's Metal4 spine in the
+# bank at x < 0, or, for a net that lives in one channel alone, only as far
+# as its own stubs.
 #
 # line y0 {{device w l contacts gates body} ...} places kit generator cells
 # side by side, one gate net per finger and one net per contact ("-" leaves
-# the inner node of a series stack unwired), and returns the top edge.
+# the inner node of a series stack unwired, "^" sends a contact up on Metal3
+# to the nearest track of the gate channel), and returns the top edge. INN's tracks get a VSS track on
+# each side.
 proc line {y0 devices} {
     set cells {}
     set half 0
@@ -40,18 +45,23 @@ proc line {y0 devices} {
         lappend cells $cell [concat [box values] $ring]
         set half [expr {max($half, [lindex [box values] 3])}]
         foreach n [concat $contacts [list $body]] {
-            if {$n ne "-" && $n ni $bottom} { lappend bottom $n }
+            if {[string index $n 0] eq "^"} {
+                set n [string range $n 1 end]
+                if {$n ni $top} { set top [linsert $top 0 $n] }
+            } elseif {$n ne "-" && $n ni $bottom} { lappend bottom $n }
         }
         foreach n $gates { if {$n ni $top} { lappend top $n } }
     }
     load sc_core
 
-    set yc [expr {$y0 + 0.4 + 0.8 * [llength $bottom] + 0.2 + $half}]
+    set bottom [shielded $bottom]
+    set top    [shielded $top]
+    set yc [expr {$y0 + 0.4 + $::track * [llength $bottom] + 0.2 + $half}]
     foreach n $bottom k [range [llength $bottom]] {
-        dict set ytrack $n [expr {$yc - $half - 0.6 - 0.8 * $k}]
+        dict set ytrack $n [expr {$yc - $half - 0.6 - $::track * $k}]
     }
     foreach n $top k [range [llength $top]] {
-        dict set ytrack g$n [expr {$yc + $half + 0.6 + 0.8 * $k}]
+        dict set ytrack g$n [expr {$yc + $half + 0.6 + $::track * $k}]
     }
 
     set x 0
@@ -68,7 +78,15 @@ proc line {y0 devices} {
             if {$n eq "-"} continue
             set cx [expr {$xc + ($i - $nf / 2.0) * $pitch}]
             via via1 $cx $yc
-            drop $n $cx $yc [dict get $ytrack $n]
+            if {[string index $n 0] eq "^"} {
+                set n [string range $n 1 end]
+                square metal2 $cx $yc 0.2
+                via via2 $cx $yc
+                vwire metal3 $cx $yc [dict get $ytrack g$n]
+                lappend ::tracks [list $n [dict get $ytrack g$n] $cx]
+            } else {
+                drop $n $cx $yc [dict get $ytrack $n]
+            }
         }
 
         # gate cut on the upper poly contact; both contact pads are only
@@ -90,10 +108,31 @@ proc line {y0 devices} {
         via via1 $rx $ry
         drop $body $rx $ry [dict get $ytrack $body]
 
-        set x [expr {$x + $bx2 - $bx1 + 2.0}]
+        set x [expr {$x + $bx2 - $bx1 + $::gap}]
     }
+
+    # shield tracks as long as INN's
+    foreach key [dict keys $ytrack] {
+        if {[string trimleft $key g] ne "INN"} continue
+        set reach 0
+        foreach t $::tracks {
+            lassign $t n ty tx
+            if {$n eq "INN" && $ty == [dict get $ytrack $key]} { set reach [expr {max($reach, $tx)}] }
+        }
+        foreach side {-1 1} {
+            lappend ::tracks [list VSS [expr {[dict get $ytrack $key] + $side * $::track}] $reach]
+        }
+    }
+
     set ::right [expr {max($::right, $x)}]
-    return [expr {$yc + $half + 0.6 + 0.8 * [llength $top] + 0.2}]
+    return [expr {$yc + $half + 0.6 + $::track * [llength $top] + 0.2}]
+}
+
+# INN takes the middle of three slots; the outer two are left to its shields
+proc shielded {nets} {
+    set i [lsearch $nets INN]
+    if {$i < 0} { return $nets }
+    return [lreplace $nets $i $i shield INN shield]
 }
 
 proc drop {net x y ytrack} {
@@ -103,180 +142,259 @@ proc drop {net x y ytrack} {
 }
 
 # ----------------------------------------------------------------------------
-# OTA
+# OTA and switches
 # ----------------------------------------------------------------------------
 
 # Every dummy has its gate, source and drain on one net, so that it is off
 # and LVS drops it.
 
-# second-stage source: sixteen stacks of three in two lines, alternate ends
-# on OUT
+# second-stage source: sixteen stacks of three, alternate ends on OUT, as
+# two halves side by side
 set contacts {VSS VSS}
 foreach end {OUT VSS OUT VSS OUT VSS OUT VSS} { lappend contacts - - $end }
 lappend contacts VSS
 set source [list sg13_lv_nmos 3 0.5 $contacts [concat VSS [lrepeat 24 VBN_C] VSS] VSS]
-set y [line 0 [list $source]]
-set y [line $y [list $source]]
+set y [line 0 [list $source $source]]
 
-# mirror stacks as two half-width stacks each, A B B A, with their inner
-# nodes wired so that the halves merge; then the NMOS cascodes
-set y [line $y {
-    {sg13_lv_nmos 1 0.5   {N1 N1 K1b K1a VSS K2a K2b CMP K2b K2a VSS K1a K1b N1 N1}
-                          {N1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 N1}                  VSS}
-    {sg13_lv_nmos 6 0.35  {N1 N1 D1 N1 N1}             {N1 VCN VCN N1}             VSS}
-    {sg13_lv_nmos 6 0.35  {CMP CMP D2 CMP CMP}         {CMP VCN VCN CMP}           VSS}
-}]
-
-# PMOS sources interdigitated by drain pairs, A B A B B A
+# PMOS sources interdigitated by drain pairs, A B A B B A, first under the
+# input pair; the NMOS cascodes; the mirror stacks as two half-width stacks
+# each, A B B A, with their inner nodes wired so that the halves merge
 set y [line $y {
     {sg13_lv_pmos 9.15 0.5 {VDD VDD F1 VDD F2 VDD F1 VDD F2 VDD F2 VDD F1 VDD VDD}
                         {VDD VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VBP VDD}  VDD}
+    {sg13_lv_nmos 6 0.35  {N1 N1 D1 N1 N1}             {N1 VCN VCN N1}             VSS}
+    {sg13_lv_nmos 6 0.35  {CMP CMP D2 CMP CMP}         {CMP VCN VCN CMP}           VSS}
+    {sg13_lv_nmos 1 0.5   {N1 N1 K1b K1a VSS K2a K2b CMP K2b K2a VSS K1a K1b N1 N1}
+                          {N1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 D1 N1}                  VSS}
 }]
 
-# PMOS cascodes and the second-stage device
+# input pair as A A B B B B A A, first in its line so that INN stays short;
+# the PMOS cascodes and the second-stage device; the tail
 set contacts {VDD VDD}
 foreach i [range 8] { lappend contacts OUT VDD }
 lappend contacts VDD
 set y [line $y [list \
+    {sg13_lv_nmos 5 1 {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL}
+                      {TAIL INN INN VCM VCM VCM VCM INN INN TAIL}       VSS} \
     {sg13_lv_pmos 10 0.35 {F1 F1 D1 F1 F1}  {F1 VCP VCP F1}  VDD} \
     {sg13_lv_pmos 10 0.35 {F2 F2 D2 F2 F2}  {F2 VCP VCP F2}  VDD} \
-    [list sg13_lv_pmos 10 0.35 $contacts [concat VDD [lrepeat 16 D2] VDD] VDD]]]
-
-# tail, and the input pair as A A B B B B A A
-set y [line $y {
+    [list sg13_lv_pmos 10 0.35 $contacts [concat VDD [lrepeat 16 D2] VDD] VDD] \
     {sg13_lv_nmos 4 1 {VSS VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL TAIL}
-                      {VSS VBN VBN VBN VBN VBN VBN VBN VBN VBN TAIL}    VSS}
-    {sg13_lv_nmos 5 1 {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL}
-                      {TAIL INN INN VCM VCM VCM VCM INN INN TAIL}       VSS}
-}]
+                      {VSS VBN VBN VBN VBN VBN VBN VBN VBN VBN TAIL}    VSS}]]
 
-# ----------------------------------------------------------------------------
-# Switches
-# ----------------------------------------------------------------------------
-
-# S_AZ and its dummy at the right-hand end, next to the spines and the
-# array, to keep INN short
+# S_AZ and its dummy first, next to the bank and the array. OUT leaves every
+# switch upwards, so that no OUT stub runs beside an INN stub or crosses
+# INN's track.
 set y [line $y {
+    {sg13_hv_nmos 8 0.6 {INN ^OUT}        {AZ}    VSS}
+    {sg13_hv_nmos 5.6 0.6 {INN INN}       {AZ_B}  VSS}
+    {sg13_hv_pmos 8 0.5 {INN ^OUT}        {AZ_B}  VDDPIX}
+    {sg13_hv_pmos 5.6 0.5 {INN INN}       {AZ}    VDDPIX}
     {sg13_hv_nmos 4 0.6 {COLIN COLP}      {COL}   VSS}
     {sg13_hv_nmos 8 0.6 {CFP VREF_OUT}    {REF}   VSS}
-    {sg13_hv_nmos 8 0.6 {CFP OUT}         {FB}    VSS}
-    {sg13_hv_nmos 8 0.6 {CMP CXP}         {CX}    VSS}
-    {sg13_hv_nmos 8 0.6 {CXP OUT}         {CX_B}  VSS}
-    {sg13_hv_nmos 5.6 0.6 {INN INN}       {AZ_B}  VSS}
-    {sg13_hv_nmos 8 0.6 {INN OUT}         {AZ}    VSS}
-}]
-set y [line $y {
     {sg13_hv_pmos 8 0.5 {VREF_OUT CFP}    {REF_B} VDDPIX}
-    {sg13_hv_pmos 8 0.5 {OUT CFP}         {FB_B}  VDDPIX}
+    {sg13_hv_nmos 8 0.6 {CFP ^OUT}        {FB}    VSS}
+    {sg13_hv_pmos 8 0.5 {^OUT CFP}        {FB_B}  VDDPIX}
+    {sg13_hv_nmos 8 0.6 {CMP CXP}         {CX}    VSS}
     {sg13_hv_pmos 8 0.5 {CXP CMP}         {CX_B}  VDDPIX}
-    {sg13_hv_pmos 8 0.5 {OUT CXP}         {CX}    VDDPIX}
-    {sg13_hv_pmos 5.6 0.5 {INN INN}       {AZ}    VDDPIX}
-    {sg13_hv_pmos 8 0.5 {INN OUT}         {AZ_B}  VDDPIX}
+    {sg13_hv_nmos 8 0.6 {CXP ^OUT}        {CX_B}  VSS}
+    {sg13_hv_pmos 8 0.5 {^OUT CXP}        {CX}    VDDPIX}
 }]
+set ylines $y
+
+# ----------------------------------------------------------------------------
+# Bank and inner spines
+# ----------------------------------------------------------------------------
+
+# The bottom-plate nets come first, then INN between two VSS spines, so that
+# no control spine runs beside INN and the plate straps reach their spines
+# without crossing it. VSS~ is the outer shield, tied to VSS below INN. The
+# ports and the capacitor nets follow.
+set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B VBN VBN_C VBP VCP VCN VDD
+           VDDPIX VSS}
+set bank [concat {COLP CFP VSS INN VSS~ CMP CXP} [lrange $ports 0 end-1]]
+foreach net $bank k [range [llength $bank]] { dict set spines $net [expr {-1.0 - $track * $k}] }
+proc spine {net} { return [dict get $::spines $net] }
+
+# A net of one channel is joined by its track alone. The other inner nodes of
+# the OTA get their spine at the middle of their own stubs, so that the
+# folded and second-stage nodes carry no wire out to the bank.
+set local {}
+set inner {}
+foreach t $tracks {
+    set net [lindex $t 0]
+    if {$net in $bank || $net in $local || $net in $inner} continue
+    set xs {}
+    set ys {}
+    foreach u $tracks {
+        if {[lindex $u 0] ne $net} continue
+        lappend xs [lindex $u 2]
+        if {[lindex $u 1] ni $ys} { lappend ys [lindex $u 1] }
+    }
+    if {[llength $ys] == 1} { lappend local $net; continue }
+    set xs [lsort -real $xs]
+    set x  [lindex $xs [expr {[llength $xs] / 2}]]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    set placed 0
+    while {!$placed} {
+        set placed 1
+        foreach other $inner {
+            lassign [dict get $extent $other] ox oy1 oy2
+            if {abs($ox - $x) < 0.7 && $oy1 <= $y2 + 0.5 && $y1 <= $oy2 + 0.5} {
+                set x [expr {$x + 0.7}]
+                set placed 0
+            }
+        }
+    }
+    lappend inner $net
+    dict set extent $net [list $x $y1 $y2]
+    dict set spines $net $x
+}
 
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
 
-# 4 x 6 units of 125 fF; Cin (A) and Cf (B) in the middle 2 x 4 as A B B A
-# over B A A B. The dummies around them have both plates on a Metal5 ring
-# at VSS. The array's top is level with the switches, so that INN stays
-# short.
-set unit  [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
-set pitchx 12.0
-set pitchy 14.0
-set nets {}
-foreach t $tracks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
-set xa [expr {$right + 0.8 * ([llength $nets] + 1) + 16.0}]
-set ya [expr {$y - 3 * $pitchy - 7.5}]
-set pattern {{D D D D D D} {D A B B A D} {D B A A B D} {D D D D D D}}
+# 4 x 6 units of 125 fF over the lines' top. Cin (A), fixed Cf (B) and
+# switched Cf (C) sit in the middle 2 x 4 as A B C A over A C B A, so each
+# has the centre as centroid. Each row carries its three bottom-plate straps
+# on Metal4 under the units' own plates. The top plates meet a TopMetal1
+# spine in the gap between the rows, each through the same stub, so INN sees
+# the same wiring per unit. Dummies have both plates on a Metal5 ring at VSS.
+set unit    [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
+set plate   5.14
+set contact 4.34
+set pitchx  11.0
+set pitchy  10.9
+set midgap  3.4
+set ringoff 1.2
+set xa      [expr {1.5 + $ringoff + $plate}]
+set ya      [expr {$ylines + 0.5 + $ringoff + $plate}]
+set pattern {{D D D D D D} {D A B C A D} {D A C B A D} {D D D D D D}}
+set strap   {COLP -2.5 CFP 0.0 CFC 2.5}
+
+proc unity {row} {
+    set y [expr {$::ya + $row * $::pitchy}]
+    if {$row >= 2} { set y [expr {$y + $::midgap - ($::pitchy - 2 * $::plate)}] }
+    return $y
+}
+set ymid [expr {([unity 1] + [unity 2]) / 2.0}]
 
 foreach row [range 4] {
     foreach col [range 6] {
         set x [expr {$xa + $col * $pitchx}]
-        set y [expr {$ya + $row * $pitchy}]
+        set y [unity $row]
         box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
         getcell $unit child 0 0
         set kind [lindex $pattern $row $col]
         if {$kind eq "D"} {
             set dx [expr {$col == 0 ? -1 : ($col == 5 ? 1 : 0)}]
             set dy [expr {$dx != 0 ? 0 : ($row == 0 ? -1 : 1)}]
-            set tx [expr {$x + 6.5 * $dx}]
-            set ty [expr {$y + 6.5 * $dy}]
-            rect metal5 [expr {min($x,$tx)-0.82}] [expr {min($y,$ty)-0.82}] \
-                        [expr {max($x,$tx)+0.82}] [expr {max($y,$ty)+0.82}]
-            rect metal6 [expr {min($x,$tx)-0.82}] [expr {min($y,$ty)-0.82}] \
-                        [expr {max($x,$tx)+0.82}] [expr {max($y,$ty)+0.82}]
+            set tx [expr {$x + ($plate + $ringoff) * $dx}]
+            set ty [expr {$y + ($plate + $ringoff) * $dy}]
+            foreach layer {metal5 metal6} {
+                rect $layer [expr {min($x,$tx)-0.82}] [expr {min($y,$ty)-0.82}] \
+                            [expr {max($x,$tx)+0.82}] [expr {max($y,$ty)+0.82}]
+            }
             topvia $tx $ty
         } else {
-            set sy [expr {$kind eq "A" ? 2.5 : -2.5}]
+            set net [dict get {A COLP B CFP C CFC} $kind]
+            set sy  [dict get $strap $net]
             foreach dx {-2.0 0.0 2.0} { via via4 [expr {$x + $dx}] [expr {$y + $sy}] }
+            set edge [expr {$row == 1 ? $y + $contact : $y - $contact}]
+            rect metal6 [expr {$x-$contact}] [expr {min($y-$contact,$ymid)}] \
+                        [expr {$x+$contact}] [expr {max($y+$contact,$ymid)}]
         }
     }
 }
 
 # dummy ring to VSS
-lassign [list [expr {$xa - 6.5}] [expr {$ya - 6.5}] [expr {$xa + 5 * $pitchx + 6.5}] \
-    [expr {$ya + 3 * $pitchy + 6.5}]] rx1 ry1 rx2 ry2
+lassign [list [expr {$xa - $plate - $ringoff}] [expr {[unity 0] - $plate - $ringoff}] \
+    [expr {$xa + 5 * $pitchx + $plate + $ringoff}] [expr {[unity 3] + $plate + $ringoff}]] rx1 ry1 rx2 ry2
 hwire metal5 $ry1 $rx1 $rx2 1.0
 hwire metal5 $ry2 $rx1 $rx2 1.0
 vwire metal5 $rx1 $ry1 $ry2 1.0
 vwire metal5 $rx2 $ry1 $ry2 1.0
-lappend plates [list VSS $ya $rx1]
+set ytop [expr {$ry2 + 0.5}]
 
-# top plates: one TopMetal1 plate over the eight units, out to the left
-# between the dummies of the middle rows
-set ymid [expr {$ya + 1.5 * $pitchy}]
-rect metal6 [expr {$xa + $pitchx - 4.34}] [expr {$ya + $pitchy - 4.34}] \
-            [expr {$xa + 4 * $pitchx + 4.34}] [expr {$ya + 2 * $pitchy + 4.34}]
-hwire metal6 $ymid [expr {$xa - 9.0}] [expr {$xa + $pitchx}] 1.64
-topvia [expr {$xa - 9.0}] $ymid
-lappend plates [list INN $ymid [expr {$xa - 9.0}]]
+# INN spine between the rows, from ring to ring
+hwire metal6 $ymid $rx1 $rx2 1.64
 
-# bottom plates: Metal4 straps under each active row
+# straps out under the left dummies; COLP joins its spine on Metal4, CFP and
+# CFC hop over it on Metal5
 foreach row {1 2} {
-    foreach net {COLP CFP} sy {2.5 -2.5} {
-        set y [expr {$ya + $row * $pitchy + $sy}]
-        hwire metal4 $y [expr {$xa - 11.0}] [expr {$xa + 4 * $pitchx + 2.0}] 1.0
-        via via4 [expr {$xa - 11.0}] $y
-        lappend plates [list $net $y [expr {$xa - 11.0}]]
+    set y [unity $row]
+    foreach {net sy} $strap {
+        set ys [expr {$y + $sy}]
+        if {$net eq "COLP"} {
+            rect metal4 [expr {[spine COLP] - 0.15}] [expr {$ys - 0.5}] [expr {$xa + 4 * $pitchx + 2.0}] [expr {$ys + 0.5}]
+        } else {
+            hwire metal4 $ys 0.0 [expr {$xa + 4 * $pitchx + 2.0}] 1.0
+            via via4 0.0 $ys
+            hwire metal5 $ys 0.0 [spine CFP] 0.5
+            via via4 [spine CFP] $ys
+        }
+        lappend plates [list [expr {$net eq "COLP" ? "COLP" : "CFP"}] $ys 0.0]
     }
 }
 
-# Cc and Cx below the array, bottom plates out on Metal5 and top plates up
-# to TopMetal1 and back down beside them
-proc mim {x y size top bottom} {
+# VSS ring to its spine, below the straps
+hwire metal5 $ry1 [spine VSS] $rx1 1.0
+via via4 [spine VSS] $ry1
+lappend plates [list VSS $ry1 0.0]
+
+# INN up from its spine to TopMetal1 at the rows' gap, over a VSS Metal5
+# patch that keeps it off the plate spines
+set xinn [spine INN]
+vwire metal4 $xinn $ymid [expr {$ymid + 0.3}] 0.3
+via via4 $xinn $ymid
+topvia $xinn $ymid
+hwire metal6 $ymid $xinn $rx1 1.64
+rect metal5 [expr {[spine CFP] - 0.15}] [expr {$ymid - 1.3}] $rx1 [expr {$ymid + 1.3}]
+lappend plates [list INN $ymid 0.0]
+
+# ----------------------------------------------------------------------------
+# Cc and Cx
+# ----------------------------------------------------------------------------
+
+# Over the first two lines, with their bottom plates on OUT shielding the top
+# plates from the tracks below. Each plate leaves on Metal5 to its spine.
+proc mim {x y size top bottom yb yt} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0
-    set edge [expr {$x - $size / 2.0}]
-    set yb   [expr {$y - $size / 4.0}]
-    set yt   [expr {$y + $size / 4.0}]
-    hwire metal5 $yb [expr {$edge + 0.5}] $edge 1.0
-    lappend ::plates [list $bottom $yb [expr {$edge + 0.5}]]
-    hwire metal6 $yt [expr {$edge - 2.75}] [expr {$edge + 2.0}] 1.64
-    topvia [expr {$edge - 2.75}] $yt
-    lappend ::plates [list $top $yt [expr {$edge - 2.75}]]
+    set edge [expr {$x - $size / 2.0 - 0.6}]
+    hwire metal5 $yb [expr {$edge + 0.5}] [spine $bottom] 0.5
+    via via4 [spine $bottom] $yb
+    lappend ::plates [list $bottom $yb 0.0]
+    rect metal6 [expr {$edge - 2.0}] [expr {$yt - 0.82}] [expr {$x}] [expr {$yt + 0.82}]
+    topvia [expr {$edge - 2.0}] $yt
+    hwire metal5 $yt [expr {$edge - 2.0}] [spine $top] 0.5
+    via via4 [spine $top] $yt
+    lappend ::plates [list $top $yt 0.0]
 }
-mim [expr {$xa + $pitchx}] [expr {$ya - 18.1}] 18.5 CMP OUT
-mim [expr {$xa + $pitchx}] [expr {$ya - 37.0}] 14.0 CXP OUT
+
+# Cc's plates leave above Cx
+mim [expr {$right - 34.0}] 8.0  14.0 CXP OUT 5.0  11.0
+mim [expr {$right - 10.5}] 12.0 18.5 CMP OUT 17.0 19.6
 
 # ----------------------------------------------------------------------------
 # Spines and ports
 # ----------------------------------------------------------------------------
 
-set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B VBN VBN_C VBP VCP VCN VDD
-           VDDPIX VSS}
-set nets $ports
-foreach t [concat $tracks $plates] {
-    if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] }
+# tracks of one-channel nets stay in their line
+foreach net $local {
+    set xs {}
+    foreach t $tracks { if {[lindex $t 0] eq $net} { lappend xs [lindex $t 2]; set ty [lindex $t 1] } }
+    hwire metal3 $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
-set ytop 0
-foreach t [concat $tracks $plates] { set ytop [expr {max($ytop, [lindex $t 1])}] }
-set ytop [expr {max($ytop, $ya + 4 * $pitchy) + 2.0}]
 
-foreach net $nets k [range [llength $nets]] {
-    set sx [expr {$right + 2.0 + 0.8 * $k}]
+set ysinn {}
+foreach t $tracks { if {[lindex $t 0] eq "INN"} { lappend ysinn [lindex $t 1] } }
+
+foreach net [concat $bank $inner] {
+    set sx [spine $net]
     set ys {}
     foreach t $tracks {
         lassign $t n ty tx
@@ -285,12 +403,13 @@ foreach net $nets k [range [llength $nets]] {
         via via3 $sx $ty
         lappend ys $ty
     }
-    foreach t $plates {
-        lassign $t n ty tx
-        if {$n ne $net} continue
-        hwire metal5 $ty $tx $sx 0.5
-        via via4 $sx $ty
-        lappend ys $ty
+    foreach t $plates { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
+    if {$net eq "VSS~"} {
+        set ylow [expr {[tcl::mathfunc::min {*}$ysinn] - $track}]
+        hwire metal3 $ylow [spine VSS] $sx
+        via via3 [spine VSS] $ylow
+        via via3 $sx $ylow
+        set ys [list $ylow [expr {$ymid + 1.5}]]
     }
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [expr {$net in $ports ? $ytop : max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]

@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# couplings.tcl    INN's wiring couplings on the extracted core
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set units    4
+set unit_ff  125.0
+set controls {az az_b ref ref_b fb fb_b col cx cx_b}
+
+if {![info exists env(SIGNOFF_NETLIST)]} { error "couplings: SIGNOFF_NETLIST is not set" }
+set wiring [measure::wiring $env(SIGNOFF_NETLIST) sc_core INN]
+
+proc femto {wiring nets} {
+    set sum 0.0
+    foreach net $nets { if {[dict exists $wiring $net]} { set sum [expr {$sum + [dict get $wiring $net]}] } }
+    return [expr {$sum * 1e15}]
+}
+
+# The bottom-plate couplings sit in parallel with Cin and Cf, so only their
+# difference per unit moves the gain.
+set colp [femto $wiring colp]
+set cfp  [femto $wiring cfp]
+measure::report inn_out_ff      [femto $wiring out]
+measure::report inn_colp_ff     $colp
+measure::report inn_cfp_ff      $cfp
+measure::report inn_control_ff  [femto $wiring $controls]
+measure::report inn_wiring_ff   [femto $wiring [dict keys $wiring]]
+measure::report strap_gain_error_pct [expr {100.0 * ($colp - $cfp) / ($units * $unit_ff)}]

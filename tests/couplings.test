@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# couplings.test    cases for the extracted-coupling script
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here support.tcl]
+set script [file join $here .. benches couplings.tcl]
+
+# An extracted core with INN on both sides of its capacitors, one netlist
+# line in each order, and a second subcircuit whose INN must not count.
+proc netlist {lines} {
+    set path [file join [tcltest::temporaryDirectory] cells[incr ::run_count].spice]
+    set file [open $path w]
+    puts $file "* extracted"
+    puts $file ".subckt sc_core COLIN OUT VSS"
+    foreach line $lines { puts $file $line }
+    puts $file ".ends"
+    puts $file ".subckt other INN OUT"
+    puts $file "Cw0 INN OUT 5e-15"
+    puts $file ".ends"
+    close $file
+    return $path
+}
+
+proc couplings {path} {
+    set ::env(SIGNOFF_NETLIST) $path
+    try {
+        return [exec tclsh $::script 2>@1]
+    } finally {
+        unset ::env(SIGNOFF_NETLIST)
+        file delete -force $path
+    }
+}
+
+set core {
+    "X0 inn cfp cap_cmim l=9.08u w=9.08u"
+    "Cw0 inn OUT 0.4e-15"
+    "Cw1 OUT inn 0.2e-15"
+    "Cw2 colp inn 6e-15"
+    "Cw3 inn cfp 4e-15"
+    "Cw4 AZ inn 0.5e-15"
+    "Cw5 inn CX_B 0.25e-15"
+    "Cw6 VSS inn 50e-15"
+    "Cw7 OUT AZ 9e-15"
+}
+
+test couplings-1 {each coupling summed over both orders of a line} -body {
+    figures [couplings [netlist $core]] 3
+} -result {inn_out_ff 0.600 inn_colp_ff 6.000 inn_cfp_ff 4.000 inn_control_ff 0.750 inn_wiring_ff 61.350 strap_gain_error_pct 0.400}
+
+test couplings-2 {more on the feedback straps turns the gain error negative} -body {
+    figures [couplings [netlist [lreplace $core 3 4 "Cw2 colp inn 4e-15" "Cw3 inn cfp 6e-15"]]] 3
+} -result {inn_out_ff 0.600 inn_colp_ff 4.000 inn_cfp_ff 6.000 inn_control_ff 0.750 inn_wiring_ff 61.350 strap_gain_error_pct -0.400}
+
+test couplings-3 {a core without wiring on INN fails} -body {
+    couplings [netlist {"Cw7 OUT AZ 9e-15"}]
+} -returnCodes error -match glob -result {*no wiring on inn in sc_core*}
+
+test couplings-4 {a capacitor with a garbled value fails} -body {
+    couplings [netlist [linsert $core end "Cw8 inn VCM 3f"]]
+} -returnCodes error -match glob -result {*capacitor Cw8 has no value in farads (3f)*}
+
+test couplings-5 {a missing netlist fails} -body {
+    couplings [file join [tcltest::temporaryDirectory] none.spice]
+} -returnCodes error -match glob -result {*no netlist at*}
+
+cleanupTests
