@@ -302,7 +302,6 @@ foreach row [range 4] {
             set net [dict get {A COLP B CFP C CFC} $kind]
             set sy  [dict get $strap $net]
             foreach dx {-2.0 0.0 2.0} { via via4 [expr {$x + $dx}] [expr {$y + $sy}] }
-            set edge [expr {$row == 1 ? $y + $contact : $y - $contact}]
             rect metal6 [expr {$x-$contact}] [expr {min($y-$contact,$ymid)}] \
                         [expr {$x+$contact}] [expr {max($y+$contact,$ymid)}]
         }
