@@ -217,6 +217,15 @@ break in the rows whose column moves during SHS, so part of the miss there was a
 The wider row select lowers its series drop but does not narrow the spread, so the 24 um device
 stays. The row stays open at fast_cold with 0.206%.
 
+1.19 Gate pads of the drawn sink under the Metal1 minimum area
+-------------------------------------------------------------
+
+The first drawn column sink had 32 errors in Magic's DRC, all of them M1.d (Metal1 area under
+0.09 um2). The kit's hv NMOS generator draws each poly contact pad 0.56 um wide and 0.16 um high,
+which is 0.0896 um2, and only the pads that a wire joined had grown past the limit. The layout
+script now widens every pad to 0.45 by 0.21 um, as the sampling core's script does, and the sink
+has no DRC errors in Magic or in the kit's deck (sign-off run of the col_sink configuration).
+
 2 Benches
 =========
 
