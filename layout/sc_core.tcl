@@ -206,13 +206,14 @@ set ylines $y
 # Bank and inner spines
 # ----------------------------------------------------------------------------
 
-# The bottom-plate nets come first, then INN between two VSS spines, so that
-# no control spine runs beside INN and the plate straps reach their spines
-# without crossing it. VSS~ is the outer shield, tied to VSS below INN. The
-# ports and the capacitor nets follow.
+# The bottom-plate nets come first, with a VSS spine between them, then INN
+# between two VSS spines, so that no control spine runs beside INN and the
+# plate straps reach their spines without crossing it. VSS- and VSS~ are
+# shields, tied to VSS at their ends. The capacitor nets and the ports
+# follow.
 set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B VBN VBN_C VBP VCP VCN VDD
            VDDPIX VSS}
-set bank [concat {COLP CFP VSS INN VSS~ CMP CXP} [lrange $ports 0 end-1]]
+set bank [concat {COLP VSS- CFP VSS INN VSS~ CMP CXP} [lrange $ports 0 end-1]]
 foreach net $bank k [range [llength $bank]] { dict set spines $net [expr {-1.0 - $track * $k}] }
 proc spine {net} { return [dict get $::spines $net] }
 
@@ -259,8 +260,8 @@ foreach t $tracks {
 # 4 x 6 units of 125 fF over the lines' top. Cin (A), fixed Cf (B) and
 # switched Cf (C) sit in the middle 2 x 4 as A B C A over A C B A, so each
 # has the centre as centroid. Each row carries its three bottom-plate straps
-# on Metal4 under the units' own plates. The top plates meet a TopMetal1
-# spine in the gap between the rows, each through the same stub, so INN sees
+# under the units. The top plates meet a TopMetal1 spine in the gap between
+# the rows, each through the same stub, so INN sees
 # the same wiring per unit. Dummies have both plates on a Metal5 ring at VSS.
 set unit    [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
 set plate   5.14
@@ -301,7 +302,11 @@ foreach row [range 4] {
         } else {
             set net [dict get {A COLP B CFP C CFC} $kind]
             set sy  [dict get $strap $net]
-            foreach dx {-2.0 0.0 2.0} { via via4 [expr {$x + $dx}] [expr {$y + $sy}] }
+            foreach dx {-2.0 0.0 2.0} {
+                via via3 [expr {$x + $dx}] [expr {$y + $sy}]
+                via via4 [expr {$x + $dx}] [expr {$y + $sy}]
+                square metal4 [expr {$x + $dx}] [expr {$y + $sy}] 0.2
+            }
             rect metal6 [expr {$x-$contact}] [expr {min($y-$contact,$ymid)}] \
                         [expr {$x+$contact}] [expr {max($y+$contact,$ymid)}]
         }
@@ -315,26 +320,21 @@ hwire metal5 $ry1 $rx1 $rx2 1.0
 hwire metal5 $ry2 $rx1 $rx2 1.0
 vwire metal5 $rx1 $ry1 $ry2 1.0
 vwire metal5 $rx2 $ry1 $ry2 1.0
-set ytop [expr {$ry2 + 0.5}]
 
 # INN spine between the rows, from ring to ring
 hwire metal6 $ymid $rx1 $rx2 1.64
 
-# straps out under the left dummies; COLP joins its spine on Metal4, CFP and
-# CFC hop over it on Metal5
+# Narrow Metal3 straps out under the left dummies to their spines. A strap
+# passes under the other nets' plates, and Metal3 keeps that coupling from
+# Cin's plates to Cf's to a few femtofarads.
 foreach row {1 2} {
     set y [unity $row]
     foreach {net sy} $strap {
         set ys [expr {$y + $sy}]
-        if {$net eq "COLP"} {
-            rect metal4 [expr {[spine COLP] - 0.15}] [expr {$ys - 0.5}] [expr {$xa + 4 * $pitchx + 2.0}] [expr {$ys + 0.5}]
-        } else {
-            hwire metal4 $ys 0.0 [expr {$xa + 4 * $pitchx + 2.0}] 1.0
-            via via4 0.0 $ys
-            hwire metal5 $ys 0.0 [spine CFP] 0.5
-            via via4 [spine CFP] $ys
-        }
-        lappend plates [list [expr {$net eq "COLP" ? "COLP" : "CFP"}] $ys 0.0]
+        set to [expr {$net eq "COLP" ? "COLP" : "CFP"}]
+        hwire metal3 $ys [spine $to] [expr {$xa + 4 * $pitchx + 2.0}]
+        via via3 [spine $to] $ys
+        lappend plates [list $to $ys 0.0]
     }
 }
 
@@ -352,6 +352,9 @@ topvia $xinn $ymid
 hwire metal6 $ymid $xinn $rx1 1.64
 rect metal5 [expr {[spine CFP] - 0.15}] [expr {$ymid - 1.3}] $rx1 [expr {$ymid + 1.3}]
 lappend plates [list INN $ymid 0.0]
+
+# the inner shield spine runs on past INN's top
+lappend plates [list VSS [expr {$ymid + 1.5}] 0.0]
 
 # ----------------------------------------------------------------------------
 # Cc and Cx
@@ -403,6 +406,13 @@ foreach net [concat $bank $inner] {
         lappend ys $ty
     }
     foreach t $plates { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
+    if {$net eq "VSS-"} {
+        foreach t [concat $tracks $plates] {
+            if {[lindex $t 0] in {COLP CFP}} { lappend ys [lindex $t 1] }
+        }
+        set ys [list [expr {[tcl::mathfunc::min {*}$ys] - $track}] [expr {[tcl::mathfunc::max {*}$ys] + $track}]]
+        via via4 $sx $ry1
+    }
     if {$net eq "VSS~"} {
         set ylow [expr {[tcl::mathfunc::min {*}$ysinn] - $track}]
         hwire metal3 $ylow [spine VSS] $sx
@@ -411,7 +421,7 @@ foreach net [concat $bank $inner] {
         set ys [list $ylow [expr {$ymid + 1.5}]]
     }
     set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [expr {$net in $ports ? $ytop : max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
     vwire metal4 $sx $y1 $y2 0.3
     if {$net in $ports || $net in {INN CFP COLP}} {
         box [snap [expr {$sx-0.15}]]um [snap [expr {$y2-0.15}]]um [snap [expr {$sx+0.15}]]um [snap [expr {$y2+0.15}]]um
