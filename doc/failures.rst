@@ -348,6 +348,15 @@ The deck has no XSPICE device, which in the other decks sets trtol to 1, and the
 0.668 mV at 50 ps, and runs in half the time of the old 20 ps deck. The linearity and overrange
 benches, whose decks already run at trtol = 1, moved by 0.00003% and 0.02 mV at 100 ps.
 
+2.14 Replica gain deck lost its figures between analyses
+--------------------------------------------------------
+
+The first runs of the replica gain deck printed no figures. The deck chose the figure names with
+an if on the words dark and full, which ngspice's if cannot compare, and the supply level kept
+from the operating point vanished when the first AC analysis opened a new plot. The deck now
+loops over the two gate levels as numbers, and makes its bookkeeping vectors in the const plot
+before the first analysis, as in section 3.5.
+
 3 Logic and flow
 ================
 
@@ -524,3 +533,41 @@ at slow_hot, and 48 um in twelve fingers gives 47.7 ns. The schematic gives 45.7
 Cc, so the faster OTA gains 2.1 ns but leaves the
 schematic at the 60 degree row and the extracted core below it. The goal stays open. A sink fast
 enough for it would exceed the power row at typical.
+
+9 Drawn pixel and test mux
+==========================
+
+9.1 A generator cell took the top cell's place
+----------------------------------------------
+
+The first pixel GDS and LEF had a generator cell, not pixel3t, as their top cell. The placing
+procedure took its parent's name from cellname list self, which after getcell names the selected
+instance's cell, and loaded that cell in place of the parent. The procedure now reads cellname
+list window and clears the selection after every placement.
+
+9.2 The follower landed 0.095 um off its gate bars
+--------------------------------------------------
+
+Magic's findlabel found nothing in the first of two generator cells once the second was made, so
+the follower was placed at its poly centre instead of its diffusion centre. The gate bars then
+missed the gate contact pads by 0.095 um, which showed as Metal1 area errors on the pads. The
+follower now reads each cell's labels as soon as that cell is made.
+
+9.3 Design rules of the first pixel
+-----------------------------------
+
+Magic's DRC found 32 errors in the first pixel, then 15 and 3 as they were mended. The n-well
+held its thick-oxide n-tap by less than the 0.62 um of NW.e1, and a one-cut tap that met the
+enclosure fell under the diffusion area of Act.d. The Metal2 pads of the via stacks were under
+the 0.144 um2 of M2.d, and the PD and VRST wires ran 0.13 um past MRST's contact pads to within
+0.15 um of its gate pad (M1.b). The tap now has two cuts and the full well enclosure, MRST sits
+0.06 um higher to keep the well 0.62 um from the follower, every via stack has a 0.5 um Metal2
+pad, and the wires stop at the pad edges.
+
+9.4 Pixel boundary not tileable
+-------------------------------
+
+The first pixel boundary was the extent of its shapes, 6.785 um high, which put one pixel's
+n-well 0.505 um from the follower diffusion of the pixel above, against 0.62 um. The boundary now
+leaves 0.31 um on each side of that pair, and a 3 x 3 array of the pixel at its 9.36 um by 6.90 um
+pitch has no errors in Magic's DRC.
