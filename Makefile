@@ -81,8 +81,21 @@ cases:
 	@status=0; tclsh tests/all.tcl >build/cases.txt 2>&1 || status=$$?; \
 	  cat build/cases.txt; exit $$status
 
+# The drawn blocks' own sign-offs are short and run on one core each beside
+# the channel's; each log is printed when the channel's run has ended.
+BLOCKS := $(filter-out signoff/wenra.toml,$(CONFIGS))
+
 signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; pids=""; \
+	for config in $(BLOCKS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j 1 >build/signoff-$$name.txt 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	signoff run signoff/wenra.toml || status=1; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat build/signoff-$${entry#*:}.txt; \
+	done; \
+	exit $$status
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*$$' signoff/pending
 
