@@ -22,7 +22,7 @@ SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
-        sequencer-flow plots plot-runs crossings splitlength noise model model-params model-linearity \
+        sequencer-flow plots plot-runs crossings schematic splitlength noise model model-params model-linearity \
         ramps test-sequence power
 
 all: build
@@ -151,6 +151,19 @@ crossings: build
 	  timeout 20m signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
 	done; exit $$status
+
+# The schematic side of the tables in the README and the datasheet: the short
+# benches with every drawn block simulated from its schematic, outside CI.
+schematic: build
+	sed 's/xota_f1/xota.f1/g; s#^\.include \([a-z_]*\.spice\)$$#.include ../benches/\1#' \
+	  benches/channel.sp >build/channel_schematic.sp
+	@status=0; for bench in $(filter-out channel shifter,$(SHORT_BENCHES)) overrange; do \
+	  timeout 20m signoff sim signoff/wenra.toml $$bench --schematic --corner $(CORNERS) --samples 0 \
+	    -j 8 --out build/schematic/$$bench || { echo "schematic: signoff sim $$bench exited $$?"; status=1; }; \
+	done; \
+	timeout 20m signoff sim benches/schematic.toml channel_schematic --schematic --corner $(CORNERS) \
+	  -j 8 --out build/schematic/channel || { echo "schematic: signoff sim channel exited $$?"; status=1; }; \
+	exit $$status
 
 # Split-length study at the four corners. The bench has no row, so signoff run
 # never reaches it.

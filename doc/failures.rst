@@ -580,3 +580,65 @@ The first pixel boundary was the extent of its shapes, 6.785 um high, which put 
 n-well 0.505 um from the follower diffusion of the pixel above, against 0.62 um. The boundary now
 leaves 0.31 um on each side of that pair, and a 3 x 3 array of the pixel at its 9.36 um by 6.90 um
 pitch has no errors in Magic's DRC.
+
+10 Redrawn sampling core
+========================
+
+The figures in this section come from `signoff extract` of each drawn form and from single runs of
+the channel bench at slow_hot and of the ota_loop bench, all on the extracted core.
+
+10.1 Design rules of the compact array
+--------------------------------------
+
+The first compact array had 15 DRC errors in Magic. Magic flagged the Via4 cuts of the straps
+placed 3.0 um from the unit centre under MIM.i (Via4 on the MIM bottom plate), the TopMetal1 spine
+of INN came 1.38 um from the dummies' MIM contacts, which Magic draws with TopMetal1 over them
+(TM1.b, 1.64 um), and the Metal5 ring sat 0.4 um from the dummy plates, which are wider than 10 um
+(M5.f, 0.6 um). The straps now sit 2.5 um from the unit centre, as in the former core, the gap
+between the rows is 3.4 um and the ring 1.2 um from the plates. Later the stacked
+vias of the OUT risers and of the unit straps left Metal2 and Metal4 pads of 0.09 um2 (M2.d, M4.d),
+which are now drawn 0.4 um wide.
+
+10.2 Long tracks on the OTA's inner nodes cost autozero margin
+--------------------------------------------------------------
+
+With every track run out to the bank at the left, the lines grew to twice their former width and
+the folded nodes F1 and F2 carried 77 and 73 fF of wiring (59 and 55 fF before). The autozero phase
+margin at fast_cold fell from 49.6 to 44.7 degrees, under its 45 degree goal. The inner nodes of
+the OTA now get a spine among their own stubs, and a net that lives in one channel is joined by its
+track alone. F1, F2, D1 and D2 carry 32, 34, 28 and 40 fF, and the margins at fast_cold are 71.2
+and 50.6 degrees.
+
+10.3 Port spines to the top edge loaded the switch controls
+-----------------------------------------------------------
+
+Every port spine ran to the top edge beside the array, so the switch controls carried 28 to 39 fF
+of wiring where the former core had 9 to 21 fF, and the faster or slower control edges move the
+S_AZ residue. The spines now end at their last track, and the pins sit there on Metal4 in the
+bank. The controls carry 8 to 21 fF.
+
+10.4 Straps under the other units' plates coupled Cin to Cf
+-----------------------------------------------------------
+
+The first array had three 1 um Metal4 straps under each row, each passing under the plates of the
+other nets, and the COLP and CFP spines ran side by side. Cin's and Cf's bottom plates coupled by
+34 fF (17 fF in the former core), and the channel settled 2 ns later at slow_hot (49.7 ns against
+47.7 ns on the former core). A run with the wiring of COLP and CFP removed from the extracted
+netlist settled in 46.9 ns. The straps are now 0.3 um Metal3, under two metal levels of the plates,
+and a VSS spine runs between the COLP and CFP spines. The coupling is 11.9 fF.
+
+10.5 A shield spine that ended short
+------------------------------------
+
+When the port spines were shortened, the VSS spine on INN's inner side ended at the array's ring,
+16 um below INN's top, and INN's coupling to the CFP spine rose from 5.3 to 6.6 fF, a gain error of
+0.34% between the bottom-plate nets. The shield spine now runs 1.5 um past INN's top.
+
+10.6 S_AZ dummy sized on the schematic again
+--------------------------------------------
+
+With INN shielded, the 5.6 um dummy of section 1.12 left a DDS error of 5.9 to 7.1 mV on the
+extracted core at slow_hot, in the forms of sections 10.3 to 10.5, and 8 to 14 mV on the
+schematic. Channel runs on the schematic at 6.4, 7.0,
+7.25 and 7.6 um put the centre at 7.25 um (0.13 to 0.72 mV at the four corners). The extracted
+core then reads 2.2 to 4.7 mV, within the 10 mV row.

@@ -187,9 +187,9 @@ set y [line $y [list \
 # INN's track.
 set y [line $y {
     {sg13_hv_nmos 8 0.6 {INN ^OUT}        {AZ}    VSS}
-    {sg13_hv_nmos 7.25 0.6 {INN INN}      {AZ_B}  VSS}
+    {sg13_hv_nmos 7.1 0.6 {INN INN}       {AZ_B}  VSS}
     {sg13_hv_pmos 8 0.5 {INN ^OUT}        {AZ_B}  VDDPIX}
-    {sg13_hv_pmos 7.25 0.5 {INN INN}      {AZ}    VDDPIX}
+    {sg13_hv_pmos 7.1 0.5 {INN INN}       {AZ}    VDDPIX}
     {sg13_hv_nmos 4 0.6 {COLIN COLP}      {COL}   VSS}
     {sg13_hv_nmos 8 0.6 {CFP VREF_OUT}    {REF}   VSS}
     {sg13_hv_pmos 8 0.5 {VREF_OUT CFP}    {REF_B} VDDPIX}
