@@ -217,6 +217,51 @@ break in the rows whose column moves during SHS, so part of the miss there was a
 The wider row select lowers its series drop but does not narrow the spread, so the 24 um device
 stays. The row stays open at fast_cold with 0.206%.
 
+1.19 S_AZ dummy sized again on the schematic
+--------------------------------------------
+
+The 5.6 um dummy of section 1.12 left the schematic 8.2 to 14.1 mV high in the dark, so the DDS
+error row failed at typical and fast_cold. That width balanced the S_AZ charge against the drawn
+INN's coupling to the control tracks, which follows VDDPIX while the channel charge follows
+overdrive (design review R23). The core is to be redrawn with a grounded shield round INN, so the
+dummy was sized on the schematic again, NMOS and PMOS together. The table gives the DDS error in mV
+with its sign, the held output less VREF_OUT less the column swing, from channel runs on the
+schematic at commit 8d22efb with only the dummy width changed.
+
+==========  ========  =========  ========  =========
+width, um   typical   slow_cold  slow_hot  fast_cold
+==========  ========  =========  ========  =========
+5.6         +10.65    +8.15      +8.48     +14.06
+6.4         +5.58     +4.40      +4.82     +7.18
+7.0         +1.58     +1.44      +1.95     +1.72
+7.25        -0.13     +0.17      +0.72     -0.61
+7.6         -2.56     -1.64      -1.04     -3.95
+==========  ========  =========  ========  =========
+
+The error falls by about 4.9 mV per um at the slow corners, 6.8 at typical and 9.3 at fast_cold,
+so the corners spread apart on either side of the null. The dummy is now 7.25 um, which centres
+the four corners between -0.61 and +0.72 mV. The dark reads all sit above VREF_OUT and fall as the
+dummy widens, which also favours 7.25 um over 7 um. These are offset, testpath and overrange runs
+on the schematic at the four corners.
+
+================================  ===============  ===============
+figure at the four corners        7.0 um           7.25 um
+================================  ===============  ===============
+offset, one run, mV               +2.71 to +3.42   +0.44 to +2.25
+dark read after test, mV          2.70 to 3.24     0.42 to 2.04
+dark read after overrange, mV     2.90 to 4.75     0.62 to 3.55
+================================  ===============  ===============
+
+In channel and overrange runs on the schematic at the crossing corners, the 7.25 um dummy leaves a
+DDS error of -6.14 mV at ss_cold_pixel_high, where slow devices meet the high VDDPIX, and +2.69 mV
+at ss_bcs. A 7 um dummy would centre corners and crossings together within 4.15 mV, but it leaves
+4.75 mV of dark read after overrange at slow_hot against the 5 mV goal. The dark read after
+overrange at the crossings is +5.31 mV at ff_hot_low, -5.43 mV at ss_cold_pixel_high, +5.68 mV at
+ss_bcs and -1.63 mV at ff_wcs, so three crossings miss the goal. The spread between ss_bcs and
+ss_cold_pixel_high is 11.1 mV, and the channel's slopes suggest that no dummy width brings both
+within 5 mV. The extracted core was not rerun. Its layout still draws the 5.6 um dummy without the
+shield, so the drawn core and its schematic differ until it is redrawn.
+
 2 Benches
 =========
 

@@ -9,19 +9,20 @@ hv_tgate_dummy.sch    charge dummy for the S_AZ gate
 ----------------------------------------------------------------------------} -40 -300 0 0 0.3 0.3 {font=monospace}
 T {Drive EN and EN_B opposite to the switch it cancels. With the level
 shifters' edges most of S_AZ's charge lands on INN, so a half-size dummy
-left +19 mV at the output; 7 um leaves under 1 mV.} -40 -160 0 0 0.25 0.25 {}
+left +19 mV at the output. The width is set on the schematic and holds
+only while the drawn INN is shielded from the switch control tracks.} -40 -160 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -55 0 0 {name=p1 lab=A}
 C {ipin.sym} 0 -15 0 0 {name=p2 lab=EN}
 C {ipin.sym} 0 25 0 0 {name=p3 lab=EN_B}
 C {iopin.sym} 0 65 0 0 {name=p4 lab=VDDPIX}
 C {iopin.sym} 0 105 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -55 0 0 {name=MN l=0.6u w=5.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -55 0 0 {name=MN l=0.6u w=7.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -85 0 1 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 280 -55 0 0 {name=l2 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 320 -25 0 1 {name=l3 sig_type=std_logic lab=A}
 C {lab_pin.sym} 320 -55 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {sized for the S_AZ charge onto INN with the folded OTA} 390 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 -55 0 0 {name=MP l=0.5u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {7.25 um centres the DDS error over the corners} 390 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -55 0 0 {name=MP l=0.5u w=7.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -85 0 1 {name=l5 sig_type=std_logic lab=A}
 C {lab_pin.sym} 800 -55 0 0 {name=l6 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 840 -25 0 1 {name=l7 sig_type=std_logic lab=A}
