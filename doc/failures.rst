@@ -169,14 +169,14 @@ The test-path match of the first design was 0.160% at slow_hot on the nominal de
 0.316% over the first five of 8 mismatch samples there, the test path reading higher than the
 pixel path. Three resizings of the followers were run with the same seeds:
 
-====================================  ========  ===============================  ===============
-attempt                               nominal   samples                          worst sample
-====================================  ========  ===============================  ===============
+=====================================  ========  ===============================  ===============
+attempt                                nominal   samples                          worst sample
+=====================================  ========  ===============================  ===============
 MSF 8/0.45 um, MSEL 24/0.6 um (first)  0.160%    0.099 to 0.316% (5 of 8 run)     sample 4
-MSF 10.7/0.6 um                       0.358%    0.289 to 0.382% (3 run)          sample 2
-MSEL 48/0.6 um                        0.151%    0.067 to 0.267% (6 of 8 run)     sample 4
-MSF 10.7/0.6 um and MSEL 48/0.6 um    0.252%    0.220 to 0.436% (5 run)          sample 4
-====================================  ========  ===============================  ===============
+MSF 10.7/0.6 um                        0.358%    0.289 to 0.382% (3 run)          sample 2
+MSEL 48/0.6 um                         0.151%    0.067 to 0.267% (6 of 8 run)     sample 4
+MSF 10.7/0.6 um and MSEL 48/0.6 um     0.252%    0.220 to 0.436% (5 run)          sample 4
+=====================================  ========  ===============================  ===============
 
 The longer MSF was run without retuning the bench photodiode's capacitor, so its larger gate
 capacitance raised the floating gate's coupling, and the nominal match doubled. The wider MSEL
@@ -195,7 +195,7 @@ devices (MRST's feedthrough among them), and so did the dark reference of the te
 stays at 48 um.
 
 1.18 Two-point test-path match under mismatch at fast_cold
----------------------------------------------------------
+----------------------------------------------------------
 
 With each gain a two-point slope of its own path (design review R31), the nominal match is 0.016%
 at typical, 0.031% at slow_cold, 0.043% at slow_hot and 0.064% at fast_cold, so the 8-sample row
@@ -218,7 +218,7 @@ The wider row select lowers its series drop but does not narrow the spread, so t
 stays. The row stays open at fast_cold with 0.206%.
 
 1.19 Gate pads of the drawn sink under the Metal1 minimum area
--------------------------------------------------------------
+--------------------------------------------------------------
 
 The first drawn column sink had 32 errors in Magic's DRC, all of them M1.d (Metal1 area under
 0.09 um2). The kit's hv NMOS generator draws each poly contact pad 0.56 um wide and 0.16 um high,
