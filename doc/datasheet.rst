@@ -27,10 +27,11 @@ bias tree set the cascode gates, so that every source, cascode and mirror device
 60 mV above its pinch-off voltage at the four corners, and 1 pF holds the NMOS cascode gate VCN
 against noise and the output's swing.
 
-The sampling core (the OTA, Cin, Cf, Cx and the switches) is drawn in Magic and every figure of
-the channel comes from its extracted netlist. The rest of the channel is simulated from its
+The sampling core (the OTA, Cin, Cf, Cx and the switches), the pixel, the test mux and the column
+sink are drawn in Magic (section 11), and every figure of the channel comes from their extracted
+netlists. The bias tree, the phase drivers and the level shifters are simulated from their
 schematics. A real-number SystemVerilog model of the channel (section 6) takes its parameters from
-block runs at each corner and gives the held output within 0.84 mV of the transistors.
+block runs at each corner and gives the held output within 0.86 mV of the transistors.
 
 2 Pins
 ======
@@ -112,12 +113,13 @@ defined level when pixel mode returns.
 ============================
 
 The table below gives every row of the specification and every project goal at the four
-corners. The figures come from the extracted sampling core with the other blocks as schematics
-(`signoff run signoff/wenra.toml` in the working tree, 2026-12-23, commit dafa409), except the
-offset sigma, which comes from `signoff sim signoff/wenra.toml offset --samples 30` at the next
-commit, after one sample of that run had failed its operating point (Design failures, section
-3.7). The schematic side of earlier issues of this datasheet was not rerun on this design. Model
-agreement compares the model with a read of the drawn core (section 6).
+corners. The first figure of each cell comes from the drawn blocks (the sampling core, the pixel,
+the test mux and the column sink extracted, the other blocks as schematics, `make signoff` in the
+working tree, 2026-12-23, commit 2cab547). The figure in brackets comes from the schematics of
+every block (`make schematic` at the same commit), where a drawn block is in the bench; a cell
+without one has no drawn block in its bench or was not run on the schematics. The one-run offsets
+come from `signoff sim signoff/wenra.toml offset --samples 0` at the same commit. Model agreement
+compares the model with a read of the drawn core (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -131,16 +133,16 @@ agreement compares the model with a read of the drawn core (section 6).
      - fast_cold
    * - settling to 0.5 mV, ns
      - at most 60
-     - 37.2
-     - 38.2
-     - 48.3
-     - 29.4
+     - 36.3 (35.9)
+     - 37.6 (37.1)
+     - 47.7 (46.9)
+     - 28.0 (28.1)
    * - phase margin, transfer, deg
      - at least 60
-     - 72.5
-     - 74.9
-     - 76.6
-     - 67.4
+     - 75.9 (77.1)
+     - 78.2 (79.8)
+     - 79.5 (81.2)
+     - 71.4 (72.2)
    * - OTA DC gain, 0.3 to 0.8 V, dB
      - at least 66
      - 84.4
@@ -149,46 +151,52 @@ agreement compares the model with a read of the drawn core (section 6).
      - 85.5
    * - nonlinearity, % of 0.5 V
      - at most 0.1
-     - 0.0078
-     - 0.0036
-     - 0.0032
-     - 0.0166
+     - 0.0040 (0.0126)
+     - 0.0079 (0.0134)
+     - 0.0067 (0.0089)
+     - 0.0107 (0.0111)
    * - offset sigma, mV, 30 samples
      - at most 2
-     - 0.32
+     - 0.38
      -
      -
      -
+   * - offset, one run, mV (record)
+     -
+     - -2.71 (+2.23)
+     - -2.32 (+2.32)
+     - -1.51 (+2.95)
+     - -3.92 (+1.81)
    * - test-path gain match, %
      - at most 0.2
-     - 0.016
-     - 0.031
-     - 0.043
-     - 0.064
+     - 0.065 (0.010)
+     - 0.032 (0.013)
+     - 0.051 (0.027)
+     - 0.0002 (0.017)
    * - power, mW
      - at most 0.9
-     - 0.849
+     - 0.848 (0.844)
      -
      -
      -
    * - DDS gain, PD to output
      - 0.7 to 1.0
-     - 0.833
+     - 0.844 (0.838)
      -
      -
      -
    * - DDS error, mV
      - at most 10
-     - 4.30
-     - 2.19
-     - 3.52
-     - 5.71
+     - 2.50 (0.90)
+     - 2.09 (0.93)
+     - 1.41 (1.46)
+     - 3.19 (0.81)
    * - model agreement, mV
      - at most 2
-     - 0.42
-     - 0.80
-     - 0.84
-     - 0.01
+     - 0.28
+     - 0.68
+     - 0.86
+     - 0.40
    * - OTA gain of the model, dB (project row)
      - at least 76
      - 84.4
@@ -197,10 +205,10 @@ agreement compares the model with a read of the drawn core (section 6).
      - 85.5
    * - autozero phase margin, deg (goal)
      - at least 45
-     - 59.0
-     - 63.2
-     - 65.8
-     - 49.6
+     - 61.1 (67.1)
+     - 65.1 (71.1)
+     - 68.2 (72.7)
+     - 50.9 (58.8)
    * - least margin to vdsat, mV (goal)
      - at least 60
      - 65.1
@@ -209,22 +217,22 @@ agreement compares the model with a read of the drawn core (section 6).
      - 66.0
    * - dark read after test rows, mV (goal)
      - at most 10
-     - 0.64
-     - 1.01
-     - 0.42
-     - 1.42
+     - 2.87 (2.13)
+     - 2.34 (2.31)
+     - 1.73 (2.75)
+     - 3.87 (1.80)
    * - dark read after overrange, mV (goal)
      - at most 5
-     - 1.30
-     - 0.96
-     - 2.28
-     - 1.70
+     - 2.53 (2.66)
+     - 2.04 (2.47)
+     - 0.53 (4.26)
+     - 3.81 (1.99)
    * - reset feedthrough, mV (goal)
      - at most 30
-     - 19.2
-     - 17.8
-     - 18.4
-     - 20.4
+     - 18.0 (19.2)
+     - 16.7 (17.8)
+     - 17.1 (18.4)
+     - 19.1 (20.4)
    * - level shifter delay, ns (goal)
      - at most 2
      - 0.82
@@ -233,39 +241,39 @@ agreement compares the model with a read of the drawn core (section 6).
      - 0.58
    * - F1 least level in the transfer, V (record)
      -
-     - 0.81
-     - 0.70
-     - 0.69
-     - 0.95
+     - 0.81 (0.77)
+     - 0.69 (0.64)
+     - 0.69 (0.64)
+     - 0.95 (0.92)
 
 The rows under mismatch of the same run are given below.
 
 =============================================== ============ ========= ========================
 Row                                             Limit        Corner    Samples
 =============================================== ============ ========= ========================
-transfer phase margin, 16 samples, deg          at least 60  fast_cold 65.9 to 68.5
-test-path gain match, 8 samples, %              at most 0.2  fast_cold 0.003 to 0.206, open
-channel settling, 8 samples (seed 7), ns        record       slow_hot  47.2 to 49.0
+transfer phase margin, 16 samples, deg          at least 60  fast_cold 70.6 to 73.0
+test-path gain match, 8 samples, %              at most 0.2  fast_cold 0.012 to 0.396, open
 =============================================== ============ ========= ========================
 
-The test-path sample row is missed in sample 4 and stands open (Design failures, section 1.18).
-The channel's samples come from `signoff sim signoff/wenra.toml channel --samples 8 --seed 7` at
-commit 43ed440, before LVL_HI was parked, and every sample found its operating point without the
-transient fallback. Their F1 least level lies between 0.65 and 0.71 V.
+The test-path sample row is missed in sample 8 and stands open (Design failures, section 1.18).
+With the pixel's and the replica's fingers drawn, each finger takes its own mismatch draw, so the
+samples differ from those of the schematic followers (0.003 to 0.206% at commit dafa409). The
+channel's settling over mismatch was last run on the former core (47.2 to 49.0 ns over 8 samples
+at slow_hot, seed 7, commit 43ed440) and was not rerun on this design.
 
 The loop crossovers and the channel power at every corner are given below, from the same run.
 
 =================================== ========= ========= ========= =========
 Figure                              typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-transfer loop crossover, MHz        45.3      45.4      34.0      59.0
-autozero loop crossover, MHz        74.6      74.9      53.2      100.6
-channel power, mW                   0.849     0.740     0.748     0.959
+transfer loop crossover, MHz        44.0      44.3      33.2      57.1
+autozero loop crossover, MHz        78.4      79.0      55.4      106.7
+channel power, mW                   0.848     0.739     0.746     0.957
 =================================== ========= ========= ========= =========
 
 Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical corner only.
 
-The static blocks draw the power below, from the power bench (`make power`, commit 43ed440), with
+The static blocks draw the power below, from the power bench (`make power`, commit 2cab547), with
 the bias tree and the OTA on supplies of their own and the sink's current taken from VDDPIX at the
 corner's dark column level. The phase drivers, level shifters and references are the channel's
 power less these, averaged over the read row.
@@ -276,8 +284,8 @@ Block, mW                           typical   slow_cold slow_hot  fast_cold
 column sink (from VDDPIX)           0.337     0.298     0.298     0.377
 bias tree                           0.171     0.150     0.151     0.193
 OTA                                 0.295     0.251     0.258     0.335
-drivers, level shifters, references 0.045     0.041     0.040     0.054
-channel                             0.849     0.740     0.748     0.959
+drivers, level shifters, references 0.044     0.040     0.038     0.052
+channel                             0.848     0.739     0.746     0.957
 =================================== ========= ========= ========= =========
 
 One sequencer serves every column of the array, and its phase lines are buffered into each
@@ -286,7 +294,7 @@ the column's own blocks, which are the column sink, the bias tree, the OTA, and 
 with their level shifters. The sequencer is given once for the array in the table below. Its
 figures come from the routed block with its extracted parasitics and the kit's typical library at
 200 MHz, with the activity of the logic bench run on the routed netlist
-(`signoff run signoff/wenra.toml`, 2026-12-23, commit dafa409).
+(`signoff run signoff/wenra.toml` in `make signoff`, 2026-12-23, commit 2cab547).
 
 =================================== =========
 Sequencer, once for the array       mW
@@ -459,7 +467,7 @@ The tester applies the limits below.
 =================== ====================== ====================================================
 Quantity            Limit                  Basis
 =================== ====================== ====================================================
-OUT_dark - VREF_OUT within 10 mV           dark read after the test rows, 0.42 to 1.42 mV over
+OUT_dark - VREF_OUT within 10 mV           dark read after the test rows, 1.73 to 3.87 mV over
                                            the corners
 G                   0.7014 to 0.9980       gain row of 0.7 to 1.0, narrowed by the 0.2%
                                            allowed between the test and pixel paths
@@ -469,21 +477,20 @@ The testpath bench runs this procedure after an exposed pixel read. The pixel ga
 between the exposed read and the dark read, and the match is the difference of the two gains in
 percent. OUT_zero - OUT_dark is the offset between the two paths. The earlier procedure took the
 test path's zero from the dark read and so counted this offset as gain, about 0.2% a millivolt.
-The figures below come from the sign-off run of section 4 (commit dafa409, drawn sampling core,
-other blocks as schematics).
+The figures below come from the sign-off run of section 4 (commit 2cab547, drawn blocks).
 
 ========= ========== ======= ====== =================== ========= ==========
 Corner    Pixel gain G       Match  OUT_zero - OUT_dark Entry row Dark after
 ========= ========== ======= ====== =================== ========= ==========
-typical   0.83379    0.83392 0.016% -0.02 mV            -0.36 mV  0.64 mV
-slow_cold 0.82369    0.82394 0.031% -0.00 mV            -0.03 mV  1.01 mV
-slow_hot  0.81253    0.81288 0.043% -0.07 mV            +0.01 mV  0.42 mV
-fast_cold 0.84563    0.84616 0.064% -0.01 mV            +0.48 mV  1.42 mV
+typical   0.83903    0.83957 0.065% -0.00 mV            +0.07 mV  2.87 mV
+slow_cold 0.82855    0.82882 0.032% +0.01 mV            -0.03 mV  2.34 mV
+slow_hot  0.81730    0.81771 0.051% -0.03 mV            +0.00 mV  1.73 mV
+fast_cold 0.85147    0.85147 0.000% +0.00 mV            -0.51 mV  3.87 mV
 ========= ========== ======= ====== =================== ========= ==========
 
 The entry row column is that row's output less OUT_zero, and the last column is OUT_dark less
-VREF_OUT, in magnitude. Over the four corners G lies between 0.8129 and 0.8462. Over 8 mismatch
-samples at fast_cold the match reaches 0.206% in one sample, above the 0.2% row
+VREF_OUT, in magnitude. Over the four corners G lies between 0.8177 and 0.8515. Over 8 mismatch
+samples at fast_cold the match reaches 0.396% in one sample, above the 0.2% row
 (Design failures, section 1.18).
 
 6 Channel model
@@ -511,27 +518,28 @@ sampling stage with its drivers over a dark row and a full-scale row, at the fol
 levels, for Cin/Cf and the offset. It then runs one full-scale read of the whole channel, gives
 the model the photodiode levels of that read at the S_AZ break and at the end of HOLD, and
 compares the held outputs. The table below gives the parameters and the agreement from the
-model bench in the sign-off run of section 4 (2026-12-23, drawn sampling core).
+model bench in the sign-off run of section 4 (2026-12-23, commit 2cab547, drawn blocks).
 
 =================================== ========= ========= ========= =========
 Parameter                           typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-follower gain g                     0.8384    0.8272    0.8179    0.8506
-gain slope k, 1/V                   -0.0008   -0.0252   -0.0278   0.0076
-follower fit residual, mV           0.12      0.33      0.33      0.06
-Cin/Cf                              0.9935    0.9942    0.9943    0.9923
-feedback factor beta                0.4535    0.4572    0.4565    0.4497
-OTA gain at 0.3 V / 0.8 V, dB       83.9/84.1 87.0/84.7 80.9/80.0 85.1/86.1
-transfer / autozero crossover, MHz  47.7/68.5 48.4/68.2 36.4/49.6 61.7/92.0
-slew rate rising / falling, V/us    107/68    94/59     92/61     120/75
-offset, mV                          0.25      -1.33     0.05      0.92
-held output, transistors, V         0.31368   0.32114   0.33390   0.30546
-held output, model, V               0.31346   0.32060   0.33329   0.30535
-agreement, mV (at most 2)           0.22      0.54      0.60      0.11
+follower gain g                     0.8403    0.8304    0.8196    0.8528
+gain slope k, 1/V                   -0.0009   -0.0230   -0.0273   0.0070
+follower fit residual, mV           0.11      0.30      0.32      0.05
+Cin/Cf                              0.9995    0.9997    0.9999    0.9993
+feedback factor beta                0.4380    0.4428    0.4422    0.4328
+OTA gain at 0.3 V / 0.8 V, dB       84.4/84.6 87.6/85.3 81.8/80.8 85.5/86.4
+transfer / autozero crossover, MHz  44.3/78.4 44.8/79.0 33.6/55.4 57.5/106.7
+slew rate rising / falling, V/us    107/67    96/60     93/62     121/74
+offset, mV                          -2.87     -2.37     -1.77     -3.85
+held output, transistors, V         0.30081   0.30725   0.31709   0.29006
+held output, model, V               0.30053   0.30657   0.31623   0.28966
+agreement, mV (at most 2)           0.28      0.68      0.86      0.40
 =================================== ========= ========= ========= =========
 
-Cin/Cf is 0.6 to 0.8% below one on the drawn core, where the few fF between OUT and INN (Design
-failures, section 2.8) act as part of Cf. The committed parameter file model/typical.params, which
+Cin/Cf is within 0.06% of one on the redrawn core, where OUT couples under 1 fF to INN (section
+11); on the former core its 2.2 fF held Cin/Cf 0.6 to 0.8% below one (Design failures, section
+2.8). The committed parameter file model/typical.params, which
 the sequencer's testbench reads, is the typical column, written by `make model-params`.
 
 The sequencer's self-checking testbench drives this model. Besides the switch rules of section 3
@@ -663,21 +671,51 @@ specification sets at typical alone, is judged at every crossing by signoff sim,
 ========
 
 The pixel has three sg13_hv devices: MRST (PMOS, 0.15/0.5 um), MSF (8/0.45 um in two 4 um fingers)
-and MSEL (24/0.6 um in six 4 um fingers), drawn in one 4 um diffusion. Their gate area is
-18.1 um2. With contacted diffusions of about 0.7 um between fingers, their active area is about
-46 um2, and with the 4 um2 bench junction a pixel of these devices alone would need a pitch of at
-least 7.1 um before wiring. MSEL was 48 um, which needed 10.7 um. A run of the channel at slow_hot
-settles in 48.3 ns with 24 um and 47.7 ns with 48 um in twelve fingers, and the wider device does
-not narrow the test-path spread under mismatch (Design failures, section 1.18), so 24 um is kept.
-Area is reported only.
+and MSEL (24/0.6 um in six 4 um fingers). MSF and MSEL share one 4 um diffusion, with their common
+node on one contact between them, and MRST sits above them in its own n-well. The drawn pixel is
+9.36 um by 6.90 um, which is its pitch, and covers 64.6 um2 (`signoff run signoff/pixel3t.toml`,
+commit 2cab547). Its row lines run on Metal2 and its column lines on Metal3 across the cell, so
+pixels abut into an array. The photodiode is the bench's, so its junction is not drawn.
 
-11 Layout of the sampling core
-==============================
+The replica in the test mux is drawn by the same procedure as the pixel's MSF and MSEL, in the same
+orientation, so its extracted devices and junctions are the pixel's. Each block has a row of its
+own on its extracted netlist, given below with its configuration's run at the same commit.
 
-The sampling core is drawn by one Magic Tcl script (`make layout`) from the kit's device
-generators. Its area is 22,283 um2 (21,753 um2 before Cc grew to 18.5 um). It passes the kit's KLayout DRC deck with zero errors and
-matches its schematic in LVS (`signoff run signoff/sc_core.toml`, SIGNOFF PASS). Antenna and
-density rules are not run. The matching drawn is listed below.
+=================================================== ============ ======= ========= ======== =========
+Row of a drawn block                                Limit        typical slow_cold slow_hot fast_cold
+=================================================== ============ ======= ========= ======== =========
+pixel3t: reset feedthrough on PD, mV                at most 30   17.97   16.64     17.05    19.10
+test_mux: replica gain against the pixel's, %       at most 0.05 0.0016  0.0005    0.0005   0.0040
+col_sink: sink current with COL at 1.1 V, uA        90 to 110    101.5   101.0     101.0    102.1
+=================================================== ============ ======= ========= ======== =========
+
+11 Layout
+=========
+
+The sampling core, the pixel, the test mux and the column sink are each drawn by one Magic Tcl
+script under layout/ (`make layout`), from the kit's device generators and a few painting
+procedures that the scripts share. Each has a configuration of kind analog in signoff/ and passes
+the kit's KLayout DRC deck with zero errors, matches its schematic in LVS, and has a LEF abstract
+that Magic writes beside its GDS, with the pins on the metal of their nets. Antenna and density
+rules are not run. Every channel bench simulates the four blocks from their extracted netlists. The
+bias tree, the phase drivers and the level shifters are schematics, and so is the OTA where a bench
+holds it alone (ota_dc, startup, power).
+
+=========== ================== ========= ===============================================
+Block       Size, um           Area, um2 Run
+=========== ================== ========= ===============================================
+sc_core     87.35 x 131.65     11,500    `signoff run signoff/sc_core.toml`, 2cab547
+pixel3t     9.36 x 6.90        64.6      `signoff run signoff/pixel3t.toml`, 2cab547
+test_mux    10.24 x 7.445      76.2      `signoff run signoff/test_mux.toml`, 2cab547
+col_sink    33.3 x 8.4         279       `signoff run signoff/col_sink.toml`, 2cab547
+=========== ================== ========= ===============================================
+
+The sampling core was redrawn from 22,283 um2. Its devices stand in four lines under the capacitor
+array, each line with a channel of Metal3 tracks below it for the sources, drains and bodies and
+one above it for the gates. The tracks of the ports and of the capacitor nets run to a bank of
+Metal4 spines at the left edge, where the pins are. The inner nodes of the OTA are joined by short
+spines among their own devices. Cc and Cx lie over the OTA's first lines, with their bottom plates
+on OUT between the tracks and their top plates. The matching drawn is listed below.
 
 =============================== ===============================================================
 Group                           Arrangement
@@ -685,18 +723,41 @@ Group                           Arrangement
 input pair                      A A B B B B A A, dummies at both row ends
 PMOS folded sources             A B A B B A by drain pairs
 NMOS composite mirror           each stack split into two half stacks, A B B A at every level
-Cin and Cf                      2 x 4 units of 125 fF, A B B A over B A A B, ring of 16 dummies
+Cin (A) and Cf (B fixed, C)     2 x 4 units of 125 fF, A B C A over A C B A, ring of 16 dummies
 cascodes, tail, second stage    side by side with end dummies, not interdigitated
-switches                        S_AZ and its dummy nearest the array, the others in the same rows
+switches                        S_AZ and its dummy first in their line, next to the bank
 =============================== ===============================================================
 
-Extraction gives 64 fF of wiring on INN, 106 fF on OUT and 58 fF on the compensation node. INN
-couples 9.0 fF to the Cin bottom plates and 7.2 fF to the Cf bottom plates, which moves Cin/Cf by
-about 0.3%.
+Cf is drawn as two fixed units (B) and two units (C) whose bottom plates have straps of their own.
+In the 1x channel the C straps join CFP at its spine, so that the gain of two adds switches only.
+Each unit's top plate meets a TopMetal1 spine of INN in the gap between the two rows through the
+same stub, and the bottom-plate straps are 0.3 um Metal3 under the units.
+
+INN is kept off every switch control. Its spine in the bank runs between two VSS spines, each of
+its tracks in the device lines has a VSS track on either side, its TopMetal1 run to the array
+passes over a VSS Metal5 plate, and OUT leaves every switch upwards so that no OUT wire runs beside
+INN. The couplings of INN read from the extracted netlist are given below
+(`signoff run signoff/sc_core.toml`, couplings bench, commit 2cab547).
+
+========================================= ========= =====================================
+Wiring capacitance of INN                 fF        Effect
+========================================= ========= =====================================
+to OUT                                    0.99      adds to Cf alone (goal under 1 fF)
+to the Cin bottom plates (COLP)           4.74      1.18 fF a unit, in parallel with Cin
+to the Cf bottom plates (CFP, B and C)    4.97      1.24 fF a unit, in parallel with Cf
+to the nine switch controls               1.30      sets part of the S_AZ residue
+in all                                    73.8      mostly to the VSS shields
+========================================= ========= =====================================
+
+The bottom-plate couplings differ by 0.06 fF a unit, which moves Cin/Cf by -0.047%. B and C are
+drawn alike by mirror symmetry and are joined in the 1x core, so the extraction gives them as one.
+The former core had 2.2 fF from OUT to INN, 9.0 fF to COLP and 7.2 fF to CFP. Other nets carry
+97 fF of wiring on OUT, 64 fF on the compensation node CMP, 32 and 34 fF on the folded nodes and
+12 fF between the Cin and Cf bottom plates.
 
 .. figure:: plots/sc_core_layout.png
 
-   The drawn sampling core (`make layout-plot`, from build/layout/sc_core.gds).
+   The drawn sampling core (`make layout-plot`, from build/layout/sc_core.gds at commit 2cab547).
 
 12 Conditions of use
 ====================
@@ -710,15 +771,17 @@ power only from VDD, VDDPIX and the references; the figures include all of them.
 =============
 
 The items below are open. They stand in signoff/pending, except the last two, which are reported
-here.
+here. The pending list also names the blocks and modes of the plan not built yet: the bias tree,
+the level shifter and the phase driver are not drawn, and the gain of two and standby are not
+built.
 
 - The one-device second-stage source (design review R18) is caught by the project row on the
-  model's OTA gain but not by the DC gain row: the slip leaves 72.5 dB at slow_hot, above the
+  model's OTA gain but not by the DC gain row: the slip leaves 73.4 dB at slow_hot, above the
   66 dB row. That fault entry is a listed miss.
-- The two-point test-path match over 8 mismatch samples at fast_cold reads 0.206% in one sample
-  against 0.2% (Design failures, section 1.18).
-- The settling goal of 40 ns is missed at slow_hot (48.3 ns), after three recorded attempts.
+- The two-point test-path match over 8 mismatch samples at fast_cold reads 0.396% in one sample
+  against 0.2%, with the pixel and replica drawn (Design failures, section 1.18).
+- The settling goal of 40 ns is missed at slow_hot (47.7 ns), after three recorded attempts.
 - The headroom goal is missed at the ff, 85 C, 1.08 V crossing with -27.8 mV (section 9).
-- INN is not shielded from the switch control tracks in the drawn core, which is why the S_AZ
-  dummy is sized for the layout.
 - The test-sequence bench (section 4.3) still runs the one-row test procedure.
+- The crossing runs of section 9, the ramps, the test sequence, the noise estimate and the
+  split-length study were not rerun on the redrawn core and the drawn column blocks.

@@ -13,8 +13,9 @@ The architecture was reviewed before design work by reviewers who had no part in
 lists each finding with its failing case, its severity, the fix taken and the test or run that
 covers it. R12 comes from a second review of the architecture, and R13 to R18 from a review of the
 cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation after that review,
-and R20 in the noise estimate. R21, R22 and R24 come from a review of the drawn core; R23, the
-shield of INN, comes with the redrawn core and is still open. R30 to R35 come from a review of the
+and R20 in the noise estimate. R21 to R24 come from a review of the drawn core, and R23 was closed by the
+redrawn core. R27 comes from the review of the plan's modes and drawn blocks and was closed by the
+same redrawn core; R25 and R26 belong to the gain mode, which is not built yet. R30 to R35 come from a review of the
 margins landing, whose figures the reviewer checked with runs of its own.
 
 .. list-table::
@@ -150,8 +151,8 @@ margins landing, whose figures the reviewer checked with runs of its own.
      - Minor
      - The planted one-device slip goes into the second-stage composite source.
      - Fault second_stage_source, planted twice. The project row on the model's OTA gain (at
-       least 76 dB) catches it with 72.5 dB at slow_hot. The dc_gain row does not, because the
-       same 72.5 dB is above its 66 dB. That entry stays as a listed miss in signoff/pending.
+       least 76 dB) catches it with 73.4 dB at slow_hot. The dc_gain row does not, because the
+       same 73.4 dB is above its 66 dB. That entry stays as a listed miss in signoff/pending.
    * - R19
      - With cascode compensation alone the composite mirror pole (near 130 MHz) and the fold
        nodes sit under the 100 MHz crossover of the beta = 1 loop: autozero margin 14 to 30
@@ -194,6 +195,18 @@ margins landing, whose figures the reviewer checked with runs of its own.
        its own phase driver and level shifter in the channel.
      - Sequencer bench (Cx closed whenever S_AZ is, never with S_FB, out only after S_AZ) with
        two planted cases; ota_loop holds Cx in its autozero case; channel and offset benches.
+   * - R23
+     - The S_AZ residue was cancelled against wiring: the dummy was shrunk to 5.6 um to cancel
+       INN's coupling to the control tracks, which scales with VDDPIX while the channel charge
+       scales with overdrive, so the schematic missed the DDS error row (10.6 to 14.1 mV).
+     - Serious
+     - The core is redrawn with INN between VSS spines and VSS tracks and off every control
+       track (1.30 fF to the nine controls in all), and the dummy is 7.1 um, between the nulls of
+       the schematic and the drawn core (Design failures, sections 1.20 and 10). DDS error
+       0.81 to 1.46 mV on the schematic and 1.41 to 3.19 mV on the drawn core at the four corners,
+       and the dark read after overrange 1.99 to 4.26 and 0.53 to 3.81 mV.
+     - channel and overrange at every corner in the sign-off run (drawn core) and in make
+       schematic (schematics), both at commit 2cab547.
    * - R24
      - The sequencer's bench reads the committed model/typical.params, which only make
        model-params rewrites, so after a circuit change it passes against stale parameters.
@@ -201,6 +214,17 @@ margins landing, whose figures the reviewer checked with runs of its own.
      - At typical the model bench holds its fresh parameters against the committed file and
        prints params_drift, the largest distance in each parameter's stated tolerance.
      - Project row model_params_current (at most 1) at typical; measure tcltest cases.
+   * - R27
+     - Capacitance from OUT to INN adds to Cf alone and weighs twice in the gain of two: the
+       drawn core's 2.2 fF of OUT-INN wiring alone moves the 2x-to-1x gain ratio by about 0.44%
+       against a 0.5% goal.
+     - Serious
+     - OUT leaves every switch upwards and never runs beside INN, which is shielded (R23). The
+       top plates meet INN through the same stub for every unit, and the bottom-plate straps run
+       under the units on Metal3. OUT to INN is 0.99 fF, and INN couples 1.18 fF a unit to the
+       Cin plates and 1.24 fF a unit to the Cf plates, -0.047% on Cin/Cf.
+     - couplings bench of signoff/sc_core.toml (goal inn_out_wiring under 1 fF, record
+       strap_gain_error), commit 2cab547; datasheet, section 11.
    * - R30
      - The channel's power row held none of the sequencer, which ran as an ideal co-simulated
        block, while the routed sequencer draws about 0.33 mW at 200 MHz.

@@ -33,78 +33,82 @@ devices in series acting as one device of three times the length.
 ## 1 Results
 
 The table below gives each figure of the specification and each project row and goal at its worst
-corner. It comes from `signoff run signoff/wenra.toml` in the working tree, 2026-12-23, commit
-dafa409, in which the sampling core is its extracted layout and the other blocks are their
-schematics. The offset sigma comes from the offset bench's 30 samples at the next commit, because
-one sample of that run failed its operating point before the offset bench parked LVL_HI. Corners
-are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 2.97 V, -20 C), slow_hot (ss,
-1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
+corner. The drawn column is `make signoff` in the working tree on 2026-12-23 at commit 2cab547, in
+which the sampling core, the pixel, the test mux and the column sink are their extracted layouts
+and the other blocks are schematics. The schematic column is `make schematic` at the same commit,
+with every block simulated from its schematic; it runs the short benches once a corner, without
+mismatch samples. Corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and
+2.97 V, -20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 
-| figure | limit | worst over the corners |
-|---|---|---|
-| settling to 0.5 mV, ns | at most 60 | 48.3 (slow_hot) |
-| phase margin, transfer, deg | at least 60 | 67.4 (fast_cold) |
-| phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 65.9 |
-| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 (slow_hot) |
-| nonlinearity, % of 0.5 V | at most 0.1 | 0.0166 (fast_cold) |
-| offset sigma, mV, 30 samples | at most 2 | 0.32 |
-| test-path gain match, two-point, % | at most 0.2 | 0.064 (fast_cold) |
-| test-path gain match, 8 mismatch samples at fast_cold, % (project row) | at most 0.2 | 0.206, open |
-| power at typical, mW | at most 0.9 | 0.849 |
-| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.833 |
-| DDS error, mV | at most 10 | 5.71 (fast_cold) |
-| model agreement, mV | at most 2 | 0.84 (slow_hot) |
-| OTA gain of the model, dB (project row) | at least 76 | 80.8 |
-| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.0000004 |
-| start-up, distance from the operating point 3 us after the supplies, mV (project row) | at most 1 | 0.00005 |
-| sequencer power at typical, once for the array, mW (project row) | at most 0.35 | 0.298 |
-| transfer phase margin, deg (goal) | at least 65 | 67.4 |
-| test-path gain match, % (goal) | at most 0.15 | 0.064 |
-| autozero phase margin, deg (goal) | at least 45 | 49.6 |
-| least margin to vdsat, mV (goal) | at least 60 | 64.2 |
-| dark read after test rows, mV (goal) | at most 10 | 1.42 |
-| dark read after overrange, mV (goal) | at most 5 | 2.28 |
-| reset feedthrough, mV (goal) | at most 30 | 20.4 |
-| level shifter delay, ns (goal) | at most 2 | 1.30 |
-| settling, ns (goal and stretch row) | at most 40 | 48.3 (slow_hot), open |
+| figure | limit | drawn, worst | schematic, worst |
+|---|---|---|---|
+| settling to 0.5 mV, ns | at most 60 | 47.7 (slow_hot) | 46.9 (slow_hot) |
+| phase margin, transfer, deg | at least 60 | 71.4 (fast_cold) | 72.2 (fast_cold) |
+| phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 70.6 | not run |
+| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 (slow_hot, OTA schematic) | 80.8 (slow_hot) |
+| nonlinearity, % of 0.5 V | at most 0.1 | 0.0107 (fast_cold) | 0.0134 (slow_cold) |
+| offset sigma, mV, 30 samples | at most 2 | 0.38 | not run |
+| test-path gain match, two-point, % | at most 0.2 | 0.065 (typical) | 0.027 (slow_hot) |
+| test-path gain match, 8 mismatch samples at fast_cold, % (project row) | at most 0.2 | 0.396, open | not run |
+| power at typical, mW | at most 0.9 | 0.848 | 0.844 |
+| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.844 | 0.838 |
+| DDS error, mV | at most 10 | 3.19 (fast_cold) | 1.46 (slow_hot) |
+| model agreement, mV | at most 2 | 0.86 (slow_hot) | not run |
+| OTA gain of the model, dB (project row) | at least 76 | 80.8 | not run |
+| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.0000004 | not run |
+| start-up, distance from the operating point 3 us after the supplies, mV (project row) | at most 1 | 0.00005 | not run |
+| sequencer power at typical, once for the array, mW (project row) | at most 0.35 | 0.298 | not run |
+| transfer phase margin, deg (goal) | at least 65 | 71.4 | 72.2 |
+| test-path gain match, % (goal) | at most 0.15 | 0.065 | 0.027 |
+| autozero phase margin, deg (goal) | at least 45 | 50.9 (fast_cold) | 58.8 (fast_cold) |
+| least margin to vdsat, mV (goal) | at least 60 | 64.2 (OTA schematic) | 64.2 |
+| dark read after test rows, mV (goal) | at most 10 | 3.87 (fast_cold) | 2.75 (slow_hot) |
+| dark read after overrange, mV (goal) | at most 5 | 3.81 (fast_cold) | 4.26 (slow_hot) |
+| reset feedthrough, mV (goal) | at most 30 | 19.1 (fast_cold) | 20.4 (fast_cold) |
+| level shifter delay, ns (goal) | at most 2 | 1.30 (shifter schematic) | 1.30 |
+| settling, ns (goal and stretch row) | at most 40 | 47.7 (slow_hot), open | 46.9 (slow_hot) |
 
 The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.250 ns slow
 and 0.063 ns fast, 0 routing violations). Two items stay open. The test-path match over 8 mismatch
-samples at fast_cold, its thinnest corner on the two-point figure, reads 0.206% in one sample,
-while the other corners' samples stay within 0.152% (Design failures, section 1.18). The settling
-goal of 40 ns is missed at slow_hot, where the column's floating-gate follower sets the tail
-(Design failures, section 8).
+samples at fast_cold reads 0.396% in sample 8, with 0.125% next, now that the pixel's and the
+replica's fingers are drawn and take their own mismatch draws (Design failures, section 1.18). The
+settling goal of 40 ns is missed at slow_hot, where the column's floating-gate follower sets the
+tail (Design failures, section 8).
 
-In reset the sequencer now parks the stage with S_AZ, S_REF and Cx closed, the pixel in reset and
-the replica gate on VTH, so that every channel deck starts from a true operating point. The test
-gain is a two-point slope of the test path alone, read from a zero row (VTL = VTH) and a span row
-(VTL = VTH - 0.6 V). The row selects are 24 um in six fingers and the followers 8 um in two, as
-they will be drawn. The sequencer takes the clock of its switch controls through a clock gate,
-which brings its power at typical from 0.412 to 0.298 mW with the logic bench's activity. The
-channel bench prints F1's least level in the transfer, 0.69 V at slow_hot.
+Every drawn block passes its own sign-off in the same run: zero DRC errors, an LVS match, a LEF
+abstract and a row on the block alone. The planted layout faults, a Cf unit left open in the core
+and the replica's row select left open in the test mux, are caught by LVS.
 
-The S_AZ dummy is sized for the drawn core, where INN's wiring shifts the residue of S_AZ by about
--12 mV (Design failures, section 1.12), so the schematic reads high in the dark. The rows are
-judged on the extracted core.
+| block | area, um2 | its own row | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| sc_core | 11,500 (goal at most 12,000) | transfer phase margin, deg (at least 60) | 75.9 | 78.2 | 79.5 | 71.4 |
+| pixel3t | 64.6, pitch 9.36 x 6.90 um | reset feedthrough, mV (at most 30) | 18.0 | 16.6 | 17.1 | 19.1 |
+| test_mux | 76.2 | replica gain against the pixel's, % (at most 0.05) | 0.0016 | 0.0005 | 0.0005 | 0.0040 |
+| col_sink | 279 | sink current at 1.1 V, uA (90 to 110) | 101.5 | 101.0 | 101.0 | 102.1 |
+
+The sampling core is redrawn in about half its former area (22,283 um2). INN runs between VSS
+spines and VSS tracks, off every switch control, and OUT never runs beside it: the extracted
+netlist gives 0.99 fF from OUT to INN (goal under 1 fF; 2.2 fF before) and 1.30 fF to the nine
+switch controls in all. Cf is drawn as two fixed and two separate units, A B C A over A C B A, for
+the gain of two. INN's coupling to the bottom plates is 1.18 fF a unit for Cin and 1.24 fF a unit
+for Cf, which moves Cin/Cf by -0.047%. With INN shielded, the S_AZ dummy is sized on the schematic
+again, at 7.1 um between the schematic's null and the drawn core's, and both meet the DDS error
+row and the dark-read goals at every corner (Design failures, sections 1.20 and 10).
 
 The real-number model of the channel (`model/channel_model.sv`) takes its parameters from block
 runs that its bench makes at each corner, and gives the held output of a full-scale read within
-0.42, 0.80, 0.84 and 0.01 mV of the transistors at the four corners. The sequencer's
+0.28, 0.68, 0.86 and 0.40 mV of the transistors at the four corners. The sequencer's
 self-checking bench drives it and checks the held output of every judged row. The datasheet gives
 the model's parameters, the pixel ramps, the tester's sequence, the split-length study and the
-noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C).
-
-The sampling core passes its own sign-off, `signoff run signoff/sc_core.toml`: zero DRC errors,
-an LVS match, and a transfer phase margin of 72.5, 74.9, 76.6 and 67.4 degrees at the four corners
-on the extracted netlist (`signoff run signoff/sc_core.toml`, commit dafa409). Its area is
-22,283 um2. The layout plot below was redrawn from the same layout (`make layout-plot`).
+noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C, from an earlier design).
 
 ![Sampling core layout](doc/plots/sc_core_layout.png)
 
-The read below is the channel bench at typical from an earlier sign-off run on the drawn core, and
-was not redrawn for this design. The
-photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns), reset at 365 ns, and
-the transfer from 425 ns carries the column's reset-signal difference onto the held output.
+The layout plot above is `make layout-plot` at commit 2cab547. The read below is the channel bench
+at typical from an earlier sign-off run on the former drawn core, and was not redrawn for this
+design. The photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns), reset at
+365 ns, and the transfer from 425 ns carries the column's reset-signal difference onto the held
+output.
 
 ![Full-scale read at typical](doc/plots/channel_read.png)
 
@@ -128,8 +132,9 @@ Two commands do all the set-up on a fresh machine:
 
 `make sim BENCH=name CORNER=corner` runs one bench at one corner, `make column-settle` repeats the
 column run at slow_hot and `make sequencer` runs the logic bench and reset test alone. `make layout`
-draws the sampling core in Magic into `build/layout/sc_core.gds`, and `make layout-plot` redraws
-`doc/plots/sc_core_layout.png` from it in KLayout. The targets below run outside CI and record
+draws the sampling core, the pixel, the test mux and the column sink in Magic into `build/layout/`,
+each with its GDS and LEF abstract, and `make layout-plot` redraws `doc/plots/sc_core_layout.png`
+from the core in KLayout. The targets below run outside CI and record
 what the datasheet gives, failures included.
 
 | command | what it runs |
@@ -142,6 +147,7 @@ what the datasheet gives, failures included.
 | `make splitlength`, `make noise` | the split-length study and the noise estimate |
 | `make power` | the static power of the bias tree, OTA and sink at the four corners |
 | `make crossings` | the short benches at the four crossing corners |
+| `make schematic` | the short benches with every drawn block simulated from its schematic |
 | `make plot-runs`, `make plots` | the runs behind the datasheet's plots, and the plots from them |
 
 `make plots` needs matplotlib (`python3 -m pip install matplotlib`); nothing else in the project
@@ -159,30 +165,34 @@ The repository is arranged as below.
 | `model/` | the real-number channel model, its read testbench, its typical parameters and the fine-linearity script |
 | `benches/` | ngspice decks and the Tcl measurement scripts; `benches/model/` holds the model bench's block decks |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, the sequencer benches and the planted faults |
-| `layout/` | the Magic script that draws sc_core |
+| `layout/` | one Magic script a drawn block (sc_core, pixel3t, test_mux, col_sink) and their shared painting procedures |
 | `flow/sequencer/` | the sequencer through the kit's stock OpenROAD flow |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `signoff/` | the channel's configuration, one for each drawn block, the locked limits and the open items |
 | `doc/` | datasheet, design review record and design failures |
 
 ## 4 Verification
 
-CI (`.ci/run`) installs what it needs, builds the netlists, the sampling core's layout and the
+CI (`.ci/run`) installs what it needs, builds the netlists, the four drawn blocks' layouts and the
 sequencer from source, runs the tcltest cases of every measurement script and then `signoff run`
-on each configuration in `signoff/`. `signoff/sc_core.toml` checks the drawn core alone (DRC, LVS,
-extraction and the transfer phase margin at every corner) with one planted fault, a Cf unit left
-unconnected, which LVS must catch. `signoff/wenra.toml` simulates each bench at the four corners
-with the extracted core in place, the offset bench over 30 fixed-seed mismatch samples, the model
-bench, the start-up bench, the sequencer's logic bench around the model, its reset test and its
-flow, and four planted faults.
+on each configuration in `signoff/`. `signoff/sc_core.toml`, `signoff/pixel3t.toml`,
+`signoff/test_mux.toml` and `signoff/col_sink.toml` each check one drawn block alone (DRC, LVS,
+LEF, extraction and one row at every corner), and run on one core each beside the channel's
+sign-off. The core's configuration also reads INN's couplings from its extracted netlist and holds
+the area and OUT-to-INN goals. `signoff/wenra.toml` simulates each bench at the four corners with
+the drawn blocks extracted, the offset bench over 30 fixed-seed mismatch samples, the model bench,
+the start-up bench, the sequencer's logic bench around the model, its reset test and its flow, and
+four planted faults.
 
 The planted faults are listed below.
 
 | fault | check that must fail |
 |---|---|
 | Cc on the NMOS cascode's drain instead of its source, schematic and layout | phase margin row |
+| a fixed Cf unit of the core left without its vias to CFP | LVS of sc_core |
+| the replica's row select left with its gate open | LVS of test_mux |
 | S_AZ released after S_REF in the sequencer | sequencer bench row |
-| second-stage source built from one device | project row on the model's OTA gain (72.5 dB at slow_hot against 76 dB) |
-| the same patch | DC gain row, a listed miss: 72.5 dB is above its 66 dB |
+| second-stage source built from one device | project row on the model's OTA gain (73.4 dB at slow_hot against 76 dB) |
+| the same patch | DC gain row, a listed miss: 73.4 dB is above its 66 dB |
 
 signoff takes a planted fault on a check such as a spec row, not on a goal, so the bound on the
 model's OTA gain is a project row. Project rows also hold margins under mismatch and the model's
