@@ -142,6 +142,23 @@ proc follower {x y} {
         top [expr {$y + 2.0}]]
 }
 
+# Metal3 rails of a follower from bottom to top: VDDPIX from its drain and
+# the well tap at x ytap, COL and VSS. Returns the COL and VSS rails' x.
+proc follower_rails {f x ytap bottom top} {
+    lassign [dict get $f drain] fx fy
+    hwire metal2 $fy $fx $x
+    via via2 $x $fy
+    stack $x $ytap
+    lassign [dict get $f col] cx cy
+    via via2 $cx $cy
+    lassign [dict get $f tap] tx ty
+    stack $tx $ty
+    foreach rail [list $x $cx $tx] {
+        vwire metal3 $rail [expr {$bottom + 0.1}] [expr {$top - 0.1}]
+    }
+    return [list $cx $tx]
+}
+
 # DRC count, GDS and LEF abstract of the top cell into build/layout
 proc finish {cell} {
     file mkdir build/layout

@@ -59,22 +59,8 @@ rect metal1 [expr {$rx - 0.13}] $ycut [expr {$rx + 0.13}] $ry
 stack $rx $ycut
 vwire metal3 $rx [expr {$bottom + 0.1}] [expr {$top - 0.1}]
 
-# VDDPIX, from the follower's drain and the well tap
-lassign [dict get $f drain] fx fy
-hwire metal2 $fy $fx $xn
-via via2 $xn $fy
-stack $xn $dy
-vwire metal3 $xn [expr {$bottom + 0.1}] [expr {$top - 0.1}]
-
-# COL
-lassign [dict get $f col] cx cy
-via via2 $cx $cy
-vwire metal3 $cx [expr {$bottom + 0.1}] [expr {$top - 0.1}]
-
-# VSS
-lassign [dict get $f tap] tx ty
-stack $tx $ty
-vwire metal3 $tx [expr {$bottom + 0.1}] [expr {$top - 0.1}]
+# VDDPIX, COL and VSS rails
+lassign [follower_rails $f $xn $dy $bottom $top] cx tx
 
 # ----------------------------------------------------------------------------
 # Ports

@@ -78,22 +78,8 @@ foreach x [concat [dict get $pads p] [dict get $pads n]] {
     vwire metal2 $x [expr {$ypad + 0.05}] [expr {$ypad + 0.25}] 0.3
 }
 
-# VDDPIX, from the replica's drain and the well tap
-lassign [dict get $f drain] fx fy
-hwire metal2 $fy $fx $xn
-via via2 $xn $fy
-stack $xn $yd
-vwire metal3 $xn [expr {$bottom + 0.1}] [expr {$top - 0.1}]
-
-# COL
-lassign [dict get $f col] cx cy
-via via2 $cx $cy
-vwire metal3 $cx [expr {$bottom + 0.1}] [expr {$top - 0.1}]
-
-# VSS
-lassign [dict get $f tap] tx ty
-stack $tx $ty
-vwire metal3 $tx [expr {$bottom + 0.1}] [expr {$top - 0.1}]
+# VDDPIX, COL and VSS rails
+lassign [follower_rails $f $xn $yd $bottom $top] cx tx
 
 # ----------------------------------------------------------------------------
 # Ports
