@@ -26,8 +26,8 @@ select top cell
 # line y0 {{device w l contacts gates body} ...} places kit generator cells
 # side by side, one gate net per finger and one net per contact ("-" leaves
 # the inner node of a series stack unwired, "^" sends a contact up on Metal3
-# to the nearest track of the gate channel), and returns the top edge. INN's tracks get a VSS track on
-# each side.
+# to the nearest track of the gate channel), and returns the top edge. INN's
+# tracks get a VSS track on each side.
 proc line {y0 devices} {
     set cells {}
     set half 0
@@ -261,8 +261,8 @@ foreach t $tracks {
 # switched Cf (C) sit in the middle 2 x 4 as A B C A over A C B A, so each
 # has the centre as centroid. Each row carries its three bottom-plate straps
 # under the units. The top plates meet a TopMetal1 spine in the gap between
-# the rows, each through the same stub, so INN sees
-# the same wiring per unit. Dummies have both plates on a Metal5 ring at VSS.
+# the rows, each through the same stub, so INN sees the same wiring per unit.
+# Dummies have both plates on a Metal5 ring at VSS.
 set unit    [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
 set plate   5.14
 set contact 4.34
@@ -275,17 +275,17 @@ set ya      [expr {$ylines + 0.5 + $ringoff + $plate}]
 set pattern {{D D D D D D} {D A B C A D} {D A C B A D} {D D D D D D}}
 set strap   {COLP -2.5 CFP 0.0 CFC 2.5}
 
-proc unity {row} {
+proc rowy {row} {
     set y [expr {$::ya + $row * $::pitchy}]
     if {$row >= 2} { set y [expr {$y + $::midgap - ($::pitchy - 2 * $::plate)}] }
     return $y
 }
-set ymid [expr {([unity 1] + [unity 2]) / 2.0}]
+set ymid [expr {([rowy 1] + [rowy 2]) / 2.0}]
 
 foreach row [range 4] {
     foreach col [range 6] {
         set x [expr {$xa + $col * $pitchx}]
-        set y [unity $row]
+        set y [rowy $row]
         box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
         getcell $unit child 0 0
         set kind [lindex $pattern $row $col]
@@ -314,8 +314,8 @@ foreach row [range 4] {
 }
 
 # dummy ring to VSS
-lassign [list [expr {$xa - $plate - $ringoff}] [expr {[unity 0] - $plate - $ringoff}] \
-    [expr {$xa + 5 * $pitchx + $plate + $ringoff}] [expr {[unity 3] + $plate + $ringoff}]] rx1 ry1 rx2 ry2
+lassign [list [expr {$xa - $plate - $ringoff}] [expr {[rowy 0] - $plate - $ringoff}] \
+    [expr {$xa + 5 * $pitchx + $plate + $ringoff}] [expr {[rowy 3] + $plate + $ringoff}]] rx1 ry1 rx2 ry2
 hwire metal5 $ry1 $rx1 $rx2 1.0
 hwire metal5 $ry2 $rx1 $rx2 1.0
 vwire metal5 $rx1 $ry1 $ry2 1.0
@@ -328,7 +328,7 @@ hwire metal6 $ymid $rx1 $rx2 1.64
 # passes under the other nets' plates, and Metal3 keeps that coupling from
 # Cin's plates to Cf's to a few femtofarads.
 foreach row {1 2} {
-    set y [unity $row]
+    set y [rowy $row]
     foreach {net sy} $strap {
         set ys [expr {$y + $sy}]
         set to [expr {$net eq "COLP" ? "COLP" : "CFP"}]
