@@ -147,7 +147,7 @@ model-linearity: model
 # Crossing corners, outside CI. Each bench has its own folder and time-out, and
 # --samples 0 runs the offset bench once without mismatch.
 crossings: build
-	@status=0; for bench in $(SHORT_BENCHES); do \
+	@status=0; for bench in $(SHORT_BENCHES) overrange; do \
 	  timeout 20m signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
 	done; exit $$status

@@ -636,9 +636,9 @@ full thermal noise in .noise (ratio 1.000 to 4kTR), and the hv switches integrat
 
 Each block's shortest bench was run once at the crossings that the supply and temperature ranges
 allow (`signoff sim benches/crossings.toml BENCH --samples 0`, as `make crossings` runs it,
-2026-12-23, drawn sampling core). The channel ran at commit 6ce6d55 with row selects of 48 um in
-one finger, the other benches at commit dafa409. The offset figure is one run without mismatch,
-taken before the offset bench parked LVL_HI. The crossings are ff at 85 C with 1.08 V and 2.97 V
+2026-12-23, commit 2cab547, drawn blocks). The level shifter's bench, which holds no drawn block,
+was not rerun, and its delays come from the run at commit dafa409. The offset
+figure is one run without mismatch. The crossings are ff at 85 C with 1.08 V and 2.97 V
 (ff_hot_low), ss at -20 C with 1.08 V and 3.63 V (ss_cold_pixel_high), ss at 85 C with bcs
 passives (ss_bcs) and ff at -20 C with wcs passives (ff_wcs).
 
@@ -647,25 +647,30 @@ Figure                      ff_hot_low ss_cold_pixel_high ss_bcs   ff_wcs   Limi
 =========================== ========== ================== ======== ======== ==============
 OTA DC gain, dB             76.5       85.2               80.7     85.5     at least 66
 least margin to vdsat, mV   -27.8      64.2               64.7     66.0     at least 60
-transfer phase margin, deg  69.9       74.7               70.9     73.6     at least 60
-autozero phase margin, deg  53.2       63.4               55.5     62.4     at least 45
-nonlinearity, %             0.0025     0.0081             0.0068   0.0057   at most 0.1
-offset, one run, mV         2.53       -4.44              1.62     0.02     (sigma judged)
-gain match, %               0.097      0.089              0.037    0.017    at most 0.2
-dark read after test, mV    2.40       4.46               1.40     0.02     at most 10
-settling, ns                39.3       35.9               42.1     33.8     at most 60
+transfer phase margin, deg  73.5       78.1               74.5     76.9     at least 60
+autozero phase margin, deg  55.0       65.1               57.6     64.4     at least 45
+nonlinearity, %             0.0036     0.0151             0.0051   0.0040   at most 0.1
+offset, one run, mV         -0.65      -8.57              -0.70    -4.68    (sigma judged)
+gain match, %               0.061      0.075              0.037    0.007    at most 0.2
+dark read after test, mV    1.14       8.65               0.99     4.70     at most 10
+dark read after overrange   0.08       7.94               0.06     4.59     at most 5
+settling, ns                38.2       35.3               41.1     32.9     at most 60
 F1 least level, V           0.71       0.68               0.69     0.95     (record)
-DDS error, mV               6.09       0.65               5.10     3.49     at most 10
-power, mW                   0.767      0.860              0.748    0.959    (typical only)
-reset feedthrough, mV       21.6       16.8               18.4     20.4     at most 30
+DDS error, mV               0.91       7.84               0.66     4.30     at most 10
+power, mW                   0.766      0.858              0.746    0.958    (typical only)
+reset feedthrough, mV       19.4       16.5               17.1     19.1     at most 30
 level shifter delay, ns     0.90       1.16               1.30     0.57     at most 2
 =========================== ========== ================== ======== ======== ==============
 
-Every block works at every crossing. The headroom goal is missed at ff_hot_low, where the
-diode-side NMOS cascode sits 27.8 mV short of pinch-off (Design failures, section 6), and the case
-is listed as open. The gain there still meets the 66 dB row. The power row, which the
-specification sets at typical alone, is judged at every crossing by signoff sim, and ff_wcs draws
-0.959 mW.
+Every block works at every crossing. Two goals are missed. The headroom goal is missed at
+ff_hot_low, where the diode-side NMOS cascode sits 27.8 mV short of pinch-off (Design failures,
+section 6); the gain there still meets the 66 dB row. The dark read after overrange is 7.94 mV at
+ss_cold_pixel_high, where slow devices meet the high VDDPIX: the S_AZ residue follows VDDPIX
+through the dummy's gate swing, and on the schematic the same dummy leaves it 11 mV apart between
+ss_bcs and ss_cold_pixel_high, so no one width holds both within 5 mV (Design failures, section
+1.20). Both stand open in signoff/pending. The settling goal of 40 ns is missed at ss_bcs as at
+slow_hot. The power row, which the specification sets at typical alone, is judged at every
+crossing by signoff sim, and ff_wcs draws 0.958 mW.
 
 10 Pixel
 ========

@@ -220,11 +220,13 @@ SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`, and no deck
 transient operating point. That is over the 25 minutes aimed at: the test-path bench gained two
 rows, and its 8 mismatch samples at fast_cold are the largest single part.
 
-Every block's shortest bench was run once outside CI at the four crossing corners
-(`benches/crossings.toml`, commit dafa409, the channel at commit 6ce6d55). The transfer margin is
-69.9 to 74.7 degrees, the autozero margin 53.2 to 63.4 degrees, settling 33.8 to 42.1 ns and F1's
-least level 0.68 to 0.95 V there. The headroom goal is missed at ff with 85 C and 1.08 V
-(-27.8 mV, gain 76.5 dB), which stays open (Design failures, section 6).
+Every block's shortest bench and the overrange bench were run once outside CI at the four
+crossing corners (`make crossings`, commit 2cab547, drawn blocks; the level shifter at commit
+dafa409). The transfer margin is 73.5 to 78.1 degrees, the autozero margin 55.0 to 65.1 degrees,
+settling 32.9 to 41.1 ns and F1's least level 0.68 to 0.95 V there. Two goals are missed and stay
+open: headroom at ff with 85 C and 1.08 V (-27.8 mV, gain 76.5 dB; Design failures, section 6),
+and the dark read after overrange at ss with -20 C and 3.63 V (7.94 mV against 5 mV), where the
+S_AZ residue follows VDDPIX (Design failures, section 1.20).
 
 The bench photodiode is the area part of the kit's dantenna junction plus a capacitor, 20 fF at
 the reset level. The kit card's breakdown terms are left out because they leak up to 0.86 nA at
