@@ -548,15 +548,16 @@ scale, half scale and dark, test rows against the replica swing from VTL to VTH,
 (HOLD must stay low) and the dark read after a test row.
 
 Records too long for CI come from the model. `make model-linearity` reads 61 photodiode swings
-from 0 to 0.6 V with each corner's parameters (here those of the sign-off run). The nonlinearity from the photodiode to the held
-output is below, against the least-squares line, in percent of 0.5 V. It is the follower's, because
-the sampling stage is linear in the model, and the follower fit leaves up to 0.33 mV of its own.
+from 0 to 0.6 V with each corner's parameters (commit 2cab547). The nonlinearity from the
+photodiode to the held output is below, against the least-squares line, in percent of 0.5 V. It is
+the follower's, because the sampling stage is linear in the model, and the follower fit leaves up
+to 0.32 mV of its own.
 
 =================================== ========= ========= ========= =========
 Figure                              typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-gain, photodiode to output          0.8328    0.8218    0.8125    0.8441
-nonlinearity, % of 0.5 V            0.005     0.148     0.163     0.045
+gain, photodiode to output          0.8398    0.8296    0.8188    0.8523
+nonlinearity, % of 0.5 V            0.006     0.136     0.161     0.041
 =================================== ========= ========= ========= =========
 
 7 Split-length study
