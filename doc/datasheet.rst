@@ -314,13 +314,13 @@ on a second gate at half rate. The clock tree is built of the kit's smallest buf
 ---------------
 
 The curves below are drawn by the generators beside them in doc/plots from the bench records of
-the sign-off run of section 4 (each generator takes a run folder; `make plot-runs` makes such
-folders and `make plots` draws from them).
+the sign-off run of section 4 (commit 2cab547, each generator given that run's folder; `make
+plot-runs` makes such folders and `make plots` draws from them).
 
 .. figure:: plots/channel_read.png
 
    Full-scale read at typical: column, OUT and VREF_OUT, with the clock, S_AZ, S_COL and HOLD.
-   Channel bench, drawn sampling core, other blocks as schematics.
+   Channel bench, drawn blocks extracted, the other blocks as schematics.
 
 .. figure:: plots/ota_gain.png
 
@@ -329,11 +329,11 @@ folders and `make plots` draws from them).
 
 .. figure:: plots/ota_bode.png
 
-   Transfer loop gain at 0.55 V output, four corners. ota_loop bench, drawn sampling core. Below
-   about 1 MHz the measured gain levels off near 38 dB, because 2 to 6 fF between OUT and INN
-   inside the drawn core close a second feedback path that the probe at the OTA output cannot
-   break (Design failures, section 2.8). The schematic core gives 73 dB at 10 kHz. The crossover
-   and margin are not affected.
+   Transfer loop gain at 0.55 V output, four corners. ota_loop bench, drawn sampling core. At
+   10 kHz the measured gain is 52.7 to 54.4 dB, below the schematic core's 73 dB, because the
+   0.99 fF between OUT and INN inside the drawn core closes a second feedback path that the probe
+   at the OTA output cannot break (Design failures, section 2.8; on the former core, with 2 to
+   6 fF, it levelled off near 38 dB). The crossover and margin are not affected.
 
 .. figure:: plots/linearity.png
 

@@ -105,10 +105,10 @@ noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C, from an 
 ![Sampling core layout](doc/plots/sc_core_layout.png)
 
 The layout plot above is `make layout-plot` at commit 2cab547. The read below is the channel bench
-at typical from an earlier sign-off run on the former drawn core, and was not redrawn for this
-design. The photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns), reset at
-365 ns, and the transfer from 425 ns carries the column's reset-signal difference onto the held
-output.
+at typical from the sign-off run of the table above, drawn by doc/plots/channel_read.py from that
+run's folder. The photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns),
+reset at 365 ns, and the transfer from 425 ns carries the column's reset-signal difference onto
+the held output.
 
 ![Full-scale read at typical](doc/plots/channel_read.png)
 
