@@ -330,10 +330,11 @@ plot-runs` makes such folders and `make plots` draws from them).
 .. figure:: plots/ota_bode.png
 
    Transfer loop gain at 0.55 V output, four corners. ota_loop bench, drawn sampling core. At
-   10 kHz the measured gain is 52.7 to 54.4 dB, below the schematic core's 73 dB, because the
-   0.99 fF between OUT and INN inside the drawn core closes a second feedback path that the probe
-   at the OTA output cannot break (Design failures, section 2.8; on the former core, with 2 to
-   6 fF, it levelled off near 38 dB). The crossover and margin are not affected.
+   10 kHz the measured gain is 52.7 to 54.4 dB, below the schematic core's 73 dB. Design
+   failures, section 2.8 traces this to the capacitance between OUT and INN inside the drawn core,
+   which closes a second feedback path that the probe at the OTA output cannot break; the former
+   core, with 2 to 6 fF there, levelled off near 38 dB, and this one has 0.99 fF of wiring. The
+   crossover and margin are not affected.
 
 .. figure:: plots/linearity.png
 
