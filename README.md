@@ -210,15 +210,14 @@ rather than ngspice's transient fallback. The offset, linearity, overrange and t
 read settled values only and step at 100 ps; each figure was checked once against the 20 ps step
 (Design failures, section 2.13). The channel bench steps at 20 ps for its settling figure.
 
-The sign-off run behind section 1 (working tree, commit dafa409) spent 1432 s in its spec stage
-and 418 s on the planted faults, while the crossing benches ran beside it on the same 8 cores. Its
-verdict was SIGNOFF FAIL on two items: the test-path sample row at fast_cold, now listed as open,
-and one offset sample without an operating point, which the next commit mends. The clean-clone
-`.ci/run` on a clean clone with an empty HOME (commit f47a341) took 1623 s on 8 cores, with the
-spec stage at 1214 s and the planted faults at 331 s. It ended in SIGNOFF PASS for sc_core and
-SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`, and no deck fell back to the
-transient operating point. That is over the 25 minutes aimed at: the test-path bench gained two
-rows, and its 8 mismatch samples at fast_cold are the largest single part.
+The sign-off run behind section 1 (`make signoff` in the working tree, commit 2cab547) spent 885 s
+in the channel's spec stage and 250 s on its planted faults, with the four block sign-offs beside
+it. A clean-clone `.ci/run` with an empty HOME at commit d653a22, which differs from 2cab547 in
+records and make targets only, took 1253 s on 8 cores: 950 s in the channel's spec stage and
+279 s on its faults, the block sign-offs inside that time. It ended in SIGNOFF PASS for sc_core,
+pixel3t, test_mux and col_sink, and SIGNOFF OPEN for wenra, open only on the items of
+`signoff/pending`, with every figure equal to the working-tree run's and 94 cases passed. The
+commits after it change the README, the datasheet and its plots only.
 
 Every block's shortest bench and the overrange bench were run once outside CI at the four
 crossing corners (`make crossings`, commit 2cab547, drawn blocks; the level shifter at commit
