@@ -334,14 +334,14 @@ foreach row {1 2} {
         set to [expr {$net eq "COLP" ? "COLP" : "CFP"}]
         hwire metal3 $ys [spine $to] [expr {$xa + 4 * $pitchx + 2.0}]
         via via3 [spine $to] $ys
-        lappend plates [list $to $ys 0.0]
+        lappend plates [list $to $ys]
     }
 }
 
 # VSS ring to its spine, below the straps
 hwire metal5 $ry1 [spine VSS] $rx1 1.0
 via via4 [spine VSS] $ry1
-lappend plates [list VSS $ry1 0.0]
+lappend plates [list VSS $ry1]
 
 # INN up from its spine to TopMetal1 at the rows' gap, over a VSS Metal5
 # patch that keeps it off the plate spines
@@ -351,10 +351,10 @@ via via4 $xinn $ymid
 topvia $xinn $ymid
 hwire metal6 $ymid $xinn $rx1 1.64
 rect metal5 [expr {[spine CFP] - 0.15}] [expr {$ymid - 1.3}] $rx1 [expr {$ymid + 1.3}]
-lappend plates [list INN $ymid 0.0]
+lappend plates [list INN $ymid]
 
 # the inner shield spine runs on past INN's top
-lappend plates [list VSS [expr {$ymid + 1.5}] 0.0]
+lappend plates [list VSS [expr {$ymid + 1.5}]]
 
 # ----------------------------------------------------------------------------
 # Cc and Cx
@@ -369,12 +369,12 @@ proc mim {x y size top bottom yb yt} {
     set edge [expr {$x - $size / 2.0 - 0.6}]
     hwire metal5 $yb [expr {$edge + 0.5}] [spine $bottom] 0.5
     via via4 [spine $bottom] $yb
-    lappend ::plates [list $bottom $yb 0.0]
+    lappend ::plates [list $bottom $yb]
     rect metal6 [expr {$edge - 2.0}] [expr {$yt - 0.82}] [expr {$x}] [expr {$yt + 0.82}]
     topvia [expr {$edge - 2.0}] $yt
     hwire metal5 $yt [expr {$edge - 2.0}] [spine $top] 0.5
     via via4 [spine $top] $yt
-    lappend ::plates [list $top $yt 0.0]
+    lappend ::plates [list $top $yt]
 }
 
 # Cc's plates leave above Cx
@@ -392,8 +392,22 @@ foreach net $local {
     hwire metal3 $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-set ysinn {}
-foreach t $tracks { if {[lindex $t 0] eq "INN"} { lappend ysinn [lindex $t 1] } }
+# The shield spines reach past the nets they shield: VSS- over the whole
+# span of COLP and CFP, tied to the ring's lead to VSS, and VSS~ from below
+# INN's lowest track, where a Metal3 tie joins it to VSS, to past INN's top.
+set ys {}
+foreach t [concat $tracks $plates] { if {[lindex $t 0] in {COLP CFP}} { lappend ys [lindex $t 1] } }
+lappend plates [list VSS- [expr {[tcl::mathfunc::min {*}$ys] - $track}]] \
+               [list VSS- [expr {[tcl::mathfunc::max {*}$ys] + $track}]]
+via via4 [spine VSS-] $ry1
+
+set ys {}
+foreach t $tracks { if {[lindex $t 0] eq "INN"} { lappend ys [lindex $t 1] } }
+set ylow [expr {[tcl::mathfunc::min {*}$ys] - $track}]
+hwire metal3 $ylow [spine VSS] [spine VSS~]
+via via3 [spine VSS] $ylow
+via via3 [spine VSS~] $ylow
+lappend plates [list VSS~ $ylow] [list VSS~ [expr {$ymid + 1.5}]]
 
 foreach net [concat $bank $inner] {
     set sx [spine $net]
@@ -406,27 +420,14 @@ foreach net [concat $bank $inner] {
         lappend ys $ty
     }
     foreach t $plates { if {[lindex $t 0] eq $net} { lappend ys [lindex $t 1] } }
-    if {$net eq "VSS-"} {
-        foreach t [concat $tracks $plates] {
-            if {[lindex $t 0] in {COLP CFP}} { lappend ys [lindex $t 1] }
-        }
-        set ys [list [expr {[tcl::mathfunc::min {*}$ys] - $track}] [expr {[tcl::mathfunc::max {*}$ys] + $track}]]
-        via via4 $sx $ry1
-    }
-    if {$net eq "VSS~"} {
-        set ylow [expr {[tcl::mathfunc::min {*}$ysinn] - $track}]
-        hwire metal3 $ylow [spine VSS] $sx
-        via via3 [spine VSS] $ylow
-        via via3 $sx $ylow
-        set ys [list $ylow [expr {$ymid + 1.5}]]
-    }
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
     vwire metal4 $sx $y1 $y2 0.3
-    if {$net in $ports || $net in {INN CFP COLP}} {
+    if {$net in $ports} {
+        pin $net metal4 $sx $y2
+    } elseif {$net in {INN CFP COLP}} {
         box [snap [expr {$sx-0.15}]]um [snap [expr {$y2-0.15}]]um [snap [expr {$sx+0.15}]]um [snap [expr {$y2+0.15}]]um
         label $net c metal4
-        if {$net in $ports} { port make }
     }
 }
 
