@@ -212,12 +212,12 @@ read settled values only and step at 100 ps; each figure was checked once agains
 
 The sign-off run behind section 1 (`make signoff` in the working tree, commit 2cab547) spent 885 s
 in the channel's spec stage and 250 s on its planted faults, with the four block sign-offs beside
-it. A clean-clone `.ci/run` with an empty HOME at commit d653a22, which differs from 2cab547 in
-records and make targets only, took 1253 s on 8 cores: 950 s in the channel's spec stage and
-279 s on its faults, the block sign-offs inside that time. It ended in SIGNOFF PASS for sc_core,
-pixel3t, test_mux and col_sink, and SIGNOFF OPEN for wenra, open only on the items of
-`signoff/pending`, with every figure equal to the working-tree run's and 94 cases passed. The
-commits after it change the README, the datasheet and its plots only.
+it. A clean-clone `.ci/run` with an empty HOME at commit 7d1b905, which differs from 2cab547 in
+records, make targets and a rewrite of the core's layout script that leaves its GDS unchanged,
+took 1093 s on 8 cores: 826 s in the channel's spec stage and 247 s on its faults, the block
+sign-offs inside that time. It ended in SIGNOFF PASS for sc_core, pixel3t, test_mux and col_sink,
+and SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`, with every figure equal to
+the working-tree run's and 94 cases passed. The commit after it changes this paragraph only.
 
 Every block's shortest bench and the overrange bench were run once outside CI at the four
 crossing corners (`make crossings`, commit 2cab547, drawn blocks; the level shifter at commit
