@@ -62,7 +62,7 @@ xpix   pd rst_b sel col vrst vddpix vss              pixel3t
 cwire  col  vss  2p
 xsink  col vb_col vss                                col_sink
 xbias  iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
-xcore  col out vcm vref_out az az_b ref ref_b fb fb_b scol ref ref_b
+xcore  col out vcm vref_out az az_b ref ref_b fb fb_b scol ref ref_b 0 vddpix 0 vddpix
 +      vbn vbn_c vbp vcp vcn vdd vddpix vss          sc_core
 cadc   out  vss  1p
 

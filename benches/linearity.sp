@@ -27,12 +27,14 @@ rcolumn  column_src column 2k
 ccolumn  column vss 2p
 
 vtest    test_mode 0 0
+vgain    gain_2x 0 0
 
 * ----------------------------------------------------------------------------
 * Sequencer, drivers and sampling stage
 * ----------------------------------------------------------------------------
 
-xsequencer clk rst_n test_mode d_cx d_az d_ref d_fb d_col d_rst d_sel d_rep d_hi d_lo hold vdd vss sequencer
+xsequencer clk rst_n test_mode gain_2x d_cx d_az d_ref d_fb d_col d_rst d_sel d_rep d_hi d_lo d_g2 d_ccx
++          hold vdd vss sequencer
 
 xdrv_cx  d_cx  in_cx  inb_cx  vdd vss phase_driver
 xdrv_az  d_az  in_az  inb_az  vdd vss phase_driver
@@ -46,7 +48,8 @@ xls_fb   in_fb  inb_fb  fb  fb_b  vddpix vdd vss level_shifter
 xls_col  in_col inb_col col col_b vddpix vdd vss level_shifter
 
 xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
-xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
+xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b 0 vddpix 0 vddpix
++        vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
 .control

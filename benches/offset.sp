@@ -70,7 +70,8 @@ xreplica vth vth lvl_hi lvl_hi_b lvl_lo lvl_lo_b rep_sel column vddpix vss test_
 xsink    column vb_col vss col_sink
 xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
 cwire    column vss 2p
-xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
+xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b 0 vddpix 0 vddpix
++        vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
 * The deck has no XSPICE device, which would set trtol to 1 itself; without

@@ -22,12 +22,13 @@ xpd      pd vss photodiode
 iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_width} 1)
 
 vtest    test_mode 0 0
+vgain    gain_2x 0 0
 
 * ----------------------------------------------------------------------------
 * Channel and ADC sampling load
 * ----------------------------------------------------------------------------
 
-xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl clk rst_n test_mode pd out hold channel
+xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl clk rst_n test_mode gain_2x pd out hold channel
 cadc     out vss 1p
 
 .control

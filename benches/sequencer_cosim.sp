@@ -18,6 +18,7 @@ vdd       vdd       0 {vdd}
 vclk      clk_src   0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 vrst_n    rst_src   0 pwl(0 0 21n 0 21.1n {vdd})
 vmode     mode_src  0 pwl(0 0 650n 0 650.1n {vdd} 900n {vdd} 900.1n 0)
+vgain     gain_2x   0 0
 
 rclk      clk_src   clk       50
 rrst_n    rst_src   rst_n     1k
@@ -32,8 +33,8 @@ cmode     test_mode 0 5f
 * ----------------------------------------------------------------------------
 * Each control is loaded with about one phase driver input.
 
-xseq clk rst_n test_mode cx az ref fb col pix_rst pix_sel rep_sel lvl_hi lvl_lo
-+ hold vdd 0 sequencer
+xseq clk rst_n test_mode gain_2x cx az ref fb col pix_rst pix_sel rep_sel lvl_hi
++ lvl_lo g2 ccx hold vdd 0 sequencer
 
 ccx       cx        0 10f
 caz       az        0 10f
@@ -45,6 +46,8 @@ cpix_sel  pix_sel   0 10f
 crep_sel  rep_sel   0 10f
 clvl_hi   lvl_hi    0 10f
 clvl_lo   lvl_lo    0 10f
+cg2       g2        0 10f
+cccx      ccx       0 10f
 chold     hold      0 10f
 
 * ----------------------------------------------------------------------------

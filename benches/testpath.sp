@@ -23,6 +23,7 @@ iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_widt
 * test mode is sampled at row start, so it spans the starts of the third
 * to fifth rows only
 vtest    test_src 0 pwl(0 0 400n 0 400.1n {vdd} 1200n {vdd} 1200.1n 0)
+vgain    gain_2x 0 0
 rtest    test_src test_mode 50
 
 * VTL equals VTH in the entry and zero rows and is VTH - 0.6 V in the span
@@ -40,7 +41,7 @@ rvtl_row vtl_row_src vtl_row 50
 * Channel and ADC sampling load
 * ----------------------------------------------------------------------------
 
-xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl_row clk rst_n test_mode pd out hold channel
+xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl_row clk rst_n test_mode gain_2x pd out hold channel
 cadc     out vss 1p
 
 .control

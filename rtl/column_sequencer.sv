@@ -10,6 +10,7 @@ module column_sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic test_mode,
+    input  logic gain_2x,
     output logic az,
     output logic \ref ,
     output logic cx,
@@ -20,6 +21,8 @@ module column_sequencer (
     output logic rep_sel,
     output logic lvl_hi,
     output logic lvl_lo,
+    output logic g2,
+    output logic ccx,
     output logic hold
 );
 
@@ -30,7 +33,9 @@ module column_sequencer (
     //
     //   edge  change                      phase
     //    0    S_FB open, hold and RST low SHS
+    //         C units to the row's gain
     //    1    old row select off          SHS
+    //         Cc part back on CMP
     //    2    LVL_HI off                  SHS
     //    3    LVL_LO on (test row)        SHS
     //    4    new row select on           SHS
@@ -44,6 +49,7 @@ module column_sequencer (
     //   21    LVL_LO off                  PRST
     //   22    LVL_HI on (test row)        PRST
     //   26    RST off                     SHR
+    //   31    Cc part off (2x row)        SHR
     //   32    S_COL close                 XFER
     //   46    hold high (judged row)      HOLD
 
@@ -64,6 +70,7 @@ module column_sequencer (
     localparam logic [5:0] EDGE_LO_OFF    = 6'd21;
     localparam logic [5:0] EDGE_HI_ON     = 6'd22;
     localparam logic [5:0] EDGE_RST_OFF   = 6'd26;
+    localparam logic [5:0] EDGE_CCX_OFF   = 6'd31;
     localparam logic [5:0] EDGE_COL_ON    = 6'd32;
     localparam logic [5:0] EDGE_HOLD_ON   = 6'd46;
     localparam logic [5:0] LAST_CYCLE     = 6'(ROW_CYCLES - 1);
@@ -74,8 +81,8 @@ module column_sequencer (
         EDGE << EDGE_ROW     | EDGE << EDGE_SEL_OFF | EDGE << EDGE_HI_OFF  | EDGE << EDGE_LO_ON   |
         EDGE << EDGE_SEL_ON  | EDGE << EDGE_AZ_ON   | EDGE << EDGE_REF_ON  | EDGE << EDGE_AZ_OFF  |
         EDGE << EDGE_REF_OFF | EDGE << EDGE_FB_ON   | EDGE << EDGE_COL_OFF | EDGE << EDGE_RST_ON  |
-        EDGE << EDGE_LO_OFF  | EDGE << EDGE_HI_ON   | EDGE << EDGE_RST_OFF | EDGE << EDGE_COL_ON  |
-        EDGE << EDGE_HOLD_ON;
+        EDGE << EDGE_LO_OFF  | EDGE << EDGE_HI_ON   | EDGE << EDGE_RST_OFF | EDGE << EDGE_CCX_OFF |
+        EDGE << EDGE_COL_ON  | EDGE << EDGE_HOLD_ON;
 
     // ------------------------------------------------------------------------
     // Reset and mode synchronisers
@@ -85,6 +92,7 @@ module column_sequencer (
 
     logic [1:0] reset_pipe;
     logic [1:0] mode_pipe;
+    logic [1:0] gain_pipe;
     logic       run_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -95,8 +103,13 @@ module column_sequencer (
     assign run_n = reset_pipe[1];
 
     always_ff @(posedge clk or negedge run_n) begin
-        if (!run_n) mode_pipe <= 2'b00;
-        else        mode_pipe <= {mode_pipe[0], test_mode};
+        if (!run_n) begin
+            mode_pipe <= 2'b00;
+            gain_pipe <= 2'b00;
+        end else begin
+            mode_pipe <= {mode_pipe[0], test_mode};
+            gain_pipe <= {gain_pipe[0], gain_2x};
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -106,7 +119,7 @@ module column_sequencer (
     // gate, to save the flip-flops' clock power. Each of them still holds on
     // its own between its edges, so the gates change no output.
     //
-    // The switch controls and the row kind move on 17 of the 50 edges. The
+    // The switch controls and the row kind move on 18 of the 50 edges. The
     // upper five bits of the row counter move only on the edge after an odd
     // cycle, so their clock runs at half rate.
 
@@ -176,6 +189,12 @@ module column_sequencer (
     // Cx moves with S_AZ and S_REF, not on an edge of its own: it must be in
     // place before the beta = 1 loop closes, and out before S_FB closes.
     //
+    // In a 2x row the C units leave CFP for VREF_OUT from the row's first
+    // edge, before SHS, so that their charge is set at every S_AZ break. Cc's
+    // switched part leaves CMP at edge 31, while the transfer loop is closed,
+    // and returns at edge 1 of the next row, so the autozero loop has the
+    // whole of Cc in both gains.
+    //
     // hold falls on the S_FB break edge. The ADC's hold line has no phase
     // driver or level shifter, so the ADC lets go of the output well before
     // S_FB opens.
@@ -192,6 +211,8 @@ module column_sequencer (
             rep_sel <= 1'b0;
             lvl_hi  <= 1'b1;
             lvl_lo  <= 1'b0;
+            g2      <= 1'b0;
+            ccx     <= 1'b0;
             hold    <= 1'b0;
         end else begin
             case (cycle_next)
@@ -199,11 +220,13 @@ module column_sequencer (
                     fb      <= 1'b0;
                     hold    <= 1'b0;
                     pix_rst <= 1'b0;
+                    g2      <= gain_pipe[1];
                 end
                 EDGE_SEL_OFF: begin
                     if (test_row) pix_sel <= 1'b0;
                     else          rep_sel <= 1'b0;
                     col <= 1'b1;
+                    ccx <= 1'b0;
                 end
                 EDGE_HI_OFF:  lvl_hi <= 1'b0;
                 EDGE_LO_ON:   lvl_lo <= test_row;
@@ -227,6 +250,7 @@ module column_sequencer (
                 EDGE_LO_OFF:  lvl_lo  <= 1'b0;
                 EDGE_HI_ON:   lvl_hi  <= test_row;
                 EDGE_RST_OFF: pix_rst <= 1'b0;
+                EDGE_CCX_OFF: ccx     <= g2;
                 EDGE_COL_ON:  col     <= 1'b1;
                 EDGE_HOLD_ON: hold    <= !priming;
                 default: ;

@@ -2,8 +2,8 @@
 * sc_core.spice    OTA, sampling capacitors and switches
 * ----------------------------------------------------------------------------
 
-.subckt sc_core COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B VBN VBN_C
-+ VBP VCP VCN VDD VDDPIX VSS
+.subckt sc_core COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B G2 G2_B
++ CCX CCX_B VBN VBN_C VBP VCP VCN VDD VDDPIX VSS
 
 * ----------------------------------------------------------------------------
 * Amplifier
@@ -14,15 +14,23 @@ xota     VCM INN OUT VBN VBN_C VBP VCP VCN CMP VDD VSS  ota2s
 * Cin and Cf, 4 x 125 fF units each
 * ----------------------------------------------------------------------------
 * Top plates face INN; the bottom plates, with their substrate parasitic,
-* sit on the driven nodes.
+* sit on the driven nodes. Cf is two fixed units and two switched units.
 xcin1    INN COLP    cap_cmim  w=9.08u  l=9.08u  m=1
 xcin2    INN COLP    cap_cmim  w=9.08u  l=9.08u  m=1
 xcin3    INN COLP    cap_cmim  w=9.08u  l=9.08u  m=1
 xcin4    INN COLP    cap_cmim  w=9.08u  l=9.08u  m=1
 xcf1     INN CFP     cap_cmim  w=9.08u  l=9.08u  m=1
 xcf2     INN CFP     cap_cmim  w=9.08u  l=9.08u  m=1
-xcf3     INN CFP     cap_cmim  w=9.08u  l=9.08u  m=1
-xcf4     INN CFP     cap_cmim  w=9.08u  l=9.08u  m=1
+xcf3     INN CFC     cap_cmim  w=9.08u  l=9.08u  m=1
+xcf4     INN CFC     cap_cmim  w=9.08u  l=9.08u  m=1
+
+* ----------------------------------------------------------------------------
+* Gain select
+* ----------------------------------------------------------------------------
+* In a 2x row the switched units sit on VREF_OUT for the whole row, so their
+* charge is the same at every S_AZ break and they only load INN.
+xsg1     CFC CFP      G2_B G2   VDDPIX VSS          hv_tgate
+xsg2     CFC VREF_OUT G2   G2_B VDDPIX VSS          hv_tgate
 
 * ----------------------------------------------------------------------------
 * Switches
@@ -45,5 +53,14 @@ xscx     CMP CXP      CX  CX_B  VDDPIX VSS          hv_tgate
 xcx      CXP OUT      cap_cmim  w=14u    l=14u    m=1
 * Cx is shorted while out of the loop, so no node floats at DC
 xscxs    CXP OUT      CX_B CX   VDDPIX VSS          hv_tgate
+
+* ----------------------------------------------------------------------------
+* Switched part of Cc
+* ----------------------------------------------------------------------------
+* A third of Cc leaves CMP for the 2x transfer, where beta halves, and is
+* shorted while out. The other two thirds are in ota2s.
+xsccx    CMP CCP      CCX_B CCX VDDPIX VSS          hv_tgate
+xccx     CCP OUT      cap_cmim  w=10.6u  l=10.6u  m=1
+xsccxs   CCP OUT      CCX  CCX_B VDDPIX VSS         hv_tgate
 
 .ends sc_core
