@@ -4,13 +4,18 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# The row's gain, 1 or 2, from the command line
+set gain [expr {$argc > 0 ? [lindex $argv 0] : 1}]
+if {$gain ni {1 2}} {
+    error "channel: gain $gain is neither 1 nor 2"
+}
+
 set table [measure::read_table [file join [measure::run_dir] channel.txt]]
 set times [measure::column $table time]
 set out   [measure::column $table out]
 set col   [measure::column $table column]
 set pd    [measure::column $table pd]
 set vref  [measure::column $table vref]
-set f1    [measure::column $table f1]
 
 set read   [lindex [measure::reads $table] end]
 set finish [dict get $read finish]
@@ -35,7 +40,7 @@ if {$pd_swing < 0.05} {
 
 measure::report settle_ns    [expr {$settle * 1e9}]
 measure::report dds_gain     [expr {($reference - $held) / $pd_swing}]
-measure::report dds_error_mv [expr {abs($held - ($reference - $col_swing)) * 1e3}]
+measure::report dds_error_mv [expr {abs($held - ($reference - $gain * $col_swing)) * 1e3}]
 
 # ----------------------------------------------------------------------------
 # Folded node during the transfer
@@ -43,4 +48,7 @@ measure::report dds_error_mv [expr {abs($held - ($reference - $col_swing)) * 1e3
 # The pair steers fully when S_COL closes and F1 dips while its cascode is
 # starved, so a change that deepens the dip shows here.
 
-measure::report f1_least_v [measure::least $times $f1 [dict get $read transfer] $finish]
+if {$gain == 1} {
+    set f1 [measure::column $table f1]
+    measure::report f1_least_v [measure::least $times $f1 [dict get $read transfer] $finish]
+}

@@ -18,8 +18,8 @@ xpd      pd vss photodiode
 
 * test mode is sampled at row start, so it spans the start of the second row only
 vtest    test_src 0 pwl(0 0 150n 0 150.1n {vdd} 450n {vdd} 450.1n 0)
-vgain    gain_2x 0 0
 rtest    test_src test_mode 50
+vgain    gain_2x 0 0
 
 * ----------------------------------------------------------------------------
 * Channel and ADC sampling load

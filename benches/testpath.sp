@@ -23,8 +23,8 @@ iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_widt
 * test mode is sampled at row start, so it spans the starts of the third
 * to fifth rows only
 vtest    test_src 0 pwl(0 0 400n 0 400.1n {vdd} 1200n {vdd} 1200.1n 0)
-vgain    gain_2x 0 0
 rtest    test_src test_mode 50
+vgain    gain_2x 0 0
 
 * VTL equals VTH in the entry and zero rows and is VTH - 0.6 V in the span
 * row. It steps in cycle 2 of the span row, after LVL_HI turns off and
