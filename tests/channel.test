@@ -37,4 +37,22 @@ test channel-6 {a record without F1 fails} -body {
     run_script $script [channel_record 0.6 0.0] {time clk az col hold out column pd vref} channel.txt
 } -returnCodes error -match glob -result {*no column 'f1'*}
 
+# The 2x read of a 0.3 V photodiode drop: a 0.48 V output step, as in
+# channel-1, on a column swing of 0.24 V
+test channel-7 {a clean 2x read} -body {
+    figures [run_script $script [channel_record 0.3 0.0 2] $names channel.txt "" 2] 2
+} -result {settle_ns 34.33 dds_gain 1.60 dds_error_mv 0.00}
+
+test channel-8 {a 2x read judged at gain one is off by its column swing} -body {
+    figures [run_script $script [channel_record 0.3 0.0 2] $names channel.txt] 1
+} -result {settle_ns 34.3 dds_gain 1.6 dds_error_mv 240.0 f1_least_v 0.6}
+
+test channel-9 {a 1x read judged at gain two is off by its column swing} -body {
+    figures [run_script $script [channel_record 0.3 0.0] $names channel.txt "" 2] 1
+} -result {settle_ns 30.9 dds_gain 0.8 dds_error_mv 240.0}
+
+test channel-10 {a gain other than one or two fails} -body {
+    run_script $script [channel_record 0.6 0.0] $names channel.txt "" 3
+} -returnCodes error -match glob -result {*gain 3 is neither 1 nor 2*}
+
 cleanupTests

@@ -67,9 +67,9 @@ proc write_table {path table names} {
 # One priming row and one held read (logic_rows timing). The photodiode
 # falls from 2.5 V by pd_drop at 200 ns and is reset at 350 ns; the
 # column follows it with gain 0.8 from 1.25 V; the output steps at the
-# transfer edge (410.05 ns) with tau = 5 ns towards 0.8 V less the column
-# swing, plus offset.
-proc channel_record {pd_drop offset} {
+# transfer edge (410.05 ns) with tau = 5 ns towards 0.8 V less gain times
+# the column swing, plus offset.
+proc channel_record {pd_drop offset {gain 1}} {
     set table [logic_rows 1 0.0]
     foreach name {out column pd vref f1} {
         dict set table $name {}
@@ -77,7 +77,7 @@ proc channel_record {pd_drop offset} {
     foreach t [dict get $table time] {
         set pd [expr {$t >= 200e-9 && $t < 350e-9 ? 2.5 - $pd_drop : 2.5}]
         set column [expr {1.25 - 0.8 * (2.5 - $pd)}]
-        set target [expr {0.8 - 0.8 * $pd_drop + $offset}]
+        set target [expr {0.8 - $gain * 0.8 * $pd_drop + $offset}]
         set out [expr {$t <= 410.05e-9 ? 0.8 : $target + (0.8 - $target) * exp(-($t - 410.05e-9) / 5e-9)}]
         dict lappend table out $out
         dict lappend table column $column
@@ -102,7 +102,7 @@ proc folded_node {t} {
 
 # Runs a bench script on a record in a fresh folder; returns its output
 # or raises its error. A table file given as source is copied in instead.
-proc run_script {script table names file {source ""}} {
+proc run_script {script table names file {source ""} {arguments {}}} {
     set folder [file join [tcltest::temporaryDirectory] run[incr ::run_count]]
     file mkdir $folder
     if {$source ne ""} {
@@ -112,7 +112,7 @@ proc run_script {script table names file {source ""}} {
     }
     set ::env(SIGNOFF_DIR) $folder
     try {
-        return [exec tclsh $script 2>@1]
+        return [exec tclsh $script {*}$arguments 2>@1]
     } finally {
         unset ::env(SIGNOFF_DIR)
         file delete -force $folder
@@ -138,23 +138,29 @@ proc figures {output decimals} {
 # Column and held output over held reads of the given column swings
 # (logic_rows timing, one priming row first). The column sits at 1.25 V
 # less the read's swing for cycles 1 to 19 of its row and at 1.25 V
-# otherwise; the output holds 0.8 V less the swing plus the read's error
-# from the transfer edge of its row to the transfer edge of the next.
-proc linearity_record {swings errors} {
+# otherwise; the output holds 0.8 V less the read's gain times its swing
+# plus its error, from the transfer edge of its row to the transfer edge of
+# the next. Gains default to 1; a read of gain 2 has g2 high for its row.
+proc linearity_record {swings errors {gains {}}} {
     set table [logic_rows [llength $swings] 0.0]
     dict set table out {}
     dict set table column {}
+    dict set table g2 {}
     set step 0
     foreach t [dict get $table time] {
         set late [expr {$step - 3}]
         set row   [expr {$late < 0 ? 0 : $late / 2500}]
         set cycle [expr {$late < 0 ? 0 : ($late % 2500) / 50}]
-        set swing [expr {$row >= 1 && $row <= [llength $swings] ? [lindex $swings $row-1] : 0.0}]
+        set read  [expr {$row >= 1 && $row <= [llength $swings]}]
+        set swing [expr {$read ? [lindex $swings $row-1] : 0.0}]
+        set gain  [expr {$read && $gains ne {} ? [lindex $gains $row-1] : 1}]
         dict lappend table column [expr {$cycle >= 1 && $cycle < 20 ? 1.25 - $swing : 1.25}]
+        dict lappend table g2 [expr {$gain == 2 ? 1.2 : 0.0}]
 
         set held_row [expr {$cycle >= 32 ? $row : $row - 1}]
         if {$held_row >= 1 && $held_row <= [llength $swings]} {
-            set out [expr {0.8 - [lindex $swings $held_row-1] + [lindex $errors $held_row-1]}]
+            set held_gain [expr {$gains ne {} ? [lindex $gains $held_row-1] : 1}]
+            set out [expr {0.8 - $held_gain * [lindex $swings $held_row-1] + [lindex $errors $held_row-1]}]
         } else {
             set out 0.8
         }
