@@ -19,6 +19,7 @@ SUMMARY  := awk '/^all.tcl:/ { print "cases: " $$5 " passed, " $$9 " failed" }' 
 
 CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
 SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
+GAIN_BENCHES  := channel_2x ota_loop_2x linearity_2x testpath_2x
 PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
@@ -162,7 +163,7 @@ crossings: build
 schematic: build
 	sed 's/xota_f1/xota.f1/g; s#^\.include \([a-z_]*\.spice\)$$#.include ../benches/\1#' \
 	  benches/channel.sp >build/channel_schematic.sp
-	@status=0; for bench in $(filter-out channel shifter,$(SHORT_BENCHES)) overrange; do \
+	@status=0; for bench in $(filter-out channel shifter,$(SHORT_BENCHES)) overrange $(GAIN_BENCHES); do \
 	  timeout 20m signoff sim signoff/wenra.toml $$bench --schematic --corner $(CORNERS) --samples 0 \
 	    -j 8 --out build/schematic/$$bench || { echo "schematic: signoff sim $$bench exited $$?"; status=1; }; \
 	done; \

@@ -53,6 +53,7 @@ VTL         in     low test level, VTH - 0.6 V
 CLK         in     200 MHz row clock
 RST_N       in     asynchronous reset, active low
 TEST_MODE   in     selects the replica and the test levels, sampled at row start
+GAIN_2X     in     selects the gain of two, sampled at row start
 PD          inout  photodiode node of the pixel
 OUT         out    held DDS output
 HOLD        out    high while OUT is valid for the ADC
@@ -65,13 +66,16 @@ HOLD        out    high while OUT is valid for the ADC
 --------------
 
 A row is 50 clock cycles (250 ns). The sequencer moves at most one switch on each clock edge, in
-the order below, except Cx, which moves with S_AZ and S_REF. Edge k starts cycle k of the row.
+the order below, except Cx, which moves with S_AZ and S_REF, and the two gain lines, which move
+with S_FB's break and at edge 1. Edge k starts cycle k of the row.
 
 ==== ============================= ==========
 Edge Change                        Phase
 ==== ============================= ==========
 0    S_FB opens, HOLD low          SHS
+0    C units to the row's gain     SHS
 1    previous row select off       SHS
+1    Cc's switched part on CMP     SHS
 2    LVL_HI off                    SHS
 3    LVL_LO on (test rows)         SHS
 4    row select on                 SHS
@@ -85,6 +89,7 @@ Edge Change                        Phase
 21   LVL_LO off                    PRST
 22   LVL_HI on (test rows)         PRST
 26   pixel reset off               SHR
+31   Cc's switched part off (2x)   SHR
 32   S_COL closes                  XFER
 46   HOLD high                     HOLD
 ==== ============================= ==========
@@ -108,6 +113,22 @@ edge 2 as in every row. It is a priming row: the pixel is selected and reset, an
 HOLD stays low. The first pixel row after a test row is also a
 priming row. In test mode the pixel is not selected but is still reset every row, so it holds a
 defined level when pixel mode returns.
+
+3.3 Gain of two
+---------------
+
+GAIN_2X passes a two-flop synchroniser beside TEST_MODE's and is taken at each row's edge 0. A
+change made at least two clock cycles before a row starts applies to that whole row. Two of
+the four Cf units are switched: in a 2x row their bottom plates sit on VREF_OUT through their own
+gate for the whole row, so their charge is the same at every S_AZ break and they only load INN.
+Cf falls to two units and the gain from the column to the output doubles. With the feedback
+factor halved, a third of Cc leaves the compensation node at edge 31 of a 2x row, while the
+transfer loop is closed, and a second gate shorts it while it is out. It returns at edge 1 of the
+next row, before S_AZ closes, so the autozero loop is the same in both gains. Every node is
+restored in SHS, so the first row after a change of GAIN_2X is an ordinary read and HOLD rises
+as in any other row. TEST_MODE and GAIN_2X may change together.
+
+The full-scale read in 2x is a column swing of 0.25 V for the same 0.5 V output swing.
 
 4 Electrical characteristics
 ============================
