@@ -175,9 +175,15 @@ schematic: build
 splitlength: build
 	timeout 10m signoff sim signoff/wenra.toml splitlength --corner $(CORNERS) -j 2 --out build/splitlength
 
-# Noise estimate at the four corners, outside CI
+# Noise estimate in both gains at the four corners, outside CI. The 2x run
+# still starts when the 1x run fails.
 noise: build
-	timeout 20m signoff sim signoff/wenra.toml noise --corner $(CORNERS) -j 2 --out build/noise
+	@status=0; \
+	timeout 20m signoff sim signoff/wenra.toml noise --corner $(CORNERS) -j 2 \
+	  --out build/noise || { echo "noise: 1x run exited $$?"; status=1; }; \
+	timeout 20m signoff sim signoff/wenra.toml noise --corner $(CORNERS) -j 2 --at gain_2x=1 \
+	  --out build/noise_2x || { echo "noise: 2x run exited $$?"; status=1; }; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Pixel ramps and the test sequence, outside CI

@@ -6,6 +6,8 @@ noise: column noise estimate from .noise plus kT/C terms
 .include ../spice/sc_core.spice
 .include photodiode.spice
 
+.param gain_2x = 0
+
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
@@ -25,6 +27,10 @@ rvrst    vrst_src vrst     50  noisy=0
 * circuit temperature for kT
 btemp    tempc    0   v = temper
 
+* gain select
+vg2      g2       0   {gain_2x * vddpix}
+vg2b     g2_b     0   {(1 - gain_2x) * vddpix}
+
 * ----------------------------------------------------------------------------
 * Autozero configuration: S_AZ, S_REF and Cx in, S_FB open
 * ----------------------------------------------------------------------------
@@ -41,16 +47,20 @@ ipd1     0        pd1  dc 0 ac 0
 xpix1    pd1 vddpix vddpix col1 vrst vddpix 0 pixel3t
 xsink1   col1 vbcolc1 0 col_sink
 cwire1   col1     0   2p
-xaz      col1 out1 vcm vref_out vddpix 0 vddpix 0 0 vddpix vddpix vddpix 0 0 vddpix 0 vddpix
+xaz      col1 out1 vcm vref_out vddpix 0 vddpix 0 0 vddpix vddpix vddpix 0 g2 g2_b 0 vddpix
 +        vbn1 vbnc1 vbp1 vcp1 vcn1 vdd vddpix 0 sc_core
 cadc1    out1     0   1p
 
 * The charge held on INN when S_AZ opens, over Cf, is the output error of the
 * read: (Cin + Cf + Cp)/Cf * v(inn) - v(cfp) - Cin/Cf * v(colp). Both ratios
-* are measured in the transfer configuration before the .noise run.
+* are measured in the transfer configuration before the .noise run. In 2x, Cf
+* is the two fixed units, and the switched units, which hold their charge
+* between INN and CFC, add -v(cfc) with a weight of one. In 1x CFC follows
+* CFP through its closed gate, so that term is left out.
 eheldinn held1    0      xaz.inn  0  2.3
 eheldcfp held2    held1  xaz.cfp  0  -1
-eheldcol held     held2  xaz.colp 0  -1
+eheldcfc held3    held2  xaz.cfc  0  {-gain_2x}
+eheldcol held     held3  xaz.colp 0  -1
 
 * ----------------------------------------------------------------------------
 * Transfer configuration: S_COL and S_FB in, S_AZ and S_REF open
@@ -66,7 +76,7 @@ xpix2    pd2 vddpix vddpix col2 vrst vddpix 0 pixel3t
 xsink2   col2 vbcolc2 0 col_sink
 cwire2   col2     0   2p
 vcmx     vcmx     vcm  dc 0 ac 0
-xxfer    col2 out2 vcmx vref_out 0 vddpix 0 vddpix vddpix 0 vddpix 0 vddpix 0 vddpix 0 vddpix
+xxfer    col2 out2 vcmx vref_out 0 vddpix 0 vddpix vddpix 0 vddpix 0 vddpix g2 g2_b g2 g2_b
 +        vbn2 vbnc2 vbp2 vcp2 vcn2 vdd vddpix 0 sc_core
 cadc2    out2     0   1p
 
@@ -193,6 +203,14 @@ let noise_total_uv       = sqrt(noise_reset_uv^2 + noise_az_uv^2 + noise_transfe
 let noise_adc_uv         = sqrt(kt / 1p) * 1e6
 let pd_cap_ff            = pd_cap * 1e15
 
+* Full well is the charge that swings the output by 0.5 V, in either gain.
+let output_swing         = 0.5
+let conversion_gain      = pixel_gain * 1.602176634e-19 / pd_cap
+let conversion_gain_uv_e = conversion_gain * 1e6
+let read_noise_e         = noise_total_uv / conversion_gain_uv_e
+let full_well_e          = output_swing / conversion_gain
+let dynamic_range_db     = 20 * log10(full_well_e / read_noise_e)
+
 echo "pixel_gain = $&pixel_gain"
 echo "pd_cap_ff = $&pd_cap_ff"
 echo "cin_cf = $&cin_cf"
@@ -206,6 +224,10 @@ echo "noise_column_xfer_uv = $&noise_column_xfer_uv"
 echo "noise_column_uv = $&noise_column_uv"
 echo "noise_total_uv = $&noise_total_uv"
 echo "noise_adc_uv = $&noise_adc_uv"
+echo "conversion_gain_uv_e = $&conversion_gain_uv_e"
+echo "read_noise_e = $&read_noise_e"
+echo "full_well_e = $&full_well_e"
+echo "dynamic_range_db = $&dynamic_range_db"
 echo "rppd_noise_ratio = $&rppd_ratio"
 echo "switch_ktc_ratio = $&switch_ratio"
 echo "col_switch_ktc_ratio = $&col_switch_ratio"
