@@ -633,6 +633,34 @@ are not included. The schematic core gives 972 uV at typical. The kit's rppd res
 full thermal noise in .noise (ratio 1.000 to 4kTR), and the hv switches integrate to kT/C on
 1 pF within 1%.
 
+The gain of two was run on the same bench with its gain_2x parameter at 1, beside a 1x run
+(`signoff sim signoff/wenra.toml noise --schematic --samples 0`, without and with `--at
+gain_2x=1`, 2026-12-24, commit e299740). Every block was simulated from its schematic, the
+sampling core included, because the drawn core is being redrawn for the gain-select ports. The 1x
+output noise below is therefore the schematic's, which lies under the drawn core's of the table
+above. The conversion gain is the measured photodiode-to-output gain times the electron charge,
+over the photodiode's measured capacitance of 19.5 fF. The read noise is the output noise over the
+conversion gain, and the full well is the charge that swings the output by 0.5 V, which both gains
+allow. The dynamic range is the full well over the read noise.
+
+============================ ========== =========== ========== ===========
+Figure                       1x typical 1x slow_hot 2x typical 2x slow_hot
+============================ ========== =========== ========== ===========
+conversion gain, uV/e-       6.87       6.55        13.73      13.10
+output noise, uV rms         976        991         1862       1879
+read noise, e- rms           142        151         136        143
+full well, e-                72 800     76 300      36 400     38 200
+dynamic range, dB            54.2       54.1        48.6       48.5
+============================ ========== =========== ========== ===========
+
+The gain of two lowers the read noise by only about 5%, from 142 to 136 electrons at typical and
+from 151 to 143 at slow_hot, and it costs 5.6 dB of dynamic range. The reset kT/C, the charge held
+on INN and the column noise all reach the output through the photodiode-to-output gain, so in
+electrons they are nearly the same in both gains. Only the transfer term does not double at the
+output, and it falls from 64 to 44 electrons at typical. At slow_cold and fast_cold the read noise
+is 126 and 136 electrons in 1x and 120 and 130 electrons in 2x, and the dynamic range is 55.4 and
+54.4 dB in 1x and 49.8 and 48.7 dB in 2x.
+
 9 Crossing corners
 ==================
 
