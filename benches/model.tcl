@@ -61,34 +61,37 @@ set tolerances {
     slew_rise_v_per_us     5.0
     slew_fall_v_per_us     5.0
     offset_mv              0.5
+    charge_ratio_2x        2e-3
+    feedback_factor_2x     0.01
+    crossover_2x_mhz       2.0
+    crossover_az_2x_mhz    3.5
+    offset_2x_mv           0.5
 }
 set typical [expr {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "typical"}]
-if {$typical} {
-    if {[catch {measure::read_params [file join $root model typical.params] \
-            [dict keys $tolerances]} committed]} {
-        puts "model: $committed"
-        exit 1
-    }
-}
 
 # The sequencer's d_cosim path names $ROOT, which ngspice does not expand.
 write_file [file join $folder sequencer.spice] \
     [string map [list {$ROOT} $root] [read_file [file join $root spice sequencer.spice]]]
 
 # Runs one deck and returns its printed figures, a list of values a name.
-proc run_deck {name {extra {}}} {
+# A deck run more than once takes a label for its files; its table is
+# LABEL.txt.
+proc run_deck {name {extra {}} {label {}}} {
     global root folder tokens
+    if {$label eq ""} {
+        set label $name
+    }
     set text [read_file [file join $root benches model $name.sp]]
-    set deck [file join $folder $name.sp]
-    write_file $deck [string map [concat $extra $tokens] $text]
+    set deck [file join $folder $label.sp]
+    write_file $deck [string map [concat $extra [list {$TABLE} $label.txt] $tokens] $text]
 
-    set log [file join $folder $name.log]
+    set log [file join $folder $label.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' >'$log' 2>&1"} message]
     set output [read_file $log]
     # A failed operating point is only a warning: the transient then starts
     # from its own initial solution, as in every channel deck.
     if {$status != 0 || [regexp -line {^(Error|\s*meas\M.*failed|.*[Ii]nterrupted)} $output line]} {
-        puts "model: the $name deck failed"
+        puts "model: the $label deck failed"
         puts [join [lrange [split $output \n] end-20 end] \n]
         exit 1
     }
@@ -171,59 +174,85 @@ set crossover    [figure $loop crossover_mhz]
 set crossover_az [figure $loop crossover_az_mhz]
 set beta         [expr {1.0 / [figure $loop noise_gain]}]
 
+set loop_2x [run_deck loop_2x]
+if {[figure $loop_2x level_error_v] > 5e-3} {
+    error "model: the 2x loop run missed its output level"
+}
+set crossover_2x    [figure $loop_2x crossover_mhz]
+set crossover_az_2x [figure $loop_2x crossover_az_mhz]
+set beta_2x         [expr {1.0 / [figure $loop_2x noise_gain]}]
+
 # ----------------------------------------------------------------------------
 # Charge ratio and offset from the sampling stage
 # ----------------------------------------------------------------------------
 # A dark row after the priming row, then a full-scale row, at the column
-# levels of a 2.5 V and a 1.9 V photodiode. Each held read gives
+# levels of a 2.5 V photodiode and of the gain's full scale. Each held read
+# gives
 #   Vout (1 + 1/(A beta)) - Vref - Vcm/(A beta) = Voff - (Cin/Cf) dVcol
 # with A at its output level.
 
 set vcm 0.65
-set column_reset [follower 2.5]
-set column_swing [expr {$column_reset - [follower 1.9]}]
-run_deck transfer [list {$COLUMN_RESET_V} $column_reset {$COLUMN_SWING_V} $column_swing]
 
-set table  [measure::read_table [file join $folder transfer.txt]]
-set times  [measure::column $table time]
-set reads  [measure::reads $table]
-if {[llength $reads] != 2} {
-    error "model: the transfer run held [llength $reads] reads, two expected"
-}
-
-proc loop_gain {level} {
-    global gain_low_db gain_high_db beta
+proc loop_gain {level beta} {
+    global gain_low_db gain_high_db
     set share [expr {min(1.0, max(0.0, ($level - 0.3) / 0.5))}]
     expr {10.0 ** (($gain_low_db + $share * ($gain_high_db - $gain_low_db)) / 20.0) * $beta}
 }
 
-set sides {}
-set swings {}
-foreach read $reads {
-    set finish [dict get $read finish]
-    set held   [measure::value_at $times [measure::column $table out] $finish]
-    set vref   [measure::value_at $times [measure::column $table vref] $finish]
-    set loop_at [loop_gain $held]
-    lappend sides  [expr {$held * (1.0 + 1.0 / $loop_at) - $vref - $vcm / $loop_at}]
-    lappend swings [measure::read_swing $times [measure::column $table column] $read]
+# Returns the charge ratio and the offset in volts.
+proc charge_fit {label gain_level pd_signal beta} {
+    global folder vcm
+    set column_reset [follower 2.5]
+    set column_swing [expr {$column_reset - [follower $pd_signal]}]
+    run_deck transfer [list {$COLUMN_RESET_V} $column_reset {$COLUMN_SWING_V} $column_swing \
+        {$GAIN_2X_V} $gain_level] $label
+
+    set table [measure::read_table [file join $folder $label.txt]]
+    set times [measure::column $table time]
+    set reads [measure::reads $table]
+    if {[llength $reads] != 2} {
+        error "model: the $label run held [llength $reads] reads, two expected"
+    }
+
+    set sides {}
+    set swings {}
+    foreach read $reads {
+        set finish  [dict get $read finish]
+        set held    [measure::value_at $times [measure::column $table out] $finish]
+        set vref    [measure::value_at $times [measure::column $table vref] $finish]
+        set loop_at [loop_gain $held $beta]
+        lappend sides  [expr {$held * (1.0 + 1.0 / $loop_at) - $vref - $vcm / $loop_at}]
+        lappend swings [measure::read_swing $times [measure::column $table column] $read]
+    }
+    lassign $sides side_dark side_full
+    lassign $swings swing_dark swing_full
+    set ratio [expr {($side_dark - $side_full) / ($swing_full - $swing_dark)}]
+    return [list $ratio [expr {$side_dark + $ratio * $swing_dark}]]
 }
-lassign $sides side_dark side_full
-lassign $swings swing_dark swing_full
-set charge_ratio [expr {($side_dark - $side_full) / ($swing_full - $swing_dark)}]
-set offset [expr {$side_dark + $charge_ratio * $swing_dark}]
+
+lassign [charge_fit transfer 0 1.9 $beta] charge_ratio offset
+lassign [charge_fit transfer_2x {{vdd}} 2.2 $beta_2x] charge_ratio_2x offset_2x
 
 # ----------------------------------------------------------------------------
-# Transistor read
+# Transistor reads
 # ----------------------------------------------------------------------------
+# A 2x read takes half the full-scale exposure, so its output stays in range.
+# Returns the photodiode's signal and reset levels and the held output.
 
-run_deck read
-set table [measure::read_table [file join $folder read.txt]]
-set times [measure::column $table time]
-set read  [lindex [measure::reads $table] end]
-set pd    [measure::column $table pd]
-set pd_signal [measure::value_at $times $pd [dict get $read sample]]
-set pd_reset  [measure::value_at $times $pd [dict get $read finish]]
-set held_transistor [measure::value_at $times [measure::column $table out] [dict get $read finish]]
+proc transistor_read {label gain_level exposure} {
+    global folder
+    run_deck read [list {$GAIN_2X_V} $gain_level {$EXPOSURE_CURRENT} $exposure] $label
+    set table [measure::read_table [file join $folder $label.txt]]
+    set times [measure::column $table time]
+    set read  [lindex [measure::reads $table] end]
+    set pd    [measure::column $table pd]
+    list [measure::value_at $times $pd [dict get $read sample]] \
+        [measure::value_at $times $pd [dict get $read finish]] \
+        [measure::value_at $times [measure::column $table out] [dict get $read finish]]
+}
+
+lassign [transistor_read read 0 116n] pd_signal pd_reset held_transistor
+lassign [transistor_read read_2x {{vdd}} 58n] pd_signal_2x pd_reset_2x held_transistor_2x
 
 # ----------------------------------------------------------------------------
 # Model read
@@ -245,7 +274,12 @@ set fresh [list \
     crossover_az_mhz     $crossover_az \
     slew_rise_v_per_us   $slew_rise \
     slew_fall_v_per_us   $slew_fall \
-    offset_mv            [expr {$offset * 1e3}]]
+    offset_mv            [expr {$offset * 1e3}] \
+    charge_ratio_2x      $charge_ratio_2x \
+    feedback_factor_2x   $beta_2x \
+    crossover_2x_mhz     $crossover_2x \
+    crossover_az_2x_mhz  $crossover_az_2x \
+    offset_2x_mv         [expr {$offset_2x * 1e3}]]
 foreach {name value} $fresh {
     puts $channel [format "%-22s %.9g" $name $value]
 }
@@ -258,18 +292,27 @@ if {[catch {exec iverilog -g2012 -Wall -o $image -s tb_read \
     puts "model: iverilog failed: $message"
     exit 1
 }
-if {[catch {exec vvp -n $image +model_params=$parameters \
-        +pd_signal=$pd_signal +pd_reset=$pd_reset 2>@1} output]} {
-    puts $output
-    puts "model: vvp failed"
-    exit 1
+
+# Returns the held output and the OTA gain that the model used.
+proc model_read {gain pd_signal pd_reset} {
+    global image parameters
+    if {[catch {exec vvp -n $image +model_params=$parameters \
+            +pd_signal=$pd_signal +pd_reset=$pd_reset +gain_2x=$gain 2>@1} output]} {
+        puts $output
+        puts "model: vvp failed"
+        exit 1
+    }
+    if {![regexp -line {^held_v = (\S+)} $output - held]
+        || ![regexp -line {^ota_gain_db = (\S+)} $output - ota_gain_db]} {
+        puts $output
+        puts "model: the model printed no held output"
+        exit 1
+    }
+    list $held $ota_gain_db
 }
-if {![regexp -line {^held_v = (\S+)} $output - held_model]
-    || ![regexp -line {^ota_gain_db = (\S+)} $output - ota_gain_db]} {
-    puts $output
-    puts "model: the model printed no held output"
-    exit 1
-}
+
+lassign [model_read 0 $pd_signal $pd_reset] held_model ota_gain_db
+lassign [model_read 1 $pd_signal_2x $pd_reset_2x] held_model_2x
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -289,8 +332,23 @@ measure::report held_transistor_v    $held_transistor
 measure::report held_model_v         $held_model
 measure::report ota_gain_db          $ota_gain_db
 measure::report agree_mv             [expr {abs($held_model - $held_transistor) * 1e3}]
+measure::report charge_ratio_2x      $charge_ratio_2x
+measure::report feedback_factor_2x   $beta_2x
+measure::report offset_2x_mv         [expr {$offset_2x * 1e3}]
+measure::report crossover_2x_mhz     $crossover_2x
+measure::report pd_signal_2x_v       $pd_signal_2x
+measure::report held_transistor_2x_v $held_transistor_2x
+measure::report held_model_2x_v      $held_model_2x
+measure::report agree_2x_mv          [expr {abs($held_model_2x - $held_transistor_2x) * 1e3}]
 
+# The committed file is read last, so that a run after a change of the
+# parameter names still writes the fresh file that replaces it.
 if {$typical} {
+    if {[catch {measure::read_params [file join $root model typical.params] \
+            [dict keys $tolerances]} committed]} {
+        puts "model: $committed"
+        exit 1
+    }
     lassign [measure::params_drift $fresh $committed $tolerances] drift name
     puts "model: largest drift from model/typical.params is in $name"
     measure::report params_drift $drift

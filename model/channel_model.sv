@@ -22,6 +22,7 @@ module channel_model #(
     input  logic rep_sel,
     input  logic lvl_hi,
     input  logic lvl_lo,
+    input  logic g2,
     output real  column,
     output real  out
 );
@@ -36,15 +37,20 @@ module channel_model #(
     real follower_slope_per_v;    // change of that gain per volt (body effect)
     real charge_ratio;            // Cin/Cf
     real feedback_factor;         // beta of the transfer loop
+    real charge_ratio_2x;         // Cin/Cf in 2x
+    real feedback_factor_2x;
     real ota_gain_low_db;         // OTA DC gain at 0.3 V output
     real ota_gain_high_db;        // OTA DC gain at 0.8 V output
     real crossover_mhz;           // transfer loop
     real crossover_az_mhz;        // autozero loop
+    real crossover_2x_mhz;        // transfer loop in 2x
+    real crossover_az_2x_mhz;     // autozero loop in a 2x row
     real slew_rise_v_per_us;
     real slew_fall_v_per_us;
     real offset_mv;               // held output less the ideal, dark read
+    real offset_2x_mv;
 
-    localparam int COUNT = 13;
+    localparam int COUNT = 18;
 
     // Index of the parameter set, -1 for an unknown name. Icarus compares
     // strings in if statements but not in case items.
@@ -62,6 +68,11 @@ module channel_model #(
         if (name == "slew_rise_v_per_us")   begin slew_rise_v_per_us   = value; return 10; end
         if (name == "slew_fall_v_per_us")   begin slew_fall_v_per_us   = value; return 11; end
         if (name == "offset_mv")            begin offset_mv            = value; return 12; end
+        if (name == "charge_ratio_2x")      begin charge_ratio_2x      = value; return 13; end
+        if (name == "feedback_factor_2x")   begin feedback_factor_2x   = value; return 14; end
+        if (name == "crossover_2x_mhz")     begin crossover_2x_mhz     = value; return 15; end
+        if (name == "crossover_az_2x_mhz")  begin crossover_az_2x_mhz  = value; return 16; end
+        if (name == "offset_2x_mv")         begin offset_2x_mv         = value; return 17; end
         return -1;
     endfunction
 
@@ -149,6 +160,9 @@ module channel_model #(
     // at the column and Cf's plate at VREF_OUT. Once S_FB closes the loop,
     //
     //   Vout = (Vref - (Cin/Cf) (Vplate - Vplate0) + Voff + Vcm/(A beta)) / (1 + 1/(A beta))
+    //
+    // In a 2x row the switched half of Cf stays on VREF_OUT, so the same form
+    // holds with the 2x ratio, beta and offset.
 
     real plate   = 0.0;
     real plate0  = 0.0;
@@ -165,8 +179,11 @@ module channel_model #(
     end
 
     function automatic real transfer_target();
-        real loop = ota_gain(out) * feedback_factor;
-        return (vref0 - charge_ratio * (plate - plate0) + offset_mv * 1e-3 + vcm / loop)
+        real ratio  = g2 ? charge_ratio_2x : charge_ratio;
+        real beta   = g2 ? feedback_factor_2x : feedback_factor;
+        real offset = g2 ? offset_2x_mv : offset_mv;
+        real loop   = ota_gain(out) * beta;
+        return (vref0 - ratio * (plate - plate0) + offset * 1e-3 + vcm / loop)
                / (1.0 + 1.0 / loop);
     endfunction
 
@@ -183,10 +200,10 @@ module channel_model #(
 
         if (az) begin
             target = vcm;
-            tau_ns = 1e3 / (2.0 * 3.14159265358979 * crossover_az_mhz);
+            tau_ns = 1e3 / (2.0 * 3.14159265358979 * (g2 ? crossover_az_2x_mhz : crossover_az_mhz));
         end else if (fb) begin
             target = transfer_target();
-            tau_ns = 1e3 / (2.0 * 3.14159265358979 * crossover_mhz);
+            tau_ns = 1e3 / (2.0 * 3.14159265358979 * (g2 ? crossover_2x_mhz : crossover_mhz));
         end else begin
             target = out;
         end

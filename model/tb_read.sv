@@ -6,8 +6,8 @@
 
 // The photodiode holds +pd_reset=V after each pixel reset and falls to
 // +pd_signal=V at +exposure_end_ns=T. With +test_mode=1 the read row is a
-// test row on +vth=V and +vtl=V. The held output of the first judged row
-// is printed.
+// test row on +vth=V and +vtl=V, and with +gain_2x=1 it is a 2x row. The
+// held output of the first judged row is printed.
 module tb_read;
 
     localparam real PERIOD = 5.0;
@@ -15,7 +15,8 @@ module tb_read;
     logic clk       = 1'b0;
     logic rst_n     = 1'b0;
     logic test_mode = 1'b0;
-    logic az, ref_en, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, hold;
+    logic gain_2x   = 1'b0;
+    logic az, ref_en, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, g2, hold;
 
     real pd_reset     = 2.5;
     real pd_signal    = 2.5;
@@ -30,6 +31,7 @@ module tb_read;
         .clk       (clk),
         .rst_n     (rst_n),
         .test_mode (test_mode),
+        .gain_2x   (gain_2x),
         .az        (az),
         .\ref      (ref_en),
         .cx        (),
@@ -40,6 +42,8 @@ module tb_read;
         .rep_sel   (rep_sel),
         .lvl_hi    (lvl_hi),
         .lvl_lo    (lvl_lo),
+        .g2        (g2),
+        .ccx       (),
         .hold      (hold)
     );
 
@@ -57,6 +61,7 @@ module tb_read;
         .rep_sel  (rep_sel),
         .lvl_hi   (lvl_hi),
         .lvl_lo   (lvl_lo),
+        .g2       (g2),
         .column   (column),
         .out      (out)
     );
@@ -75,17 +80,20 @@ module tb_read;
     end
 
     initial begin : setup
-        int mode;
+        int mode, gain;
         mode = 0;
+        gain = 0;
         void'($value$plusargs("pd_reset=%f", pd_reset));
         void'($value$plusargs("pd_signal=%f", pd_signal));
         void'($value$plusargs("exposure_end_ns=%f", exposure_end));
         void'($value$plusargs("vth=%f", vth));
         void'($value$plusargs("vtl=%f", vtl));
         void'($value$plusargs("test_mode=%d", mode));
+        void'($value$plusargs("gain_2x=%d", gain));
         pd = pd_reset;
         #(PERIOD / 2) rst_n = 1'b1;
         test_mode = (mode != 0);
+        gain_2x   = (gain != 0);
     end
 
     initial begin

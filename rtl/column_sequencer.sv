@@ -84,16 +84,25 @@ module column_sequencer (
         EDGE << EDGE_LO_OFF  | EDGE << EDGE_HI_ON   | EDGE << EDGE_RST_OFF | EDGE << EDGE_CCX_OFF |
         EDGE << EDGE_COL_ON  | EDGE << EDGE_HOLD_ON;
 
+    // Edges on which the mode synchronisers sample
+    localparam logic [ROW_CYCLES-1:0] SAMPLE_EDGES = EDGE << (LAST_CYCLE - 1) | EDGE << LAST_CYCLE;
+
     // ------------------------------------------------------------------------
     // Reset and mode synchronisers
     // ------------------------------------------------------------------------
     // Reset asserts at once and releases two edges later, so that the first
     // row never starts on a partial clock.
+    //
+    // TEST_MODE and GAIN_2X are read only at the row start, so their
+    // synchronisers clock on the last two edges of the row alone. The first
+    // stage still has a whole cycle to settle, and the row takes the level
+    // at edge 48 as it would with a free-running clock.
 
     logic [1:0] reset_pipe;
     logic [1:0] mode_pipe;
     logic [1:0] gain_pipe;
     logic       run_n;
+    logic       sample_clk;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) reset_pipe <= 2'b00;
@@ -102,7 +111,7 @@ module column_sequencer (
 
     assign run_n = reset_pipe[1];
 
-    always_ff @(posedge clk or negedge run_n) begin
+    always_ff @(posedge sample_clk or negedge run_n) begin
         if (!run_n) begin
             mode_pipe <= 2'b00;
             gain_pipe <= 2'b00;
@@ -130,6 +139,7 @@ module column_sequencer (
 
     clock_gate switch_gate (.clk(clk), .enable(SWITCH_EDGES[cycle_next]), .gated_clk(switch_clk));
     clock_gate upper_gate  (.clk(clk), .enable(cycle[0]),                 .gated_clk(upper_clk));
+    clock_gate sample_gate (.clk(clk), .enable(SAMPLE_EDGES[cycle_next]), .gated_clk(sample_clk));
 
     // ------------------------------------------------------------------------
     // Row counter and row kind

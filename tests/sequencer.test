@@ -57,13 +57,15 @@ testConstraint openroad [expr {[auto_execok openroad] ne ""}]
 
 test sequencer-1 {the bench passes the sequencer over every row kind} -body {
     set figures [run_bench [sequencer_copy {}] bench]
-    dict filter $figures key resets rows_checked test_rows priming_rows reads_checked dark_reads failures
-} -result {resets 4 rows_checked 17 test_rows 4 priming_rows 6 reads_checked 11 dark_reads 1 failures 0}
+    dict filter $figures key resets rows_checked test_rows priming_rows reads_checked dark_reads \
+        rows_2x reads_2x gain_changes failures
+} -result {resets 4 rows_checked 29 test_rows 7 priming_rows 8 reads_checked 21 dark_reads 4 rows_2x 8 reads_2x 7 gain_changes 8 failures 0}
 
 test sequencer-2 {reset clears every output that powered up unknown} -body {
     set figures [run_bench [sequencer_copy {}] reset]
-    list [dict get $figures unknown_at_power_up] [dict get $figures unknown_outputs]
-} -result {11 0}
+    list [dict get $figures unknown_at_power_up] [dict get $figures gain_not_cleared] \
+        [dict get $figures unknown_outputs]
+} -result {13 0 0}
 
 test sequencer-3 {S_COL opening before S_FB closes is caught} -body {
     set copy [sequencer_copy {
@@ -82,8 +84,8 @@ test sequencer-4 {a hold pulse in a priming row is caught} -body {
 
 test sequencer-5 {a hold left unreset counts as an unknown output} -body {
     set copy [sequencer_copy {
-        rtl/column_sequencer.sv "            lvl_lo  <= 1'b0;\n            hold    <= 1'b0;\n"
-                                "            lvl_lo  <= 1'b0;\n"
+        rtl/column_sequencer.sv "            ccx     <= 1'b0;\n            hold    <= 1'b0;\n"
+                                "            ccx     <= 1'b0;\n"
     }]
     dict get [run_bench $copy reset] unknown_outputs
 } -result 1
@@ -104,19 +106,37 @@ test sequencer-12 {Cx left in through the transfer is caught} -body {
     expr {[dict get [run_bench $copy bench] failures] > 0}
 } -result 1
 
-# The model holds VREF_OUT less the column swing; 20 mV of offset puts every
-# judged read outside its 10 mV band.
-test sequencer-9 {a held output off by 20 mV is caught in every judged read} -body {
+# A copy whose model parameter NAME is set to VALUE
+proc params_copy {name value} {
     set copy [sequencer_copy {}]
     set path [file join $copy model typical.params]
     set channel [open $path]
     set text [read $channel]
     close $channel
     set channel [open $path w]
-    puts -nonewline $channel [regsub -line {^offset_mv\s+\S+} $text {offset_mv 20}]
+    puts -nonewline $channel [regsub -line "^$name\\s+\\S+" $text "$name $value"]
     close $channel
-    dict get [run_bench $copy bench] failures
-} -result 11
+    return $copy
+}
+
+# The model holds VREF_OUT less the column swing; 20 mV of offset puts every
+# judged read of that gain outside its 10 mV band.
+test sequencer-9 {a 1x held output off by 20 mV is caught in every 1x read and no other} -body {
+    dict get [run_bench [params_copy offset_mv 20] bench] failures
+} -result 14
+
+test sequencer-17 {a 2x held output off by 20 mV is caught in every 2x read and no other} -body {
+    dict get [run_bench [params_copy offset_2x_mv 20] bench] failures
+} -result 7
+
+# Five of the seven 2x reads have a swing; the other two are dark.
+test sequencer-18 {a 2x charge ratio of one is caught in every 2x read with a swing} -body {
+    dict get [run_bench [params_copy charge_ratio_2x 1.0] bench] failures
+} -result 5
+
+test sequencer-19 {a missing 2x model parameter stops the bench} -body {
+    run_bench [params_copy charge_ratio_2x {}] bench
+} -returnCodes error -match glob -result {*no value for charge_ratio_2x*}
 
 test sequencer-10 {missing model parameters stop the bench} -body {
     set copy [sequencer_copy {}]
@@ -140,6 +160,67 @@ test sequencer-8 {a bench that stops before its figure fails} -body {
     }]
     run_bench $copy bench
 } -returnCodes error -match glob -result {*printed no failures as its last figure*}
+
+# Deliberate test bugs in a copy of the RTL: the gain controls off their
+# edges.
+test sequencer-20 {Cc's part taken out on edge 30 is caught in every 2x row} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "EDGE_CCX_OFF   = 6'd31" "EDGE_CCX_OFF   = 6'd30"
+    }]
+    expr {[dict get [run_bench $copy bench] failures] >= 8}
+} -result 1
+
+test sequencer-21 {Cc's part returned with S_AZ on edge 5 is caught} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "col <= 1'b1;\n                    ccx <= 1'b0;" "col <= 1'b1;"
+        rtl/column_sequencer.sv "az <= 1'b1;\n                    cx <= 1'b1;" "az <= 1'b1;\n                    cx <= 1'b1;\n                    ccx <= 1'b0;"
+    }]
+    expr {[dict get [run_bench $copy bench] failures] > 0}
+} -result 1
+
+test sequencer-22 {Cc's part left out through the autozero is caught} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "col <= 1'b1;\n                    ccx <= 1'b0;" "col <= 1'b1;"
+    }]
+    set output [run_bench $copy bench]
+    expr {[dict get $output failures] > 0}
+} -result 1
+
+test sequencer-23 {Cc's part taken out in 1x rows is caught} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "EDGE_CCX_OFF: ccx     <= g2;" "EDGE_CCX_OFF: ccx     <= 1'b1;"
+    }]
+    expr {[dict get [run_bench $copy bench] failures] >= 21}
+} -result 1
+
+test sequencer-24 {the gain taken on edge 1 instead of edge 0 is caught} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "pix_rst <= 1'b0;\n                    g2      <= gain_pipe\[1\];" "pix_rst <= 1'b0;"
+        rtl/column_sequencer.sv "col <= 1'b1;\n                    ccx <= 1'b0;" "col <= 1'b1;\n                    ccx <= 1'b0;\n                    g2  <= gain_pipe\[1\];"
+    }]
+    expr {[dict get [run_bench $copy bench] failures] >= 8}
+} -result 1
+
+test sequencer-25 {a gain select held at 1x is caught in every 2x read} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "g2      <= gain_pipe\[1\];" "g2      <= 1'b0;"
+    }]
+    expr {[dict get [run_bench $copy bench] failures] >= 7}
+} -result 1
+
+test sequencer-26 {g2 and ccx left unreset count as unknown outputs} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "            g2      <= 1'b0;\n            ccx     <= 1'b0;\n" ""
+    }]
+    dict get [run_bench $copy reset] unknown_outputs
+} -result 2
+
+test sequencer-27 {g2 set by reset is caught by both benches} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "            g2      <= 1'b0;\n            ccx     <= 1'b0;\n" "            g2      <= 1'b1;\n            ccx     <= 1'b0;\n"
+    }]
+    list [dict get [run_bench $copy reset] gain_not_cleared] [expr {[dict get [run_bench $copy bench] failures] > 0}]
+} -result {2 1}
 
 # Activity for the flow's power figure
 test sequencer-13 {+vcd writes the sequencer's activity and the bench still passes} -body {

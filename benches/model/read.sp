@@ -10,15 +10,15 @@ model read: whole channel, priming row then one pixel read
 .include $ROOT/benches/photodiode.spice
 .include $ROOT/benches/stimulus.spice
 
-* Exposure between the priming row's reset and the read row's SHS; the
-* level is full scale as in the channel bench.
-.param exposure_current = 116n
+* Exposure between the priming row's reset and the read row's SHS: full
+* scale as in the channel bench for a 1x read, half of it for a 2x read.
+.param exposure_current = $EXPOSURE_CURRENT
 
 xpd      pd vss photodiode
 iexpose  pd vss pulse(0 {exposure_current} 150n 1n 1n 100n 1)
 
 vtest    test_mode 0 0
-vgain    gain_2x 0 0
+vgain    gain_2x 0 $GAIN_2X_V
 
 xchannel vdd vddpix vss iref vcm vref_out vrst vth vtl clk rst_n test_mode gain_2x pd out hold channel
 cadc     out vss 1p
@@ -37,7 +37,7 @@ let vref = v(vref_out)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata read.txt clk az col hold out column pd vref
+wrdata $TABLE clk az col hold out column pd vref
 .endc
 
 .end

@@ -11,9 +11,11 @@ model transfer: sampling stage, a dark row and a full-scale row
 * ----------------------------------------------------------------------------
 * Column from a source through 2 kOhm and 2 pF
 * ----------------------------------------------------------------------------
-* Levels are the follower's at a 2.5 V and a 1.9 V photodiode. The priming
-* row (15 to 265 ns) sees the reset level, the next row is dark and the last
-* one full scale, its signal level from the select edge to the pixel reset.
+* Levels are the follower's at a 2.5 V photodiode and at full scale for the
+* gain, 1.9 V in 1x and 2.2 V in 2x. The priming row (15 to 265 ns) sees the
+* reset level, the next row is dark and the last one full scale, its signal
+* level from the select edge to the pixel reset. A 2x run has GAIN_2X high
+* from the start, so both judged rows are 2x.
 
 .param column_reset = $COLUMN_RESET_V
 .param column_swing = $COLUMN_SWING_V
@@ -25,7 +27,7 @@ rcolumn  column_src column 2k
 ccolumn  column vss 2p
 
 vtest    test_mode 0 0
-vgain    gain_2x 0 0
+vgain    gain_2x 0 $GAIN_2X_V
 
 * ----------------------------------------------------------------------------
 * Sequencer, drivers and sampling stage
@@ -39,14 +41,18 @@ xdrv_az  d_az  in_az  inb_az  vdd vss phase_driver
 xdrv_ref d_ref in_ref inb_ref vdd vss phase_driver
 xdrv_fb  d_fb  in_fb  inb_fb  vdd vss phase_driver
 xdrv_col d_col in_col inb_col vdd vss phase_driver
+xdrv_g2  d_g2  in_g2  inb_g2  vdd vss phase_driver
+xdrv_ccx d_ccx in_ccx inb_ccx vdd vss phase_driver
 xls_cx   in_cx  inb_cx  cx  cx_b  vddpix vdd vss level_shifter
 xls_az   in_az  inb_az  az  az_b  vddpix vdd vss level_shifter
 xls_ref  in_ref inb_ref ref ref_b vddpix vdd vss level_shifter
 xls_fb   in_fb  inb_fb  fb  fb_b  vddpix vdd vss level_shifter
 xls_col  in_col inb_col col col_b vddpix vdd vss level_shifter
+xls_g2   in_g2  inb_g2  g2  g2_b  vddpix vdd vss level_shifter
+xls_ccx  in_ccx inb_ccx ccx ccx_b vddpix vdd vss level_shifter
 
 xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
-xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b 0 vddpix 0 vddpix
+xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b g2 g2_b ccx ccx_b
 +        vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
@@ -63,7 +69,7 @@ let vref = v(vref_out)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata transfer.txt clk az col hold out column vref
+wrdata $TABLE clk az col hold out column vref
 .endc
 
 .end

@@ -17,7 +17,7 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
 
-set_input_delay  $port_budget -clock clk [get_ports {rst_n test_mode}]
+set_input_delay  $port_budget -clock clk [get_ports {rst_n test_mode gain_2x}]
 set_output_delay $port_budget -clock clk [all_outputs]
 
 # ----------------------------------------------------------------------------

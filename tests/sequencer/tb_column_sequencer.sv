@@ -17,11 +17,13 @@ module tb_column_sequencer;
     localparam int  START_EDGES = 3;
 
     localparam int  SHS         = 0;
+    localparam int  SEL_OFF     = 1;
     localparam int  AUTOZERO    = 5;
     localparam int  RELEASE     = 16;
     localparam int  COLUMN_OFF  = 19;
     localparam int  PRST        = 20;
     localparam int  SHR         = 26;
+    localparam int  CCX_OFF     = 31;
     localparam int  XFER        = 32;
     localparam int  HOLD        = 46;
     localparam int  EXPOSE      = 2;
@@ -55,13 +57,15 @@ module tb_column_sequencer;
     logic clk       = 1'b0;
     logic rst_n     = 1'b1;
     logic test_mode = 1'b0;
-    logic az, ref_en, cx, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, hold;
+    logic gain_2x   = 1'b0;
+    logic az, ref_en, cx, fb, col, pix_rst, pix_sel, rep_sel, lvl_hi, lvl_lo, g2, ccx, hold;
     logic [9:0] outputs;
 
     column_sequencer dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .test_mode (test_mode),
+        .gain_2x   (gain_2x),
         .az        (az),
         .\ref      (ref_en),
         .cx        (cx),
@@ -72,6 +76,8 @@ module tb_column_sequencer;
         .rep_sel   (rep_sel),
         .lvl_hi    (lvl_hi),
         .lvl_lo    (lvl_lo),
+        .g2        (g2),
+        .ccx       (ccx),
         .hold      (hold)
     );
 
@@ -90,21 +96,24 @@ module tb_column_sequencer;
     // Channel model on the sequencer's outputs
     // ------------------------------------------------------------------------
     // The parameters are the model bench's at the typical corner, named by
-    // +model_params=PATH.
+    // +model_params=PATH. The tester sets VTL with GAIN_2X, so that a 2x
+    // test row keeps the output in range.
 
     localparam real PD_RESET  = 2.5;
     localparam real VTH       = 2.52;
     localparam real VTL       = 1.92;
+    localparam real VTL_2X    = 2.22;
     localparam real VREF_OUT  = 0.8;
     localparam real TOLERANCE = 10e-3;
 
-    real pd = PD_RESET;
+    real pd  = PD_RESET;
+    real vtl = VTL;
     real column, out;
 
     channel_model model (
         .pd       (pd),
         .vth      (VTH),
-        .vtl      (VTL),
+        .vtl      (vtl),
         .vcm      (0.65),
         .vref_out (VREF_OUT),
         .az       (az),
@@ -115,6 +124,7 @@ module tb_column_sequencer;
         .rep_sel  (rep_sel),
         .lvl_hi   (lvl_hi),
         .lvl_lo   (lvl_lo),
+        .g2       (g2),
         .column   (column),
         .out      (out)
     );
@@ -132,6 +142,9 @@ module tb_column_sequencer;
     int resets        = 0;
     int reads_checked = 0;
     int dark_reads    = 0;
+    int rows_2x       = 0;
+    int reads_2x      = 0;
+    int gain_changes  = 0;
 
     bit running       = 1'b0;
     bit in_reset      = 1'b1;
@@ -149,7 +162,15 @@ module tb_column_sequencer;
     bit primed_by_test = 1'b0;
     real pd_signal     = PD_RESET;
 
-    logic       cx_previous = 1'b1;
+    bit  row_gain      = 1'b0;
+    bit  last_gain     = 1'b0;
+    bit  row_changed   = 1'b0;
+    bit  sample_held   = 1'b0;
+    real row_vtl       = VTL;
+
+    logic       cx_previous  = 1'b1;
+    logic       g2_previous  = 1'b0;
+    logic       ccx_previous = 1'b0;
     logic [9:0] previous = PARKED;
     logic [9:0] changes [ROW_CYCLES];
     logic [9:0] levels  [ROW_CYCLES];
@@ -183,12 +204,17 @@ module tb_column_sequencer;
     // Row frame tracking
     // ------------------------------------------------------------------------
 
+    // The gain, like the mode, is sampled through the reset synchroniser, so
+    // the first row after reset is 1x.
     task automatic begin_row();
         row_test       = after_reset ? 1'b0 : test_mode;
         row_priming    = after_reset || (last_test && !test_mode);
         row_from_reset = after_reset;
         row_dark       = primed_by_test && !row_test && !row_priming;
         primed_by_test = row_priming && last_test;
+        row_gain       = after_reset ? 1'b0 : gain_2x;
+        row_changed    = row_gain != last_gain;
+        row_vtl        = vtl;
         after_reset    = 1'b0;
         autozero_seen  = 1'b0;
         for (int c = 0; c < ROW_CYCLES; c++) begin
@@ -229,19 +255,25 @@ module tb_column_sequencer;
         start_count = 0;
         after_reset = 1'b1;
         last_test   = 1'b0;
+        last_gain   = 1'b0;
+        sample_held = 1'b0;
         resets++;
         #0.1;
         if (outputs !== PARKED) fail($sformatf("outputs %b not parked by reset", outputs));
         if (cx !== 1'b1) fail("cx not closed by reset");
-        previous    = PARKED;
-        cx_previous = 1'b1;
+        if (g2 !== 1'b0 || ccx !== 1'b0) fail($sformatf("g2 %b, ccx %b not cleared by reset", g2, ccx));
+        previous     = PARKED;
+        cx_previous  = 1'b1;
+        g2_previous  = 1'b0;
+        ccx_previous = 1'b0;
     end
 
     always @(posedge rst_n) in_reset = 1'b0;
 
     always @(negedge clk) begin
-        if (!running && (outputs !== PARKED || cx !== 1'b1))
-            fail($sformatf("outputs %b, cx %b moved before the first row", outputs, cx));
+        if (!running && (outputs !== PARKED || cx !== 1'b1 || g2 !== 1'b0 || ccx !== 1'b0))
+            fail($sformatf("outputs %b, cx %b, g2 %b, ccx %b moved before the first row",
+                           outputs, cx, g2, ccx));
         if (running) check_cycle();
     end
 
@@ -276,6 +308,7 @@ module tb_column_sequencer;
             fail($sformatf("%b moved while col and fb were on (rule 2)", changed));
 
         check_cx(changed);
+        check_gain(changed);
         check_phase();
         if (cycle == EXPOSE) expose();
         if (cycle == ROW_CYCLES - 1) check_held_output();
@@ -294,6 +327,44 @@ module tb_column_sequencer;
             if (!cx && az)               fail("cx opened before az (Cx order)");
         end
         cx_previous = cx;
+    endtask
+
+    // g2 takes the row's gain at edge 0, with S_FB's break, and holds it. A
+    // sample sits on INN from the S_AZ break until S_FB opens, and g2 must
+    // not move in that time, nor while S_FB is closed on its own.
+    //
+    // ccx takes Cc's switched part out for the 2x transfer alone: it rises at
+    // edge 31 of a 2x row and falls at edge 1, so the autozero loop always
+    // has the whole of Cc.
+    task automatic check_gain(logic [9:0] changed);
+        bit ccx_expected;
+
+        if ($isunknown(g2))  fail("unknown g2");
+        if ($isunknown(ccx)) fail("unknown ccx");
+
+        if (changed[AZ] && !az) sample_held = 1'b1;
+        if (changed[FB] && !fb) sample_held = 1'b0;
+
+        if (g2 !== g2_previous) begin
+            if (cycle != SHS)               fail("g2 moved off edge 0");
+            if (sample_held || (fb && !az)) fail("g2 moved while INN held a sample");
+        end
+        if (g2 !== row_gain) fail($sformatf("g2 is %b in a %0dx row", g2, row_gain ? 2 : 1));
+
+        if (ccx !== ccx_previous) begin
+            if (ccx && !(cycle == CCX_OFF && row_gain)) fail("ccx rose off edge 31 of a 2x row");
+            if (!ccx && cycle != SEL_OFF)               fail("ccx fell off edge 1");
+        end
+        if (az && ccx) fail("ccx on while az closed (autozero on the whole of Cc)");
+
+        if (cycle == SHS)          ccx_expected = last_gain;
+        else if (cycle < CCX_OFF)  ccx_expected = 1'b0;
+        else                       ccx_expected = row_gain;
+        if (ccx !== ccx_expected)
+            fail($sformatf("ccx is %b, expected %b in a %0dx row", ccx, ccx_expected, row_gain ? 2 : 1));
+
+        g2_previous  = g2;
+        ccx_previous = ccx;
     endtask
 
     // Phase table
@@ -338,34 +409,40 @@ module tb_column_sequencer;
     // ------------------------------------------------------------------------
     // The photodiode falls to its signal level while no row is selected and
     // returns to PD_RESET with each pixel reset. Rows take full scale, half
-    // scale and dark in turn; the first pixel read after a test row is dark.
+    // scale and dark in turn, for the row's gain; the first pixel read after
+    // a test row is dark.
 
     always @(posedge pix_rst) pd = PD_RESET;
 
     task automatic expose();
         real drops [3] = '{0.6, 0.3, 0.0};
-        pd_signal = row_dark ? PD_RESET : PD_RESET - drops[row % 3];
+        pd_signal = row_dark ? PD_RESET : PD_RESET - drops[row % 3] / (row_gain ? 2.0 : 1.0);
         pd = pd_signal;
     endtask
 
-    // Judged rows hold VREF_OUT less the column swing of the sampled levels:
-    // the pixel's from its signal to its reset level, or the replica's from
-    // VTL to VTH.
+    // Judged rows hold VREF_OUT less the gain times the column swing of the
+    // sampled levels: the pixel's from its signal to its reset level, or the
+    // replica's from VTL to VTH. The first row after a change of gain is
+    // judged like any other.
     task automatic check_held_output();
-        real expected;
+        real   expected, swing, gain;
+        string kind;
 
         if (row_priming) return;
-        if (row_test)
-            expected = VREF_OUT - (model.follower(VTH) - model.follower(VTL));
-        else
-            expected = VREF_OUT - (model.follower(PD_RESET) - model.follower(pd_signal));
+        if (row_test) swing = model.follower(VTH) - model.follower(row_vtl);
+        else          swing = model.follower(PD_RESET) - model.follower(pd_signal);
+        gain     = row_gain ? 2.0 : 1.0;
+        expected = VREF_OUT - gain * swing;
 
+        if (row_test)      kind = "test row";
+        else if (row_dark) kind = "dark read after a test row";
+        else               kind = "pixel row";
         if (!(out > expected - TOLERANCE && out < expected + TOLERANCE))
-            fail($sformatf("%s held %.4f V, expected %.4f V within %.0f mV",
-                           row_test ? "test row" : (row_dark ? "dark read after a test row" : "pixel row"),
-                           out, expected, TOLERANCE * 1e3));
+            fail($sformatf("%0dx %s held %.4f V, expected %.4f V within %.0f mV", row_gain ? 2 : 1,
+                           kind, out, expected, TOLERANCE * 1e3));
         reads_checked++;
         if (row_dark) dark_reads++;
+        if (row_gain) reads_2x++;
     endtask
 
     // ------------------------------------------------------------------------
@@ -396,7 +473,10 @@ module tb_column_sequencer;
         rows_checked++;
         if (row_test)    test_rows++;
         if (row_priming) priming_rows++;
+        if (row_gain)    rows_2x++;
+        if (row_changed) gain_changes++;
         last_test = row_test;
+        last_gain = row_gain;
     endtask
 
     // Edge of the single move of one output to a level; -1 if none, -2 if more
@@ -411,17 +491,23 @@ module tb_column_sequencer;
     // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
-    // test_mode moves only mid-row, well clear of the synchroniser and the
-    // row-start edge.
+    // test_mode and gain_2x move only mid-row, well clear of the synchroniser
+    // and the row-start edge.
 
     task automatic wait_row_cycle(int target_row, int target_cycle);
         while (!(running && row == target_row && cycle == target_cycle)) @(negedge clk);
     endtask
 
-    task automatic reset_for(int cycles, bit mode);
+    task automatic set_gain(bit gain);
+        gain_2x = gain;
+        vtl     = gain ? VTL_2X : VTL;
+    endtask
+
+    task automatic reset_for(int cycles, bit mode, bit gain);
         #(PERIOD * 0.3);
         rst_n = 1'b0;
         test_mode = mode;
+        set_gain(gain);
         repeat (cycles) @(negedge clk);
         #(PERIOD * 0.2);
         rst_n = 1'b1;
@@ -443,17 +529,30 @@ module tb_column_sequencer;
         wait_row_cycle(6, 25);  test_mode = 1'b1;
         wait_row_cycle(7, 25);  test_mode = 1'b0;
 
-        // Reset in PRST of a pixel row, released in test mode
-        wait_row_cycle(9, PRST + 1);
-        reset_for(7, 1'b1);
+        // 2x pixel rows, a 2x test row, then changes of gain in test mode, a
+        // change with the return to pixel mode and one with the entry into
+        // test mode, and 1x to 2x to 1x between pixel rows
+        wait_row_cycle(9, 25);   set_gain(1'b1);
+        wait_row_cycle(11, 25);  test_mode = 1'b1;
+        wait_row_cycle(12, 25);  set_gain(1'b0);
+        wait_row_cycle(13, 25);  set_gain(1'b1);  test_mode = 1'b0;
+        wait_row_cycle(15, 25);  set_gain(1'b0);  test_mode = 1'b1;
+        wait_row_cycle(16, 25);  test_mode = 1'b0;
+        wait_row_cycle(18, 25);  set_gain(1'b1);
+        wait_row_cycle(19, 25);  set_gain(1'b0);
 
-        // Reset in XFER of a test row, released in pixel mode
+        // Reset in PRST of a pixel row, released in test mode and 2x
+        wait_row_cycle(21, PRST + 1);
+        reset_for(7, 1'b1, 1'b1);
+
+        // Reset in XFER of a 2x test row, with Cc's part out, released in
+        // pixel mode and 2x
         wait_row_cycle(2, XFER + 8);
-        reset_for(5, 1'b0);
+        reset_for(5, 1'b0, 1'b1);
 
-        // Reset in SHS while S_AZ is closed
+        // Reset in SHS of a 2x row while S_AZ is closed, released in 1x
         wait_row_cycle(2, 10);
-        reset_for(3, 1'b0);
+        reset_for(3, 1'b0, 1'b0);
 
         wait_row_cycle(4, 0);
         @(negedge clk);
@@ -464,13 +563,16 @@ module tb_column_sequencer;
         $display("priming_rows = %0d", priming_rows);
         $display("reads_checked = %0d", reads_checked);
         $display("dark_reads = %0d", dark_reads);
+        $display("rows_2x = %0d", rows_2x);
+        $display("reads_2x = %0d", reads_2x);
+        $display("gain_changes = %0d", gain_changes);
         $display("failures = %0d", failures);
         $finish;
     end
 
     // Watchdog by cycle count
     initial begin
-        repeat (40 * ROW_CYCLES) @(posedge clk);
+        repeat (60 * ROW_CYCLES) @(posedge clk);
         fail("bench did not finish");
         $display("failures = %0d", failures);
         $finish;

@@ -8,7 +8,7 @@ module tb_reset;
 
     localparam real PERIOD     = 5.0;
     localparam int  ROW_CYCLES = 50;
-    localparam int  ROWS       = 3;
+    localparam int  ROWS       = 4;
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -19,12 +19,16 @@ module tb_reset;
     logic clk       = 1'b0;
     logic rst_n     = 1'b1;
     logic test_mode = 1'b0;
-    logic [10:0] outputs;
+    logic gain_2x   = 1'b0;
+    logic [12:0] outputs;
 
     column_sequencer dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .test_mode (test_mode),
+        .gain_2x   (gain_2x),
+        .g2        (outputs[12]),
+        .ccx       (outputs[11]),
         .cx        (outputs[10]),
         .az        (outputs[9]),
         .\ref      (outputs[8]),
@@ -44,17 +48,25 @@ module tb_reset;
     // Count
     // ------------------------------------------------------------------------
 
-    logic [10:0] unknown  = '0;
-    bit         watching = 1'b0;
-    int         unknown_at_power_up;
+    logic [12:0] unknown  = '0;
+    bit          watching = 1'b0;
+    int          unknown_at_power_up;
+    int          gain_not_cleared = 0;
 
     task automatic note_unknown();
-        for (int index = 0; index < 11; index++)
+        for (int index = 0; index < 13; index++)
             if ($isunknown(outputs[index])) unknown[index] = 1'b1;
     endtask
 
     always @(outputs or posedge watching)
         if (watching) note_unknown();
+
+    // g2 and ccx must read low at once when rst_n falls
+    task automatic check_gain_cleared();
+        #0.1;
+        if (outputs[12] !== 1'b0) gain_not_cleared++;
+        if (outputs[11] !== 1'b0) gain_not_cleared++;
+    endtask
 
     initial begin
         repeat (3) @(negedge clk);
@@ -62,16 +74,29 @@ module tb_reset;
 
         rst_n = 1'b0;
         #0.1 watching = 1'b1;
+        check_gain_cleared();
 
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
 
-        // Rows in both modes
+        // Rows in both modes and both gains
+        repeat (ROW_CYCLES) @(negedge clk);
+        gain_2x = 1'b1;
         repeat (ROW_CYCLES) @(negedge clk);
         test_mode = 1'b1;
-        repeat ((ROWS - 1) * ROW_CYCLES) @(negedge clk);
+        repeat ((ROWS - 2) * ROW_CYCLES) @(negedge clk);
+
+        // Reset with Cc's part out
+        wait (outputs[11] === 1'b1);
+        @(negedge clk);
+        rst_n = 1'b0;
+        check_gain_cleared();
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (ROW_CYCLES) @(negedge clk);
 
         $display("unknown_at_power_up = %0d", unknown_at_power_up);
+        $display("gain_not_cleared = %0d", gain_not_cleared);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
