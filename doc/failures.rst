@@ -690,3 +690,68 @@ and a VSS spine runs between the COLP and CFP spines. The coupling is 11.9 fF.
 When the port spines were shortened, the VSS spine on INN's inner side ended at the array's ring,
 16 um below INN's top, and INN's coupling to the CFP spine rose from 5.3 to 6.6 fF, a gain error of
 0.34% between the bottom-plate nets. The shield spine now runs 1.5 um past INN's top.
+
+11 Gain-of-two switches
+=======================
+
+The figures in this section come from `signoff extract` of each drawn form of the sampling core with
+the gain-select gates, the split Cc and Ccx, read with the couplings bench, and from Magic's and
+KLayout's DRC of each form.
+
+11.1 The switch line outgrew the array
+--------------------------------------
+
+Drawn as eight more single-finger devices, the four new transmission gates would have run the
+switch line to about 91 um by the generator cells' widths, against the 70 um of the capacitor array above it. The two gates on
+each of CXP, CFC and CCP are now one two-finger device that shares that node's diffusion, Cx's
+gates included, and the line ends at 69.8 um, inside the array's width.
+
+11.2 Six more spines and tracks over the area goal
+--------------------------------------------------
+
+The new ports, CFC and CCP add six spines to the bank, 3.6 um of width, and six tracks to the
+switch line, 3.6 um of height. At that pitch the core would have come to about 90.95 x 135.3 um,
+or 12,300 um2 against the 12,000 um2 goal. The array's ring now starts 0.5 um above the switches, so the
+dummy row lies over their gate channel, which holds nothing above Metal3. The core is 90.95 x
+126.55 um, 11,510 um2.
+
+11.3 Design rules of the capacitor leads
+----------------------------------------
+
+Ccx stands at the left edge, and Cx's and Cc's leads pass above it. With Cx's two leads 1.3 um
+apart, its top-plate via came 0.23 um from its own bottom-plate lead (M5.e, 0.24 um); they are now
+1.4 um apart. A trial with Ccx at 12.1 um, the largest size the lead may still choose, lifted Cx's
+top lead off its own TopMetal1 and left a 0.33 um gap (TM1.b). Cx and Cc now rise with their leads,
+and Ccx at 9.1, 10.6 and 12.1 um passes Magic's DRC, and at 12.1 um the kit's deck too.
+
+11.4 Strap coupling per unit
+----------------------------
+
+With the C units' straps on CFC, INN's coupling per unit came out unequal. Cin had one strap a row
+for its two units there, and a strap near INN's spine between the rows took about 0.2 fF more than
+one on the far side of its row. Each unit now has its own strap, on the side of its row away from
+INN's spine, and the two outer straps of a row, which take the most coupling, are Cin's. Four
+straps a row 0.8 um apart put Cin's straps beside Cf's, so a VSS strap now runs inside each Cin
+strap.
+
+=============================================== ===================== ======== ========= =========
+form                                            INN per unit, A / B   COLP to  1x error  2x error
+                                                / C, fF               Cf, fF
+=============================================== ===================== ======== ========= =========
+before the gain switches, Cf as one net         1.184 / 1.243         11.9     -0.0473%  none
+three straps a row, C units on CFC              1.184 / 1.202 / 1.306 11.9     -0.0560%  -0.0146%
+a strap a unit in column order, 0.8 um apart    1.190 / 1.200 / 1.204 27.6     -0.0098%  -0.0084%
+a strap a unit, Cin's side by side              1.137 / 1.253 / 1.256 18.5     -0.0939%  -0.0926%
+a strap a unit, Cin's outermost, VSS straps     1.200 / 1.200 / 1.204 9.2      -0.0016%  -0.0002%
+=============================================== ===================== ======== ========= =========
+
+The last form is the design. Its VSS straps and the CFC spine raise the wiring of the 1x feedback
+node, CFP and CFC together, from 68.7 to 99.1 fF, most of it to VSS.
+
+11.5 CFC's track beside the compensation nodes
+----------------------------------------------
+
+With the gain-select gates at the end of the switch line, CFC's track ran between CXP's and CCP's
+and coupled 7.2 and 8.7 fF to them, a path from the feedback node to Cc's nodes. The gates now stand
+before S_REF, so that CFC's track runs between CFP's and VREF_OUT's, and CFC couples under
+0.01 fF to CXP or CCP.

@@ -125,6 +125,7 @@ proc line {y0 devices} {
     }
 
     set ::right [expr {max($::right, $x)}]
+    set ::ceiling [expr {$yc + $half}]
     return [expr {$yc + $half + 0.6 + $::track * [llength $top] + 0.2}]
 }
 
@@ -181,39 +182,44 @@ set y [line $y [list \
     [list sg13_lv_pmos 10 0.35 $contacts [concat VDD [lrepeat 16 D2] VDD] VDD] \
     {sg13_lv_nmos 4 1 {VSS VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL TAIL}
                       {VSS VBN VBN VBN VBN VBN VBN VBN VBN VBN TAIL}    VSS}]]
+set ota $right
 
 # S_AZ and its dummy first, next to the bank and the array. OUT leaves every
 # switch upwards, so that no OUT stub runs beside an INN stub or crosses
-# INN's track.
+# INN's track. The two gates on each of CXP, CFC and CCP share that node's
+# diffusion as two fingers, which keeps the line within the array's width.
+# The gain-select gates come before S_REF, so that CFC's track runs between
+# CFP's and VREF_OUT's and not beside a compensation node.
 set y [line $y {
-    {sg13_hv_nmos 8 0.6 {INN ^OUT}        {AZ}    VSS}
-    {sg13_hv_nmos 7.1 0.6 {INN INN}       {AZ_B}  VSS}
-    {sg13_hv_pmos 8 0.5 {INN ^OUT}        {AZ_B}  VDDPIX}
-    {sg13_hv_pmos 7.1 0.5 {INN INN}       {AZ}    VDDPIX}
-    {sg13_hv_nmos 4 0.6 {COLIN COLP}      {COL}   VSS}
-    {sg13_hv_nmos 8 0.6 {CFP VREF_OUT}    {REF}   VSS}
-    {sg13_hv_pmos 8 0.5 {VREF_OUT CFP}    {REF_B} VDDPIX}
-    {sg13_hv_nmos 8 0.6 {CFP ^OUT}        {FB}    VSS}
-    {sg13_hv_pmos 8 0.5 {^OUT CFP}        {FB_B}  VDDPIX}
-    {sg13_hv_nmos 8 0.6 {CMP CXP}         {CX}    VSS}
-    {sg13_hv_pmos 8 0.5 {CXP CMP}         {CX_B}  VDDPIX}
-    {sg13_hv_nmos 8 0.6 {CXP ^OUT}        {CX_B}  VSS}
-    {sg13_hv_pmos 8 0.5 {^OUT CXP}        {CX}    VDDPIX}
+    {sg13_hv_nmos 8   0.6 {INN ^OUT}          {AZ}         VSS}
+    {sg13_hv_nmos 7.1 0.6 {INN INN}           {AZ_B}       VSS}
+    {sg13_hv_pmos 8   0.5 {INN ^OUT}          {AZ_B}       VDDPIX}
+    {sg13_hv_pmos 7.1 0.5 {INN INN}           {AZ}         VDDPIX}
+    {sg13_hv_nmos 4   0.6 {COLIN COLP}        {COL}        VSS}
+    {sg13_hv_nmos 8   0.6 {CFP CFC VREF_OUT}  {G2_B G2}    VSS}
+    {sg13_hv_pmos 8   0.5 {CFP CFC VREF_OUT}  {G2 G2_B}    VDDPIX}
+    {sg13_hv_nmos 8   0.6 {CFP VREF_OUT}      {REF}        VSS}
+    {sg13_hv_pmos 8   0.5 {VREF_OUT CFP}      {REF_B}      VDDPIX}
+    {sg13_hv_nmos 8   0.6 {CFP ^OUT}          {FB}         VSS}
+    {sg13_hv_pmos 8   0.5 {^OUT CFP}          {FB_B}       VDDPIX}
+    {sg13_hv_nmos 8   0.6 {CMP CXP ^OUT}      {CX CX_B}    VSS}
+    {sg13_hv_pmos 8   0.5 {CMP CXP ^OUT}      {CX_B CX}    VDDPIX}
+    {sg13_hv_nmos 8   0.6 {CMP CCP ^OUT}      {CCX_B CCX}  VSS}
+    {sg13_hv_pmos 8   0.5 {CMP CCP ^OUT}      {CCX CCX_B}  VDDPIX}
 }]
-set ylines $y
 
 # ----------------------------------------------------------------------------
 # Bank and inner spines
 # ----------------------------------------------------------------------------
 
-# The bottom-plate nets come first, with a VSS spine between them, then INN
-# between two VSS spines, so that no control spine runs beside INN and the
-# plate straps reach their spines without crossing it. VSS- and VSS~ are
-# shields, tied to VSS at their ends. The capacitor nets and the ports
+# The bottom-plate nets come first, with a VSS spine between Cin's and Cf's,
+# then INN between two VSS spines, so that no control spine runs beside INN
+# and the plate straps reach their spines without crossing it. VSS- and VSS~
+# are shields, tied to VSS at their ends. The capacitor nets and the ports
 # follow.
-set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B VBN VBN_C VBP VCP VCN VDD
-           VDDPIX VSS}
-set bank [concat {COLP VSS- CFP VSS INN VSS~ CMP CXP} [lrange $ports 0 end-1]]
+set ports {COLIN OUT VCM VREF_OUT AZ AZ_B REF REF_B FB FB_B COL CX CX_B G2 G2_B CCX CCX_B VBN VBN_C
+           VBP VCP VCN VDD VDDPIX VSS}
+set bank [concat {COLP VSS- CFP CFC VSS INN VSS~ CMP CXP CCP} [lrange $ports 0 end-1]]
 foreach net $bank k [range [llength $bank]] { dict set spines $net [expr {-1.0 - $track * $k}] }
 proc spine {net} { return [dict get $::spines $net] }
 
@@ -257,12 +263,22 @@ foreach t $tracks {
 # Capacitor array
 # ----------------------------------------------------------------------------
 
-# 4 x 6 units of 125 fF over the lines' top. Cin (A), fixed Cf (B) and
+# 4 x 6 units of 125 fF over the lines. Cin (A), fixed Cf (B) and
 # switched Cf (C) sit in the middle 2 x 4 as A B C A over A C B A, so each
-# has the centre as centroid. Each row carries its three bottom-plate straps
-# under the units. The top plates meet a TopMetal1 spine in the gap between
-# the rows, each through the same stub, so INN sees the same wiring per unit.
-# Dummies have both plates on a Metal5 ring at VSS.
+# has the centre as centroid. The top plates meet a TopMetal1 spine in the
+# gap between the rows, each through the same stub, so INN sees the same
+# wiring per unit. Dummies have both plates on a Metal5 ring at VSS.
+#
+# Each unit has a Metal3 strap of its own, so Cin has twice the straps of
+# either Cf part. The straps keep to the side of their row away from INN's
+# spine, and the second row mirrors the first. The two outer straps of a row
+# take the most coupling to INN in the extraction, so they are Cin's, which
+# leaves A, B and C the same coupling per unit. A VSS strap inside each keeps
+# Cin's straps off Cf's.
+#
+# The ring starts 0.5 um above the switches, so the dummy row lies over their
+# gate channel, which holds nothing above Metal3 and stays clear of the first
+# row's straps. The channel then costs no height.
 set unit    [magic::gencell_makecell sg13g2::cap_cmim w 9.08 l 9.08]
 set plate   5.14
 set contact 4.34
@@ -271,9 +287,8 @@ set pitchy  10.9
 set midgap  3.4
 set ringoff 1.2
 set xa      [expr {1.5 + $ringoff + $plate}]
-set ya      [expr {$ylines + 0.5 + $ringoff + $plate}]
+set ya      [expr {$ceiling + 1.0 + $ringoff + $plate}]
 set pattern {{D D D D D D} {D A B C A D} {D A C B A D} {D D D D D D}}
-set strap   {COLP -2.5 CFP 0.0 CFC 2.5}
 
 proc rowy {row} {
     set y [expr {$::ya + $row * $::pitchy}]
@@ -281,6 +296,10 @@ proc rowy {row} {
     return $y
 }
 set ymid [expr {([rowy 1] + [rowy 2]) / 2.0}]
+
+set straps  {{} {- -2.5 -1.3 -0.7 0.5 -} {- 2.5 1.3 0.7 -0.5 -}}
+set shields {{} {-1.9 -0.1} {1.9 0.1}}
+proc strapy {row col} { return [expr {[rowy $row] + [lindex $::straps $row $col]}] }
 
 foreach row [range 4] {
     foreach col [range 6] {
@@ -300,12 +319,11 @@ foreach row [range 4] {
             }
             topvia $tx $ty
         } else {
-            set net [dict get {A COLP B CFP C CFC} $kind]
-            set sy  [dict get $strap $net]
+            set ys [strapy $row $col]
             foreach dx {-2.0 0.0 2.0} {
-                via via3 [expr {$x + $dx}] [expr {$y + $sy}]
-                via via4 [expr {$x + $dx}] [expr {$y + $sy}]
-                square metal4 [expr {$x + $dx}] [expr {$y + $sy}] 0.2
+                via via3 [expr {$x + $dx}] $ys
+                via via4 [expr {$x + $dx}] $ys
+                square metal4 [expr {$x + $dx}] $ys 0.2
             }
             rect metal6 [expr {$x-$contact}] [expr {min($y-$contact,$ymid)}] \
                         [expr {$x+$contact}] [expr {max($y+$contact,$ymid)}]
@@ -326,15 +344,21 @@ hwire metal6 $ymid $rx1 $rx2 1.64
 
 # Narrow Metal3 straps out under the left dummies to their spines. A strap
 # passes under the other nets' plates, and Metal3 keeps that coupling from
-# Cin's plates to Cf's to a few femtofarads.
+# Cin's plates to Cf's to a few femtofarads. The VSS straps rise to the ring.
 foreach row {1 2} {
-    set y [rowy $row]
-    foreach {net sy} $strap {
-        set ys [expr {$y + $sy}]
-        set to [expr {$net eq "COLP" ? "COLP" : "CFP"}]
-        hwire metal3 $ys [spine $to] [expr {$xa + 4 * $pitchx + 2.0}]
-        via via3 [spine $to] $ys
-        lappend plates [list $to $ys]
+    foreach col {1 2 3 4} {
+        set net [dict get {A COLP B CFP C CFC} [lindex $pattern $row $col]]
+        set ys  [strapy $row $col]
+        hwire metal3 $ys [spine $net] [expr {$xa + 4 * $pitchx + 2.0}]
+        via via3 [spine $net] $ys
+        lappend plates [list $net $ys]
+    }
+    foreach sy [lindex $shields $row] {
+        set ys [expr {[rowy $row] + $sy}]
+        hwire metal3 $ys [spine COLP] [expr {$xa + 4 * $pitchx + 2.0}]
+        via via3 $rx1 $ys
+        via via4 $rx1 $ys
+        square metal4 $rx1 $ys 0.2
     }
 }
 
@@ -350,14 +374,14 @@ vwire metal4 $xinn $ymid [expr {$ymid + 0.3}] 0.3
 via via4 $xinn $ymid
 topvia $xinn $ymid
 hwire metal6 $ymid $xinn $rx1 1.64
-rect metal5 [expr {[spine CFP] - 0.15}] [expr {$ymid - 1.3}] $rx1 [expr {$ymid + 1.3}]
+rect metal5 [expr {[spine CFC] - 0.15}] [expr {$ymid - 1.3}] $rx1 [expr {$ymid + 1.3}]
 lappend plates [list INN $ymid]
 
 # the inner shield spine runs on past INN's top
 lappend plates [list VSS [expr {$ymid + 1.5}]]
 
 # ----------------------------------------------------------------------------
-# Cc and Cx
+# Cc, Cx and Ccx
 # ----------------------------------------------------------------------------
 
 # Over the first two lines, with their bottom plates on OUT shielding the top
@@ -377,9 +401,19 @@ proc mim {x y size top bottom yb yt} {
     lappend ::plates [list $top $yt]
 }
 
-# Cc's plates leave above Cx
-mim [expr {$right - 34.0}] 8.0  14.0 CXP OUT 5.0  11.0
-mim [expr {$right - 10.5}] 12.0 18.5 CMP OUT 17.0 19.6
+# Ccx, Cx and Cc stand in rising height from the left edge, where Ccx's top
+# plate via sits. Each one's leads pass over the plates to its left, and a
+# plate rises where its top lead would leave its TopMetal1. Ccx's size is set
+# here alone.
+set ccx    10.6
+set yccx   [expr {1.0 + $ccx / 2.0}]
+set cxlead [expr {2 * $yccx + 0.45}]
+set ycx    [expr {max(8.0, $cxlead - 6.0)}]
+set cclead [expr {max(17.0, $cxlead + 2.75, $ycx + 8.5)}]
+set ycc    [expr {max(12.0, $cclead - 5.3)}]
+mim [expr {3.9 + $ccx / 2.0}] $yccx $ccx CCP OUT [expr {$yccx - 2.5}] [expr {$yccx + 2.5}]
+mim [expr {$ota - 34.0}] $ycx 14.0 CXP OUT $cxlead [expr {$cxlead + 1.4}]
+mim [expr {$ota - 10.5}] $ycc 15.1 CMP OUT $cclead [expr {$cclead + 2.6}]
 
 # ----------------------------------------------------------------------------
 # Spines and ports
@@ -393,10 +427,11 @@ foreach net $local {
 }
 
 # The shield spines reach past the nets they shield: VSS- over the whole
-# span of COLP and CFP, tied to the ring's lead to VSS, and VSS~ from below
-# INN's lowest track, where a Metal3 tie joins it to VSS, to past INN's top.
+# span of COLP, CFP and CFC, tied to the ring's lead to VSS, and VSS~ from
+# below INN's lowest track, where a Metal3 tie joins it to VSS, to past INN's
+# top.
 set ys {}
-foreach t [concat $tracks $plates] { if {[lindex $t 0] in {COLP CFP}} { lappend ys [lindex $t 1] } }
+foreach t [concat $tracks $plates] { if {[lindex $t 0] in {COLP CFP CFC}} { lappend ys [lindex $t 1] } }
 lappend plates [list VSS- [expr {[tcl::mathfunc::min {*}$ys] - $track}]] \
                [list VSS- [expr {[tcl::mathfunc::max {*}$ys] + $track}]]
 via via4 [spine VSS-] $ry1
@@ -425,7 +460,7 @@ foreach net [concat $bank $inner] {
     vwire metal4 $sx $y1 $y2 0.3
     if {$net in $ports} {
         pin $net metal4 $sx $y2
-    } elseif {$net in {INN CFP COLP}} {
+    } elseif {$net in {INN CFP CFC COLP}} {
         box [snap [expr {$sx-0.15}]]um [snap [expr {$y2-0.15}]]um [snap [expr {$sx+0.15}]]um [snap [expr {$y2+0.15}]]um
         label $net c metal4
     }
