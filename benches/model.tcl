@@ -236,7 +236,8 @@ lassign [charge_fit transfer_2x {{vdd}} 2.2 $beta_2x] charge_ratio_2x offset_2x
 # ----------------------------------------------------------------------------
 # Transistor reads
 # ----------------------------------------------------------------------------
-# A 2x read takes half the full-scale exposure, so its output stays in range.
+# A 2x read takes a little under half the full-scale exposure, so that with
+# the 2x offset its output stays above 0.3 V at every corner.
 # Returns the photodiode's signal and reset levels and the held output.
 
 proc transistor_read {label gain_level exposure} {
@@ -252,7 +253,7 @@ proc transistor_read {label gain_level exposure} {
 }
 
 lassign [transistor_read read 0 116n] pd_signal pd_reset held_transistor
-lassign [transistor_read read_2x {{vdd}} 58n] pd_signal_2x pd_reset_2x held_transistor_2x
+lassign [transistor_read read_2x {{vdd}} 55n] pd_signal_2x pd_reset_2x held_transistor_2x
 
 # ----------------------------------------------------------------------------
 # Model read

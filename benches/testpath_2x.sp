@@ -15,7 +15,9 @@
 
 .param exposure_start = 150n
 .param exposure_width = 100n
-.param exposure_current = 60n
+* A little under half the 1x exposure, so that with the 2x offset the pixel
+* read stays above 0.3 V at every corner
+.param exposure_current = 55n
 
 xpd      pd vss photodiode
 iexpose  pd vss pulse(0 {exposure_current} {exposure_start} 1n 1n {exposure_width} 1)

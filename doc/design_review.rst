@@ -14,8 +14,9 @@ lists each finding with its failing case, its severity, the fix taken and the te
 covers it. R12 comes from a second review of the architecture, and R13 to R18 from a review of the
 cascoded OTA that replaced the plain two-stage OTA. R19 was found in simulation after that review,
 and R20 in the noise estimate. R21 to R24 come from a review of the drawn core, and R23 was closed by the
-redrawn core. R27 comes from the review of the plan's modes and drawn blocks and was closed by the
-same redrawn core; R25 and R26 belong to the gain mode, which is not built yet. R30 to R35 come from a review of the
+redrawn core. R25 to R29 come from the review of the plan's modes and drawn blocks. R27 was closed
+by the same redrawn core, R25 and R26 by the gain of two, and R28 and R29 belong to the standby
+mode, which is not built yet. R30 to R35 come from a review of the
 margins landing, whose figures the reviewer checked with runs of its own.
 
 .. list-table::
@@ -214,6 +215,29 @@ margins landing, whose figures the reviewer checked with runs of its own.
      - At typical the model bench holds its fresh parameters against the committed file and
        prints params_drift, the largest distance in each parameter's stated tolerance.
      - Project row model_params_current (at most 1) at typical; measure tcltest cases.
+   * - R25
+     - With Cc into the cascode source the second pole scales with Cc, so halving Cc while the
+       feedback factor halves in 2x keeps the crossover but costs margin at fast_cold.
+     - Serious
+     - A third of Cc (Ccx, 10.6 um, beside Cc's fixed 15.1 um) leaves CMP for the 2x transfer
+       alone. On the schematic core the 2x transfer margin and crossover were, for a quarter, a
+       third and a half of Cc switched, 78.8, 75.9 and 67.8 deg at fast_cold (40.1, 43.8 and
+       53.0 MHz) and 85.4, 83.4 and 77.0 deg at slow_hot, and the 2x channel settled in 56.6,
+       52.6 and 45.6 ns at slow_hot. A third keeps the 1x margin and meets the 60 ns row; a half
+       would have settled faster but left the planted cc_on_drain fault uncaught, since that
+       fault moves only Cc's fixed part.
+     - ota_loop_2x at every corner (project rows phase_margin_2x and settling_2x on the
+       extracted core); the sizing runs above on the schematic core.
+   * - R26
+     - With Cc's switched part out for the whole 2x row, the beta = 1 loop of SHS runs on about
+       0.5 pF and the autozero margin falls to about 30 deg; the removed plate also floats.
+     - Serious
+     - The sequencer's ccx output takes Ccx off CMP at edge 31 of a 2x row, while the transfer
+       loop is closed, and returns it at edge 1 of the next row, four edges before S_AZ closes.
+       A second gate shorts Ccx to OUT while it is out, as for Cx.
+     - ota_loop_2x's autozero case (project row autozero_margin_2x, C units on VREF_OUT and the
+       whole of Cc on CMP); the sequencer bench checks that ccx moves only on edges 31 and 1, only
+       in 2x rows, and is never high with S_AZ closed, with planted cases for each.
    * - R27
      - Capacitance from OUT to INN adds to Cf alone and weighs twice in the gain of two: the
        drawn core's 2.2 fF of OUT-INN wiring alone moves the 2x-to-1x gain ratio by about 0.44%

@@ -755,3 +755,16 @@ With the gain-select gates at the end of the switch line, CFC's track ran betwee
 and coupled 7.2 and 8.7 fF to them, a path from the feedback node to Cc's nodes. The gates now stand
 before S_REF, so that CFC's track runs between CFP's and VREF_OUT's, and CFC couples under
 0.01 fF to CXP or CCP.
+
+11.6 The gain-select gates moved the 1x offset
+----------------------------------------------
+
+With the gain-select gates and Ccx's gates in the schematic core, the one-run offset of the 1x
+offset bench at typical rose from 2.23 to 3.96 mV, and the 1x DDS error of the schematic channel
+from 1.46 to 2.61 mV at slow_hot and from 0.81 to 2.38 mV at fast_cold. Runs of the offset bench on
+scratch copies of the schematic divided the shift: with the C units joined straight to CFP and
+both gain-select gates left on a stub, 3.20 mV; with both gates gone as well, 2.45 mV; with Ccx's
+two gates gone instead, 3.61 mV. Neither set of gates is on INN, so the path by which they move
+the held charge was not found. Every 1x row and goal still holds with its margin (section 4 of the
+datasheet), and the S_AZ dummy, sized in section 1.20 for the core without the gates, was not
+swept again. The shift stays as an open observation.
