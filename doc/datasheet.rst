@@ -74,6 +74,7 @@ Edge Change                        Phase
 ==== ============================= ==========
 0    S_FB opens, HOLD low          SHS
 0    C units to the row's gain     SHS
+0    Cc's switched part off CMP    SHS
 1    previous row select off       SHS
 1    Cc's switched part on CMP     SHS
 2    LVL_HI off                    SHS
@@ -124,7 +125,10 @@ gate for the whole row, so their charge is the same at every S_AZ break and they
 Cf falls to two units and the gain from the column to the output doubles. With the feedback
 factor halved, a third of Cc leaves the compensation node at edge 31 of a 2x row, while the
 transfer loop is closed, and a second gate shorts it while it is out. It returns at edge 1 of the
-next row, before S_AZ closes, so the autozero loop is the same in both gains. Every node is
+next row, before S_AZ closes, so the autozero loop is the same in both gains. Its return kicks the
+compensation node and leaves a few millivolts on the next read, so every row but the first after
+reset takes it out at edge 0 and returns it at edge 1, and a row after a 1x row sees the same
+kick as a row after a 2x row. Every node is
 restored in SHS, so the first row after a change of GAIN_2X is an ordinary read and HOLD rises
 as in any other row. TEST_MODE and GAIN_2X may change together.
 

@@ -768,3 +768,18 @@ two gates gone instead, 3.61 mV. Neither set of gates is on INN, so the path by 
 the held charge was not found. Every 1x row and goal still holds with its margin (section 4 of the
 datasheet), and the S_AZ dummy, sized in section 1.20 for the core without the gates, was not
 swept again. The shift stays as an open observation.
+
+11.7 The first 2x row after a 1x row held apart
+-----------------------------------------------
+
+In the first sign-off run with the gain of two, the 2x test-path match read 0.82% at fast_cold
+and the model's 2x read disagreed by 5.0 mV there, while both held on the schematic core. Each of
+those benches reads the pixel in the first 2x row after the 1x priming row, and a three-row copy
+of the 2x channel bench with two dark 2x reads (fast_cold, drawn core) held the first 4.7 mV apart
+from the second. Only a row after a 2x row gets Ccx back on CMP at edge 1, and that return kicks
+the compensation node while the loop is open, which SHS does not wholly undo. Every row but the
+first after reset now takes Ccx out at edge 0 and returns it at edge 1, so each row sees the same
+kick. The two dark reads then held 0.95 mV apart, the 2x test-path match at fast_cold fell to
+0.058% and the model's 2x agreement there to 0.32 mV. A smaller part remains where the C units
+move at edge 0: in the 2x linearity bench the first 2x row after a 1x read of 0.25 V holds 0.7 mV
+off the line at slow_cold, which the nonlinearity (0.071%) and gain-ratio (0.378%) rows absorb.

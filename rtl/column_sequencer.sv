@@ -205,6 +205,12 @@ module column_sequencer (
     // and returns at edge 1 of the next row, so the autozero loop has the
     // whole of Cc in both gains.
     //
+    // Its return at edge 1 kicks CMP, and the kick leaves a few millivolts on
+    // the next read. Every row therefore takes the part out at edge 0, with
+    // S_FB's break, and returns it at edge 1, so that the first row after a
+    // change of gain sees the same kick as every other. The first row after
+    // reset starts with S_AZ closed and keeps the whole of Cc.
+    //
     // hold falls on the S_FB break edge. The ADC's hold line has no phase
     // driver or level shifter, so the ADC lets go of the output well before
     // S_FB opens.
@@ -231,6 +237,7 @@ module column_sequencer (
                     hold    <= 1'b0;
                     pix_rst <= 1'b0;
                     g2      <= gain_pipe[1];
+                    ccx     <= !first_row;
                 end
                 EDGE_SEL_OFF: begin
                     if (test_row) pix_sel <= 1'b0;

@@ -193,6 +193,13 @@ test sequencer-23 {Cc's part taken out in 1x rows is caught} -body {
     expr {[dict get [run_bench $copy bench] failures] >= 21}
 } -result 1
 
+test sequencer-27 {Cc's part left in at edge 0 of a row after a 1x row is caught} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "                    ccx     <= !first_row;\n" ""
+    }]
+    expr {[dict get [run_bench $copy bench] failures] >= 21}
+} -result 1
+
 test sequencer-24 {the gain taken on edge 1 instead of edge 0 is caught} -body {
     set copy [sequencer_copy {
         rtl/column_sequencer.sv "pix_rst <= 1'b0;\n                    g2      <= gain_pipe\[1\];" "pix_rst <= 1'b0;"

@@ -333,9 +333,9 @@ module tb_column_sequencer;
     // sample sits on INN from the S_AZ break until S_FB opens, and g2 must
     // not move in that time, nor while S_FB is closed on its own.
     //
-    // ccx takes Cc's switched part out for the 2x transfer alone: it rises at
-    // edge 31 of a 2x row and falls at edge 1, so the autozero loop always
-    // has the whole of Cc.
+    // ccx takes Cc's switched part out for the 2x transfer: it rises at edge
+    // 31 of a 2x row, and at edge 0 of every row but the first after reset,
+    // and falls at edge 1, so the autozero loop always has the whole of Cc.
     task automatic check_gain(logic [9:0] changed);
         bit ccx_expected;
 
@@ -352,12 +352,13 @@ module tb_column_sequencer;
         if (g2 !== row_gain) fail($sformatf("g2 is %b in a %0dx row", g2, row_gain ? 2 : 1));
 
         if (ccx !== ccx_previous) begin
-            if (ccx && !(cycle == CCX_OFF && row_gain)) fail("ccx rose off edge 31 of a 2x row");
+            if (ccx && !(cycle == SHS || (cycle == CCX_OFF && row_gain)))
+                fail("ccx rose off edge 0 and edge 31 of a 2x row");
             if (!ccx && cycle != SEL_OFF)               fail("ccx fell off edge 1");
         end
         if (az && ccx) fail("ccx on while az closed (autozero on the whole of Cc)");
 
-        if (cycle == SHS)          ccx_expected = last_gain;
+        if (cycle == SHS)          ccx_expected = !az;
         else if (cycle < CCX_OFF)  ccx_expected = 1'b0;
         else                       ccx_expected = row_gain;
         if (ccx !== ccx_expected)
