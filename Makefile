@@ -20,6 +20,12 @@ SUMMARY  := awk '/^all.tcl:/ { print "cases: " $$5 " passed, " $$9 " failed" }' 
 CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
 SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 GAIN_BENCHES  := channel_2x ota_loop_2x linearity_2x testpath_2x
+
+# signoff gives each planted fault an equal share of -j, and a fault runs its
+# corners one after another on a share of one. The channel's run asks for
+# 20, so that each of its five faults runs its four corners at once; the
+# spec stage then queues 20 simulations on the machine's cores.
+SIGNOFF_JOBS  := 20
 PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
@@ -92,7 +98,7 @@ signoff: build
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config -j 1 >build/signoff-$$name.txt 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
-	signoff run signoff/wenra.toml || status=1; \
+	signoff run signoff/wenra.toml -j $(SIGNOFF_JOBS) || status=1; \
 	for entry in $$pids; do \
 	  wait $${entry%%:*} || status=1; cat build/signoff-$${entry#*:}.txt; \
 	done; \

@@ -162,6 +162,13 @@ set gain_high_db  [figure $ota gain_db 1]
 set slew_rise     [figure $ota slew_rise_v_per_us]
 set slew_fall     [figure $ota slew_fall_v_per_us]
 
+# The OTA block alone serves the row on the gain that the model is built on,
+# so that a fault planted there need not wait for the whole bench.
+if {[lindex $argv 0] eq "ota"} {
+    measure::report ota_gain_db [expr {min($gain_low_db, $gain_high_db)}]
+    exit 0
+}
+
 # ----------------------------------------------------------------------------
 # Transfer and autozero loops
 # ----------------------------------------------------------------------------

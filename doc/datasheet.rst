@@ -764,7 +764,7 @@ holds it alone (ota_dc, startup, power).
 =========== ================== ========= ===============================================
 Block       Size, um           Area, um2 Run
 =========== ================== ========= ===============================================
-sc_core     87.35 x 131.65     11,500    `signoff run signoff/sc_core.toml`, 2cab547
+sc_core     90.95 x 126.55     11,510    `signoff run signoff/sc_core.toml`, 3f4757e
 pixel3t     9.36 x 6.90        64.6      `signoff run signoff/pixel3t.toml`, 2cab547
 test_mux    10.24 x 7.445      76.2      `signoff run signoff/test_mux.toml`, 2cab547
 col_sink    33.3 x 8.4         279       `signoff run signoff/col_sink.toml`, 2cab547
@@ -774,8 +774,11 @@ The sampling core was redrawn from 22,283 um2. Its devices stand in four lines u
 array, each line with a channel of Metal3 tracks below it for the sources, drains and bodies and
 one above it for the gates. The tracks of the ports and of the capacitor nets run to a bank of
 Metal4 spines at the left edge, where the pins are. The inner nodes of the OTA are joined by short
-spines among their own devices. Cc and Cx lie over the OTA's first lines, with their bottom plates
-on OUT between the tracks and their top plates. The matching drawn is listed below.
+spines among their own devices. Cc, Cx and Ccx lie over the OTA's first lines, with their bottom
+plates on OUT between the tracks and their top plates. The switch line holds the gain-select gates
+and the gates of Cx and Ccx as two-finger devices, each pair sharing its capacitor node's
+diffusion, and the array's dummy row lies over the line's gate channel. The matching drawn is
+listed below.
 
 =============================== ===============================================================
 Group                           Arrangement
@@ -788,36 +791,39 @@ cascodes, tail, second stage    side by side with end dummies, not interdigitate
 switches                        S_AZ and its dummy first in their line, next to the bank
 =============================== ===============================================================
 
-Cf is drawn as two fixed units (B) and two units (C) whose bottom plates have straps of their own.
-In the 1x channel the C straps join CFP at its spine, so that the gain of two adds switches only.
-Each unit's top plate meets a TopMetal1 spine of INN in the gap between the two rows through the
-same stub, and the bottom-plate straps are 0.3 um Metal3 under the units.
+Cf is drawn as two fixed units (B) and two switched units (C). Each unit has a bottom-plate strap
+of its own, 0.3 um Metal3 under its row, on the side of the row away from INN's spine. Cin's straps
+are the outer two of each row, with a VSS strap inside each, and the C straps run to their own
+spine, CFC, which the gain-select gates join to CFP (1x) or to VREF_OUT (2x). Each unit's top
+plate meets a TopMetal1 spine of INN in the gap between the two rows through the same stub.
 
 INN is kept off every switch control. Its spine in the bank runs between two VSS spines, each of
 its tracks in the device lines has a VSS track on either side, its TopMetal1 run to the array
 passes over a VSS Metal5 plate, and OUT leaves every switch upwards so that no OUT wire runs beside
 INN. The couplings of INN read from the extracted netlist are given below
-(`signoff run signoff/sc_core.toml`, couplings bench, commit 2cab547).
+(`signoff run signoff/sc_core.toml`, couplings bench, clean-clone CI run at commit 3f4757e).
 
-========================================= ========= =====================================
+========================================= ========= ==========================================
 Wiring capacitance of INN                 fF        Effect
-========================================= ========= =====================================
+========================================= ========= ==========================================
 to OUT                                    0.99      adds to Cf alone (goal under 1 fF)
-to the Cin bottom plates (COLP)           4.74      1.18 fF a unit, in parallel with Cin
-to the Cf bottom plates (CFP, B and C)    4.97      1.24 fF a unit, in parallel with Cf
-to the nine switch controls               1.30      sets part of the S_AZ residue
-in all                                    73.8      mostly to the VSS shields
-========================================= ========= =====================================
+to the Cin bottom plates (COLP)           4.80      1.200 fF a unit, in parallel with Cin
+to the fixed Cf bottom plates (CFP, B)    2.40      1.200 fF a unit, in parallel with Cf
+to the switched Cf bottom plates (CFC, C) 2.41      1.204 fF a unit, with Cf (1x) or a load (2x)
+to the thirteen switch controls           1.37      sets part of the S_AZ residue
+in all                                    72.5      mostly to the VSS shields
+========================================= ========= ==========================================
 
-The bottom-plate couplings differ by 0.06 fF a unit, which moves Cin/Cf by -0.047%. B and C are
-drawn alike by mirror symmetry and are joined in the 1x core, so the extraction gives them as one.
-The former core had 2.2 fF from OUT to INN, 9.0 fF to COLP and 7.2 fF to CFP. Other nets carry
-97 fF of wiring on OUT, 64 fF on the compensation node CMP, 32 and 34 fF on the folded nodes and
-12 fF between the Cin and Cf bottom plates.
+The bottom-plate couplings per unit are equal within 0.004 fF, which moves Cin/Cf by -0.0016% in
+1x and -0.0002% in 2x. Before the gain switches, with C joined to CFP and one Cin strap a row, the
+figures were 1.18 fF a unit for Cin and 1.24 fF for Cf (-0.047%), and the core before the redraw
+had 2.2 fF from OUT to INN. Other nets carry 109 fF of wiring on OUT, 75 fF on the compensation
+node CMP, 33 fF on Ccx's node CCP, 32 and 34 fF on the folded nodes, 9.2 fF between the Cin and
+Cf bottom plates and 33 fF between CFC and CFP, which in 1x are one node.
 
 .. figure:: plots/sc_core_layout.png
 
-   The drawn sampling core (`make layout-plot`, from build/layout/sc_core.gds at commit 2cab547).
+   The drawn sampling core (`make layout-plot`, from build/layout/sc_core.gds at commit 3f4757e).
 
 12 Conditions of use
 ====================

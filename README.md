@@ -10,13 +10,16 @@ at 3.3 V drives the column through its source follower, a composite hv NMOS sink
 and a unity-gain switched-capacitor stage on a two-stage OTA with a folded-cascode first stage
 (sg13_lv, 1.2 V) forms the difference between the signal and reset levels. A test mux drives a replica follower with two
 tester-forced levels, so a production tester measures the channel gain without light. A
-SystemVerilog sequencer generates the switch phases of a 250 ns row from a 200 MHz clock.
+SystemVerilog sequencer generates the switch phases of a 250 ns row from a 200 MHz clock. GAIN_2X
+selects a gain of two for low light: half of Cf and a third of the OTA's compensation capacitor
+are switched out, and the same 0.5 V output swing then takes 0.25 V at the column.
 
 The output falls from 0.8 V (dark) to 0.3 V (full scale), and
 
     Vout = VREF_OUT - (Cin/Cf) * (Vcol,rst - Vcol,sig)
 
-with Vcol,sig taken when S_AZ opens and Vcol,rst at the end of the transfer. The column sink and
+with Vcol,sig taken when S_AZ opens and Vcol,rst at the end of the transfer, and Cin/Cf equal to
+one (1x) or two (2x). The column sink and
 the OTA's first-stage load and second-stage source are composite split-length devices, three equal
 devices in series acting as one device of three times the length.
 
@@ -180,14 +183,15 @@ LEF, extraction and one row at every corner), and run on one core each beside th
 sign-off. The core's configuration also reads INN's couplings from its extracted netlist and holds
 the area and OUT-to-INN goals. `signoff/wenra.toml` simulates each bench at the four corners with
 the drawn blocks extracted, the offset bench over 30 fixed-seed mismatch samples, the model bench,
-the start-up bench, the sequencer's logic bench around the model, its reset test and its flow, and
-four planted faults.
+the start-up bench, the sequencer's logic bench around the model, its reset test and its flow, the
+2x benches (channel_2x, linearity_2x, ota_loop_2x and testpath_2x) and five planted faults.
 
 The planted faults are listed below.
 
 | fault | check that must fail |
 |---|---|
-| Cc on the NMOS cascode's drain instead of its source, schematic and layout | phase margin row |
+| Cc's fixed part on the NMOS cascode's drain instead of its source, schematic and layout | phase margin row |
+| a switched Cf unit of the core left on CFP in 2x, schematic and layout | 2x gain-ratio row |
 | a fixed Cf unit of the core left without its vias to CFP | LVS of sc_core |
 | the replica's row select left with its gate open | LVS of test_mux |
 | S_AZ released after S_REF in the sequencer | sequencer bench row |
@@ -202,7 +206,9 @@ model bench's fresh parameters from the committed `model/typical.params` is held
 that a stale parameter file fails CI. The start-up row holds every bias node within 1 mV of its
 operating point 3 us after the supplies settle, at slow_cold and fast_cold, and the sequencer's
 power at typical is held at 0.35 mW. The sequencer's bench checks the parked reset state, the
-phase rules, and that Cx closes on S_AZ's edge and is out before S_FB closes.
+phase rules, that Cx closes on S_AZ's edge and is out before S_FB closes, and the gain lines: g2
+moves only at edge 0, ccx only at edges 0, 1 and 31 and never with S_AZ closed, and the first row
+after a change of GAIN_2X is an ordinary read checked against the model.
 
 In reset the sequencer parks the stage with S_AZ, S_REF and Cx closed, the pixel in reset and the
 replica gate on VTH, so every channel deck finds its operating point by gmin or source stepping
