@@ -12,26 +12,29 @@ Wenra column readout channel
 Wenra reads one column of a 3T pixel array on IHP SG13G2 and holds a delta double sampling (DDS)
 output for a 1 pF ADC sampling capacitor. Each row is read twice, at the signal level and after a
 hard reset, and a unity-gain switched-capacitor stage with 500 fF input and feedback capacitors
-forms the difference. The output falls from 0.8 V in the dark to 0.3 V at full scale. A replica
-follower on the same column takes two tester-forced levels in place of the pixel, so the channel
-gain can be measured without light.
+forms the difference. The output falls from 0.8 V in the dark to 0.3 V at full scale. GAIN_2X
+selects a gain of two for low light, in which two of the four Cf units sit on VREF_OUT and the
+same output swing takes half the column swing (section 3.3). A replica follower on the same
+column takes two tester-forced levels in place of the pixel, so the channel gain can be measured
+without light, in either gain.
 
 The pixel, column sink, test mux and switches use sg13_hv devices at 3.3 V. The OTA is a
 two-stage amplifier of sg13_lv devices at 1.2 V. Its first stage is a folded cascode: an NMOS
 pair drains into PMOS sources and cascodes, and a wide-swing cascode mirror of composite NMOS
 devices is its load. A PMOS common-source stage on a composite NMOS source follows. Cc goes into the
 source of the output-side NMOS cascode (cascode compensation), and a second capacitor Cx joins it
-while the OTA is autozeroed. The column sink, the OTA's first-stage load and its second-stage
+while the OTA is autozeroed. A third of Cc is switched out for the 2x transfer. The column sink, the OTA's first-stage load and its second-stage
 current source are composite devices of three equal transistors in series. Replica legs in the
 bias tree set the cascode gates, so that every source, cascode and mirror device keeps at least
 60 mV above its pinch-off voltage at the four corners, and 1 pF holds the NMOS cascode gate VCN
 against noise and the output's swing.
 
-The sampling core (the OTA, Cin, Cf, Cx and the switches), the pixel, the test mux and the column
-sink are drawn in Magic (section 11), and every figure of the channel comes from their extracted
-netlists. The bias tree, the phase drivers and the level shifters are simulated from their
-schematics. A real-number SystemVerilog model of the channel (section 6) takes its parameters from
-block runs at each corner and gives the held output within 0.86 mV of the transistors.
+The sampling core (the OTA, Cin, Cf, Cx, Ccx and the switches), the pixel, the test mux and the
+column sink are drawn in Magic (section 11), and every figure of the channel comes from their
+extracted netlists. The bias tree, the phase drivers and the level shifters are simulated from
+their schematics. A real-number SystemVerilog model of the channel (section 6) takes its
+parameters from block runs at each corner and gives the held output within 0.70 mV of the
+transistors in 1x and within 1.16 mV in 2x.
 
 2 Pins
 ======
@@ -139,12 +142,13 @@ The full-scale read in 2x is a column swing of 0.25 V for the same 0.5 V output 
 
 The table below gives every row of the specification and every project goal at the four
 corners. The first figure of each cell comes from the drawn blocks (the sampling core, the pixel,
-the test mux and the column sink extracted, the other blocks as schematics, `make signoff` in the
-working tree, 2026-12-23, commit 2cab547). The figure in brackets comes from the schematics of
-every block (`make schematic` at the same commit), where a drawn block is in the bench; a cell
-without one has no drawn block in its bench or was not run on the schematics. The one-run offsets
-come from `signoff sim signoff/wenra.toml offset --samples 0` at the same commit. Model agreement
-compares the model with a read of the drawn core (section 6).
+the test mux and the column sink extracted, the other blocks as schematics, from the clean-clone
+CI run at commit fa0b1c1, 2026-12-24). The figure in brackets comes from the schematics of every
+block (`make schematic` on the same design), where a drawn block is in the bench; a cell without
+one has no drawn block in its bench or was not run on the schematics. The one-run offsets come
+from `signoff sim signoff/wenra.toml offset --samples 0` on the same design. Model agreement
+compares the model with a read of the drawn core (section 6). The rows of the gain of two are in
+section 4.4.
 
 .. list-table::
    :header-rows: 1
@@ -158,16 +162,16 @@ compares the model with a read of the drawn core (section 6).
      - fast_cold
    * - settling to 0.5 mV, ns
      - at most 60
-     - 36.3 (35.9)
-     - 37.6 (37.1)
-     - 47.7 (46.9)
-     - 28.0 (28.1)
+     - 37.6 (35.7)
+     - 38.8 (36.9)
+     - 49.2 (46.7)
+     - 29.2 (27.7)
    * - phase margin, transfer, deg
      - at least 60
-     - 75.9 (77.1)
-     - 78.2 (79.8)
-     - 79.5 (81.2)
-     - 71.4 (72.2)
+     - 76.6 (76.6)
+     - 78.7 (79.3)
+     - 79.9 (80.7)
+     - 72.4 (71.5)
    * - OTA DC gain, 0.3 to 0.8 V, dB
      - at least 66
      - 84.4
@@ -176,10 +180,10 @@ compares the model with a read of the drawn core (section 6).
      - 85.5
    * - nonlinearity, % of 0.5 V
      - at most 0.1
-     - 0.0040 (0.0126)
-     - 0.0079 (0.0134)
-     - 0.0067 (0.0089)
-     - 0.0107 (0.0111)
+     - 0.0019 (0.0138)
+     - 0.0106 (0.0143)
+     - 0.0061 (0.0098)
+     - 0.0128 (0.0107)
    * - offset sigma, mV, 30 samples
      - at most 2
      - 0.38
@@ -188,40 +192,40 @@ compares the model with a read of the drawn core (section 6).
      -
    * - offset, one run, mV (record)
      -
-     - -2.71 (+2.23)
-     - -2.32 (+2.32)
-     - -1.51 (+2.95)
-     - -3.92 (+1.81)
+     - -1.52 (+3.96)
+     - -1.56 (+3.64)
+     - -0.73 (+4.45)
+     - -2.36 (+3.75)
    * - test-path gain match, %
      - at most 0.2
-     - 0.065 (0.010)
-     - 0.032 (0.013)
-     - 0.051 (0.027)
-     - 0.0002 (0.017)
+     - 0.0043 (0.0090)
+     - 0.0048 (0.0114)
+     - 0.0060 (0.0056)
+     - 0.0255 (0.0174)
    * - power, mW
      - at most 0.9
-     - 0.848 (0.844)
+     - 0.859 (0.851)
      -
      -
      -
    * - DDS gain, PD to output
      - 0.7 to 1.0
-     - 0.844 (0.838)
+     - 0.843 (0.836)
      -
      -
      -
    * - DDS error, mV
      - at most 10
-     - 2.50 (0.90)
-     - 2.09 (0.93)
-     - 1.41 (1.46)
-     - 3.19 (0.81)
+     - 1.79 (2.27)
+     - 1.77 (1.86)
+     - 1.02 (2.45)
+     - 2.28 (2.42)
    * - model agreement, mV
      - at most 2
-     - 0.28
-     - 0.68
-     - 0.86
-     - 0.40
+     - 0.20
+     - 0.60
+     - 0.70
+     - 0.12
    * - OTA gain of the model, dB (project row)
      - at least 76
      - 84.4
@@ -230,10 +234,10 @@ compares the model with a read of the drawn core (section 6).
      - 85.5
    * - autozero phase margin, deg (goal)
      - at least 45
-     - 61.1 (67.1)
-     - 65.1 (71.1)
-     - 68.2 (72.7)
-     - 50.9 (58.8)
+     - 60.2 (66.5)
+     - 64.1 (70.7)
+     - 68.5 (72.9)
+     - 48.9 (57.3)
    * - least margin to vdsat, mV (goal)
      - at least 60
      - 65.1
@@ -242,16 +246,16 @@ compares the model with a read of the drawn core (section 6).
      - 66.0
    * - dark read after test rows, mV (goal)
      - at most 10
-     - 2.87 (2.13)
-     - 2.34 (2.31)
-     - 1.73 (2.75)
-     - 3.87 (1.80)
+     - 1.79 (3.62)
+     - 1.65 (3.46)
+     - 0.98 (4.05)
+     - 2.50 (3.46)
    * - dark read after overrange, mV (goal)
      - at most 5
-     - 2.53 (2.66)
-     - 2.04 (2.47)
-     - 0.53 (4.26)
-     - 3.81 (1.99)
+     - 1.59 (4.11)
+     - 1.25 (3.59)
+     - 0.16 (5.53)
+     - 2.49 (3.61)
    * - reset feedthrough, mV (goal)
      - at most 30
      - 18.0 (19.2)
@@ -266,9 +270,9 @@ compares the model with a read of the drawn core (section 6).
      - 0.58
    * - F1 least level in the transfer, V (record)
      -
-     - 0.81 (0.77)
+     - 0.81 (0.76)
      - 0.69 (0.64)
-     - 0.69 (0.64)
+     - 0.69 (0.63)
      - 0.95 (0.92)
 
 The rows under mismatch of the same run are given below.
@@ -276,32 +280,37 @@ The rows under mismatch of the same run are given below.
 =============================================== ============ ========= ========================
 Row                                             Limit        Corner    Samples
 =============================================== ============ ========= ========================
-transfer phase margin, 16 samples, deg          at least 60  fast_cold 70.6 to 73.0
-test-path gain match, 8 samples, %              at most 0.2  fast_cold 0.012 to 0.396, open
+transfer phase margin, 16 samples, deg          at least 60  fast_cold 71.4 to 73.4
+test-path gain match, 8 samples, %              at most 0.2  fast_cold 0.007 to 0.205, open
 =============================================== ============ ========= ========================
 
 The test-path sample row is missed in sample 8 and stands open (Design failures, section 1.18).
 With the pixel's and the replica's fingers drawn, each finger takes its own mismatch draw, so the
 samples differ from those of the schematic followers (0.003 to 0.206% at commit dafa409). The
-channel's settling over mismatch was last run on the former core (47.2 to 49.0 ns over 8 samples
-at slow_hot, seed 7, commit 43ed440) and was not rerun on this design.
+1x channel's settling over mismatch was last run on the former core (47.2 to 49.0 ns over 8
+samples at slow_hot, seed 7, commit 43ed440) and was not rerun on this design; the 2x settling
+over mismatch is in section 4.4.
 
 The loop crossovers and the channel power at every corner are given below, from the same run.
 
 =================================== ========= ========= ========= =========
 Figure                              typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-transfer loop crossover, MHz        44.0      44.3      33.2      57.1
-autozero loop crossover, MHz        78.4      79.0      55.4      106.7
-channel power, mW                   0.848     0.739     0.746     0.957
+transfer loop crossover, MHz        42.8      43.3      32.3      55.5
+autozero loop crossover, MHz        80.9      82.0      56.5      110.5
+2x transfer loop crossover, MHz     30.3      30.6      22.9      39.2
+2x autozero loop crossover, MHz     82.1      83.7      57.4      111.8
+channel power, mW                   0.859     0.749     0.756     0.971
 =================================== ========= ========= ========= =========
 
 Power at fast_cold exceeds 0.9 mW; the specification holds power at the typical corner only.
 
 The static blocks draw the power below, from the power bench (`make power`, commit 2cab547), with
 the bias tree and the OTA on supplies of their own and the sink's current taken from VDDPIX at the
-corner's dark column level. The phase drivers, level shifters and references are the channel's
-power less these, averaged over the read row.
+corner's dark column level. None of their bias has changed since; the split of Cc moves no
+current. The phase drivers, level shifters and references are the channel's power of the sign-off
+run less these, averaged over the read row. They are 0.011 to 0.014 mW above the core without the
+gain switches: two more drivers and shifters, and Cc's switched part moving twice in every row.
 
 =================================== ========= ========= ========= =========
 Block, mW                           typical   slow_cold slow_hot  fast_cold
@@ -309,8 +318,8 @@ Block, mW                           typical   slow_cold slow_hot  fast_cold
 column sink (from VDDPIX)           0.337     0.298     0.298     0.377
 bias tree                           0.171     0.150     0.151     0.193
 OTA                                 0.295     0.251     0.258     0.335
-drivers, level shifters, references 0.044     0.040     0.038     0.052
-channel                             0.848     0.739     0.746     0.957
+drivers, level shifters, references 0.056     0.050     0.049     0.066
+channel                             0.859     0.749     0.756     0.971
 =================================== ========= ========= ========= =========
 
 One sequencer serves every column of the array, and its phase lines are buffered into each
@@ -319,28 +328,30 @@ the column's own blocks, which are the column sink, the bias tree, the OTA, and 
 with their level shifters. The sequencer is given once for the array in the table below. Its
 figures come from the routed block with its extracted parasitics and the kit's typical library at
 200 MHz, with the activity of the logic bench run on the routed netlist
-(`signoff run signoff/wenra.toml` in `make signoff`, 2026-12-23, commit 2cab547).
+(the sign-off run of section 4).
 
 =================================== =========
 Sequencer, once for the array       mW
 =================================== =========
-flip-flops (23)                     0.166
-clock tree with its two clock gates 0.084
-other logic                         0.048
-total                               0.298
+flip-flops (27)                     0.157
+clock tree with its three gates     0.104
+other logic                         0.052
+total                               0.313
 =================================== =========
 
 The total meets the project row on the sequencer's power (at most 0.35 mW). The switch controls
 and the row kind take their clock through one of the kit's integrated clock gates, which passes
-only the 17 edges of each row on which they move, and the upper five bits of the row counter run
-on a second gate at half rate. The clock tree is built of the kit's smallest buffer.
+only the 18 edges of each row on which they move, the upper five bits of the row counter run on a
+second gate at half rate, and the synchronisers of TEST_MODE and GAIN_2X on a third that passes
+the row's last two edges. The clock tree is built of the kit's smallest buffer.
 
 4.1 Main curves
 ---------------
 
 The curves below are drawn by the generators beside them in doc/plots from the bench records of
-the sign-off run of section 4 (commit 2cab547, each generator given that run's folder; `make
-plot-runs` makes such folders and `make plots` draws from them).
+the sign-off run at commit 2cab547, before the gain switches, and were not redrawn for this
+design (each generator given that run's folder; `make plot-runs` makes such folders and `make
+plots` draws from them).
 
 .. figure:: plots/channel_read.png
 
@@ -452,6 +463,106 @@ was 0.201% there. At fast_cold OUT_test is 0.295 V, 5 mV below the 0.3 V end of 
 DC gain row covers, because the 0.6 V test swing is a little larger than the pixel's 0.585 V full
 scale.
 
+4.4 Gain of two
+---------------
+
+The table below gives the project rows of the gain of two at the four corners, from the same runs
+as the table of section 4, the drawn figure first and the schematic one in brackets. Settling is
+that of a 0.5 V output step, a column swing of 0.25 V, to 0.5 mV. The gain against twice the 1x
+gain takes each gain as the slope between two reads of its own, 0 and 0.25 V at the column, and
+the nonlinearity uses five 2x reads from 0 to 0.25 V. The first 2x read of that bench follows a
+1x read, so it also shows the first row after a change of gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - settling of a 0.5 V output step to 0.5 mV, ns
+     - at most 60
+     - 41.4 (38.8)
+     - 43.6 (41.1)
+     - 56.0 (52.6)
+     - 30.8 (28.7)
+   * - gain against twice the 1x gain, %
+     - at most 0.5
+     - 0.235 (0.028)
+     - 0.378 (0.032)
+     - 0.220 (0.043)
+     - 0.287 (0.003)
+   * - nonlinearity, % of 0.5 V
+     - at most 0.1
+     - 0.0230 (0.0049)
+     - 0.0708 (0.0028)
+     - 0.0160 (0.0027)
+     - 0.0115 (0.0076)
+   * - transfer phase margin, deg
+     - at least 60
+     - 79.3 (79.8)
+     - 81.0 (81.9)
+     - 82.3 (83.4)
+     - 75.9 (75.9)
+   * - autozero phase margin, deg
+     - at least 45
+     - 59.3 (66.0)
+     - 63.0 (70.1)
+     - 67.8 (72.5)
+     - 47.9 (56.7)
+   * - DDS error, mV
+     - at most 10
+     - 6.29 (2.55)
+     - 5.74 (2.14)
+     - 4.47 (2.67)
+     - 6.07 (2.99)
+   * - test-path gain match, %
+     - at most 0.2
+     - 0.0471 (0.0053)
+     - 0.1040 (0.0136)
+     - 0.0491 (0.0389)
+     - 0.0578 (0.0166)
+   * - model agreement, mV
+     - at most 2
+     - 0.65
+     - 1.16
+     - 1.12
+     - 0.32
+
+Over 4 mismatch samples at slow_hot, its thinnest corner, the 2x settling reads 55.0 to 57.0 ns
+(`signoff sim signoff/wenra.toml channel_2x --corner slow_hot --samples 4`, drawn core). The 2x
+offset is -5.5 to -8.5 mV (section 6), twice the 1x offset and more, so the 2x DDS error runs
+higher than in 1x. The gain ratio and the 2x nonlinearity are larger on the drawn core than on
+the schematics: OUT's 0.99 fF to INN adds to Cf alone, and weighs twice in 2x (design review
+R27).
+
+The gain switches load the 1x channel as well: the C units reach CFP through a gate, their
+straps and CFC's spine add 30 fF of wiring to the feedback node, and a third of Cc passes its own
+gate. The table below sets the worst 1x figures of the core without the switches (the sign-off
+run at commit 2cab547) beside those of this design.
+
+=================================== ============= ============== =====================
+Figure, worst corner                before        with switches  change
+=================================== ============= ============== =====================
+settling, ns                        47.7          49.2           1.2 to 1.5 ns longer
+transfer phase margin, deg          71.4          72.4           better
+autozero phase margin, deg          50.9          48.9           up to 2.0 deg less
+nonlinearity, % of 0.5 V            0.0107        0.0128         worse at two corners
+test-path gain match, %             0.065         0.026          worse at fast_cold
+power at typical, mW                0.848         0.859          0.011 mW more
+DDS error, mV                       3.19          2.28           better
+dark read after test rows, mV       3.87          2.50           better
+dark read after overrange, mV       3.81          2.49           better
+model agreement, mV                 0.86          0.70           better
+one-run offset, mV                  -3.92         -2.36          better
+=================================== ============= ============== =====================
+
+Every 1x row and goal that was met before is still met. The settling goal of 40 ns was missed
+before and stays missed.
+
 5 Production test of the gain
 =============================
 
@@ -493,7 +604,7 @@ The tester applies the limits below.
 =================== ====================== ====================================================
 Quantity            Limit                  Basis
 =================== ====================== ====================================================
-OUT_dark - VREF_OUT within 10 mV           dark read after the test rows, 1.73 to 3.87 mV over
+OUT_dark - VREF_OUT within 10 mV           dark read after the test rows, 0.98 to 2.50 mV over
                                            the corners
 G                   0.7014 to 0.9980       gain row of 0.7 to 1.0, narrowed by the 0.2%
                                            allowed between the test and pixel paths
@@ -503,21 +614,45 @@ The testpath bench runs this procedure after an exposed pixel read. The pixel ga
 between the exposed read and the dark read, and the match is the difference of the two gains in
 percent. OUT_zero - OUT_dark is the offset between the two paths. The earlier procedure took the
 test path's zero from the dark read and so counted this offset as gain, about 0.2% a millivolt.
-The figures below come from the sign-off run of section 4 (commit 2cab547, drawn blocks).
+The figures below come from the sign-off run of section 4 (drawn blocks).
 
 ========= ========== ======= ====== =================== ========= ==========
 Corner    Pixel gain G       Match  OUT_zero - OUT_dark Entry row Dark after
 ========= ========== ======= ====== =================== ========= ==========
-typical   0.83903    0.83957 0.065% -0.00 mV            +0.07 mV  2.87 mV
-slow_cold 0.82855    0.82882 0.032% +0.01 mV            -0.03 mV  2.34 mV
-slow_hot  0.81730    0.81771 0.051% -0.03 mV            +0.00 mV  1.73 mV
-fast_cold 0.85147    0.85147 0.000% +0.00 mV            -0.51 mV  3.87 mV
+typical   0.83986    0.83982 0.004% -0.01 mV            +0.16 mV  1.79 mV
+slow_cold 0.82924    0.82920 0.005% +0.01 mV            -0.12 mV  1.65 mV
+slow_hot  0.81801    0.81806 0.006% -0.04 mV            -0.01 mV  0.98 mV
+fast_cold 0.85236    0.85215 0.026% +0.01 mV            -0.90 mV  2.50 mV
 ========= ========== ======= ====== =================== ========= ==========
 
 The entry row column is that row's output less OUT_zero, and the last column is OUT_dark less
-VREF_OUT, in magnitude. Over the four corners G lies between 0.8177 and 0.8515. Over 8 mismatch
-samples at fast_cold the match reaches 0.396% in one sample, above the 0.2% row
+VREF_OUT, in magnitude. Over the four corners G lies between 0.8181 and 0.8522. Over 8 mismatch
+samples at fast_cold the match reaches 0.205% in one sample, above the 0.2% row
 (Design failures, section 1.18).
+
+5.1 In the gain of two
+----------------------
+
+The same procedure checks the 2x gain with GAIN_2X high through the whole sequence and VTL =
+VTH - 0.3 V in the span row, which gives the same output swing as the 1x span. The tester takes
+OUT_dark - VREF_OUT within 15 mV, twice the 1x window with room for the 2x offset, and G between
+1.4028 and 1.9960, twice the 1x limits. The testbench reads the pixel at a little under half the
+1x exposure, so that its output stays above 0.3 V with the 2x offset.
+
+========= ========== ======= ====== =================== ========= ==========
+Corner    Pixel gain G       Match  OUT_zero - OUT_dark Entry row Dark after
+========= ========== ======= ====== =================== ========= ==========
+typical   1.67475    1.67554 0.047% -0.04 mV            +0.90 mV  7.11 mV
+slow_cold 1.64609    1.64780 0.104% +0.02 mV            -0.90 mV  6.10 mV
+slow_hot  1.62255    1.62334 0.049% -0.09 mV            -0.14 mV  5.40 mV
+fast_cold 1.70307    1.70209 0.058% +0.01 mV            -1.14 mV  8.47 mV
+========= ========== ======= ====== =================== ========= ==========
+
+The ratio of the 2x test gain to twice the 1x test gain is 0.9922 to 0.9987 over the corners. It
+is not a screen for the 2x gain row: the replica's follower gain falls with its input level by up
+to 2.7% a volt (section 6), and the 1x and 2x spans cover 0.6 V and 0.3 V of it, so the ratio
+holds the follower's level dependence as well as the stage's. The stage's own ratio, from column
+to output, is the 2x gain row of section 4 (0.22 to 0.38%).
 
 6 Channel model
 ===============
@@ -541,10 +676,13 @@ own block runs of the transistor netlists that signoff supplies: a DC sweep of t
 sink and bias tree; ota2s at both ends of the output range and as a follower on 1.25 pF for the
 slew rate; sc_core in the transfer and autozero loops for the crossovers and 1/beta; and the
 sampling stage with its drivers over a dark row and a full-scale row, at the follower's column
-levels, for Cin/Cf and the offset. It then runs one full-scale read of the whole channel, gives
-the model the photodiode levels of that read at the S_AZ break and at the end of HOLD, and
-compares the held outputs. The table below gives the parameters and the agreement from the
-model bench in the sign-off run of section 4 (2026-12-23, commit 2cab547, drawn blocks).
+levels, for Cin/Cf and the offset. The same loop and stage runs with the C units on VREF_OUT and
+Cc's switched part out give the 2x parameters. The 2x loop closes through S_FB, so its crossover
+comes from two closed-loop runs, the gain from VCM and beta from a current into OUT. The bench then
+runs one full-scale 1x read and one 2x read at a little under half that exposure of the whole
+channel, gives the model the photodiode levels of each read at the S_AZ break and at the end of
+HOLD, and compares the held outputs. The table below gives the parameters and the agreements
+from the model bench in the sign-off run of section 4 (drawn blocks).
 
 =================================== ========= ========= ========= =========
 Parameter                           typical   slow_cold slow_hot  fast_cold
@@ -552,38 +690,48 @@ Parameter                           typical   slow_cold slow_hot  fast_cold
 follower gain g                     0.8403    0.8304    0.8196    0.8528
 gain slope k, 1/V                   -0.0009   -0.0230   -0.0273   0.0070
 follower fit residual, mV           0.11      0.30      0.32      0.05
-Cin/Cf                              0.9995    0.9997    0.9999    0.9993
-feedback factor beta                0.4380    0.4428    0.4422    0.4328
+Cin/Cf                              1.0000    1.0004    1.0003    0.9997
+feedback factor beta                0.4384    0.4431    0.4426    0.4332
 OTA gain at 0.3 V / 0.8 V, dB       84.4/84.6 87.6/85.3 81.8/80.8 85.5/86.4
-transfer / autozero crossover, MHz  44.3/78.4 44.8/79.0 33.6/55.4 57.5/106.7
-slew rate rising / falling, V/us    107/67    96/60     93/62     121/74
-offset, mV                          -2.87     -2.37     -1.77     -3.85
-held output, transistors, V         0.30081   0.30725   0.31709   0.29006
-held output, model, V               0.30053   0.30657   0.31623   0.28966
-agreement, mV (at most 2)           0.28      0.68      0.86      0.40
+transfer / autozero crossover, MHz  43.2/80.9 43.8/82.0 32.8/56.5 55.9/110.5
+slew rate rising / falling, V/us    131/81    112/72    109/74    150/87
+offset, mV                          -1.81     -1.66     -1.03     -2.49
+held output, transistors, V         0.30152   0.30757   0.31746   0.29095
+held output, model, V               0.30132   0.30697   0.31676   0.29083
+agreement, mV (at most 2)           0.20      0.60      0.70      0.12
+2x Cin/Cf                           1.9962    1.9973    1.9969    1.9954
+2x feedback factor beta             0.2197    0.2220    0.2218    0.2171
+2x transfer / autozero crossover    28.8/82.1 29.3/83.7 22.1/57.4 37.0/111.8
+2x offset, mV                       -7.18     -6.10     -5.49     -8.54
+2x held output, transistors, V      0.32209   0.33078   0.34032   0.31052
+2x held output, model, V            0.32145   0.32962   0.33920   0.31020
+2x agreement, mV (at most 2)        0.65      1.16      1.12      0.32
 =================================== ========= ========= ========= =========
 
-Cin/Cf is within 0.06% of one on the redrawn core, where OUT couples under 1 fF to INN (section
-11); on the former core its 2.2 fF held Cin/Cf 0.6 to 0.8% below one (Design failures, section
+Cin/Cf is within 0.04% of one and its 2x value within 0.23% of two on the drawn core, where OUT
+couples under 1 fF to INN (section 11); on the former core its 2.2 fF held Cin/Cf 0.6 to 0.8% below one (Design failures, section
 2.8). The committed parameter file model/typical.params, which
 the sequencer's testbench reads, is the typical column, written by `make model-params`.
 
 The sequencer's self-checking testbench drives this model. Besides the switch rules of section 3
 edge by edge, it checks the held output of every judged row within 10 mV: pixel rows at full
 scale, half scale and dark, test rows against the replica swing from VTL to VTH, the priming rows
-(HOLD must stay low) and the dark read after a test row.
+(HOLD must stay low) and the dark read after a test row. It runs 1x and 2x rows, with eight
+changes of GAIN_2X in both directions, one of them together with a change of TEST_MODE, and reads
+the first row after each change like any other.
 
-Records too long for CI come from the model. `make model-linearity` reads 61 photodiode swings
-from 0 to 0.6 V with each corner's parameters (commit 2cab547). The nonlinearity from the
-photodiode to the held output is below, against the least-squares line, in percent of 0.5 V. It is
+Records too long for CI come from the model. model/linearity.tcl, as `make model-linearity` runs
+it, reads 61 photodiode swings from 0 to 0.6 V in 1x with the parameters that the model bench of
+the sign-off run of section 4 wrote at each corner. The nonlinearity from the photodiode to the
+held output is below, against the least-squares line, in percent of 0.5 V. It is
 the follower's, because the sampling stage is linear in the model, and the follower fit leaves up
 to 0.32 mV of its own.
 
 =================================== ========= ========= ========= =========
 Figure                              typical   slow_cold slow_hot  fast_cold
 =================================== ========= ========= ========= =========
-gain, photodiode to output          0.8398    0.8296    0.8188    0.8523
-nonlinearity, % of 0.5 V            0.006     0.136     0.161     0.041
+gain, photodiode to output          0.8402    0.8301    0.8191    0.8526
+nonlinearity, % of 0.5 V            0.006     0.136     0.162     0.042
 =================================== ========= ========= ========= =========
 
 7 Split-length study
@@ -691,9 +839,9 @@ is 126 and 136 electrons in 1x and 120 and 130 electrons in 2x, and the dynamic 
 
 Each block's shortest bench was run once at the crossings that the supply and temperature ranges
 allow (`signoff sim benches/crossings.toml BENCH --samples 0`, as `make crossings` runs it,
-2026-12-23, commit 2cab547, drawn blocks). The level shifter's bench, which holds no drawn block,
-was not rerun, and its delays come from the run at commit dafa409. The offset
-figure is one run without mismatch. The crossings are ff at 85 C with 1.08 V and 2.97 V
+2026-12-23, commit 2cab547, drawn blocks). These runs predate the gain switches and were not
+rerun on this design. The level shifter's bench, which holds no drawn block, was not rerun, and
+its delays come from the run at commit dafa409. The offset figure is one run without mismatch. The crossings are ff at 85 C with 1.08 V and 2.97 V
 (ff_hot_low), ss at -20 C with 1.08 V and 3.63 V (ss_cold_pixel_high), ss at 85 C with bcs
 passives (ss_bcs) and ff at -20 C with wcs passives (ff_wcs).
 
@@ -765,9 +913,9 @@ holds it alone (ota_dc, startup, power).
 Block       Size, um           Area, um2 Run
 =========== ================== ========= ===============================================
 sc_core     90.95 x 126.55     11,510    `signoff run signoff/sc_core.toml`, 3f4757e
-pixel3t     9.36 x 6.90        64.6      `signoff run signoff/pixel3t.toml`, 2cab547
-test_mux    10.24 x 7.445      76.2      `signoff run signoff/test_mux.toml`, 2cab547
-col_sink    33.3 x 8.4         279       `signoff run signoff/col_sink.toml`, 2cab547
+pixel3t     9.36 x 6.90        64.6      `signoff run signoff/pixel3t.toml`, fa0b1c1
+test_mux    10.24 x 7.445      76.2      `signoff run signoff/test_mux.toml`, fa0b1c1
+col_sink    33.3 x 8.4         279       `signoff run signoff/col_sink.toml`, fa0b1c1
 =========== ================== ========= ===============================================
 
 The sampling core was redrawn from 22,283 um2. Its devices stand in four lines under the capacitor
@@ -836,18 +984,22 @@ power only from VDD, VDDPIX and the references; the figures include all of them.
 13 Open items
 =============
 
-The items below are open. They stand in signoff/pending, except the last two, which are reported
-here. The pending list also names the blocks and modes of the plan not built yet: the bias tree,
-the level shifter and the phase driver are not drawn, and the gain of two and standby are not
-built.
+The items below are open. They stand in signoff/pending, except the last three, which are
+reported here. The pending list also names the blocks and modes of the plan not built yet: the
+bias tree, the level shifter and the phase driver are not drawn, and standby is not built.
 
 - The one-device second-stage source (design review R18) is caught by the project row on the
   model's OTA gain but not by the DC gain row: the slip leaves 73.4 dB at slow_hot, above the
   66 dB row. That fault entry is a listed miss.
-- The two-point test-path match over 8 mismatch samples at fast_cold reads 0.396% in one sample
+- The two-point test-path match over 8 mismatch samples at fast_cold reads 0.205% in one sample
   against 0.2%, with the pixel and replica drawn (Design failures, section 1.18).
-- The settling goal of 40 ns is missed at slow_hot (47.7 ns), after three recorded attempts.
+- The settling goal of 40 ns is missed at slow_hot (49.2 ns), after three recorded attempts.
 - The headroom goal is missed at the ff, 85 C, 1.08 V crossing with -27.8 mV (section 9).
 - The test-sequence bench (section 4.3) still runs the one-row test procedure.
-- The crossing runs of section 9, the ramps, the test sequence, the noise estimate and the
-  split-length study were not rerun on the redrawn core and the drawn column blocks.
+- The crossing runs of section 9, the ramps, the test sequence and the split-length study were
+  not rerun on the redrawn core with the gain switches, and the noise estimate of section 8 in
+  both gains comes from the schematics.
+- Against the core before the gain switches, some 1x figures moved the wrong way (section 4.4):
+  settling by 1.2 to 1.5 ns, power at typical by 0.011 mW, the autozero margin by up to 2.0 deg,
+  the nonlinearity at slow_cold and fast_cold by up to 0.003% and the test-path match at
+  fast_cold from 0.000 to 0.026%. Every 1x row and goal that was met is still met.

@@ -226,18 +226,22 @@ margins landing, whose figures the reviewer checked with runs of its own.
        52.6 and 45.6 ns at slow_hot. A third keeps the 1x margin and meets the 60 ns row; a half
        would have settled faster but left the planted cc_on_drain fault uncaught, since that
        fault moves only Cc's fixed part.
-     - ota_loop_2x at every corner (project rows phase_margin_2x and settling_2x on the
-       extracted core); the sizing runs above on the schematic core.
+     - ota_loop_2x and channel_2x at every corner on the extracted core: transfer margin 75.9 to
+       82.3 deg (project row phase_margin_2x) and settling 30.8 to 56.0 ns (settling_2x); the
+       sizing runs above on the schematic core.
    * - R26
      - With Cc's switched part out for the whole 2x row, the beta = 1 loop of SHS runs on about
        0.5 pF and the autozero margin falls to about 30 deg; the removed plate also floats.
      - Serious
      - The sequencer's ccx output takes Ccx off CMP at edge 31 of a 2x row, while the transfer
        loop is closed, and returns it at edge 1 of the next row, four edges before S_AZ closes.
-       A second gate shorts Ccx to OUT while it is out, as for Cx.
+       A second gate shorts Ccx to OUT while it is out, as for Cx. Every row but the first after
+       reset also takes it out at edge 0 and back at edge 1, so that the first row after a
+       change of gain sees the same kick (Design failures, section 11.7).
      - ota_loop_2x's autozero case (project row autozero_margin_2x, C units on VREF_OUT and the
-       whole of Cc on CMP); the sequencer bench checks that ccx moves only on edges 31 and 1, only
-       in 2x rows, and is never high with S_AZ closed, with planted cases for each.
+       whole of Cc on CMP), 47.9 to 67.8 deg on the extracted core. The sequencer bench checks
+       that ccx rises only at edge 0 and at edge 31 of a 2x row, falls only at edge 1, and is
+       never high with S_AZ closed, with planted cases for each.
    * - R27
      - Capacitance from OUT to INN adds to Cf alone and weighs twice in the gain of two: the
        drawn core's 2.2 fF of OUT-INN wiring alone moves the 2x-to-1x gain ratio by about 0.44%
@@ -247,8 +251,11 @@ margins landing, whose figures the reviewer checked with runs of its own.
        top plates meet INN through the same stub for every unit, and the bottom-plate straps run
        under the units on Metal3. OUT to INN is 0.99 fF, and INN couples 1.18 fF a unit to the
        Cin plates and 1.24 fF a unit to the Cf plates, -0.047% on Cin/Cf.
-     - couplings bench of signoff/sc_core.toml (goal inn_out_wiring under 1 fF, record
-       strap_gain_error), commit 2cab547; datasheet, section 11.
+     - couplings bench of signoff/sc_core.toml (goal inn_out_wiring under 1 fF, records
+       strap_gain_error and strap_gain_error_2x); with the gain switches drawn, each unit has
+       its own strap and INN couples 1.200, 1.200 and 1.204 fF a unit to A, B and C (-0.0016%
+       in 1x, -0.0002% in 2x). The project row gain_ratio_2x on the extracted core reads 0.22 to
+       0.38% at the four corners (at most 0.5%); datasheet, sections 4 and 11.
    * - R30
      - The channel's power row held none of the sequencer, which ran as an ideal co-simulated
        block, while the routed sequencer draws about 0.33 mW at 200 MHz.

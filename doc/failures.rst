@@ -765,9 +765,12 @@ from 1.46 to 2.61 mV at slow_hot and from 0.81 to 2.38 mV at fast_cold. Runs of 
 scratch copies of the schematic divided the shift: with the C units joined straight to CFP and
 both gain-select gates left on a stub, 3.20 mV; with both gates gone as well, 2.45 mV; with Ccx's
 two gates gone instead, 3.61 mV. Neither set of gates is on INN, so the path by which they move
-the held charge was not found. Every 1x row and goal still holds with its margin (section 4 of the
-datasheet), and the S_AZ dummy, sized in section 1.20 for the core without the gates, was not
-swept again. The shift stays as an open observation.
+the held charge was not found. On the drawn blocks the one-run offset fell instead, from -3.92 to
+-2.36 mV at its worst corner, and every 1x row and goal still holds (section 4.4 of the
+datasheet). The S_AZ dummy, sized in section 1.20 for the core without the gates, was not swept
+again, and the shift stays as an open observation. With the sequencer's fix of section 11.7 the
+schematics' dark read after overrange is 5.53 mV at slow_hot, over the 5 mV goal (4.26 mV before
+the gates); the drawn blocks, on which the goal is judged, read 0.16 to 2.49 mV.
 
 11.7 The first 2x row after a 1x row held apart
 -----------------------------------------------

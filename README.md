@@ -36,47 +36,66 @@ devices in series acting as one device of three times the length.
 ## 1 Results
 
 The table below gives each figure of the specification and each project row and goal at its worst
-corner. The drawn column is `make signoff` in the working tree on 2026-12-23 at commit 2cab547, in
-which the sampling core, the pixel, the test mux and the column sink are their extracted layouts
-and the other blocks are schematics. The schematic column is `make schematic` at the same commit,
-with every block simulated from its schematic; it runs the short benches once a corner, without
+corner. The drawn column is the clean-clone CI run at commit fa0b1c1 (2026-12-24), in which the
+sampling core, the pixel, the test mux and the column sink are their extracted layouts and the
+other blocks are schematics. The schematic column is `make schematic` on the same design, with
+every block simulated from its schematic; it runs the short benches once a corner, without
 mismatch samples. Corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and
 2.97 V, -20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 
 | figure | limit | drawn, worst | schematic, worst |
 |---|---|---|---|
-| settling to 0.5 mV, ns | at most 60 | 47.7 (slow_hot) | 46.9 (slow_hot) |
-| phase margin, transfer, deg | at least 60 | 71.4 (fast_cold) | 72.2 (fast_cold) |
-| phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 70.6 | not run |
+| settling to 0.5 mV, ns | at most 60 | 49.2 (slow_hot) | 46.7 (slow_hot) |
+| phase margin, transfer, deg | at least 60 | 72.4 (fast_cold) | 71.5 (fast_cold) |
+| phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 71.4 | not run |
 | OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 (slow_hot, OTA schematic) | 80.8 (slow_hot) |
-| nonlinearity, % of 0.5 V | at most 0.1 | 0.0107 (fast_cold) | 0.0134 (slow_cold) |
+| nonlinearity, % of 0.5 V | at most 0.1 | 0.0128 (fast_cold) | 0.0143 (slow_cold) |
 | offset sigma, mV, 30 samples | at most 2 | 0.38 | not run |
-| test-path gain match, two-point, % | at most 0.2 | 0.065 (typical) | 0.027 (slow_hot) |
-| test-path gain match, 8 mismatch samples at fast_cold, % (project row) | at most 0.2 | 0.396, open | not run |
-| power at typical, mW | at most 0.9 | 0.848 | 0.844 |
-| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.844 | 0.838 |
-| DDS error, mV | at most 10 | 3.19 (fast_cold) | 1.46 (slow_hot) |
-| model agreement, mV | at most 2 | 0.86 (slow_hot) | not run |
+| test-path gain match, two-point, % | at most 0.2 | 0.026 (fast_cold) | 0.017 (fast_cold) |
+| test-path gain match, 8 mismatch samples at fast_cold, % (project row) | at most 0.2 | 0.205, open | not run |
+| power at typical, mW | at most 0.9 | 0.859 | 0.851 |
+| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.843 | 0.836 |
+| DDS error, mV | at most 10 | 2.28 (fast_cold) | 2.45 (slow_hot) |
+| model agreement, mV | at most 2 | 0.70 (slow_hot) | not run |
 | OTA gain of the model, dB (project row) | at least 76 | 80.8 | not run |
-| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.0000004 | not run |
-| start-up, distance from the operating point 3 us after the supplies, mV (project row) | at most 1 | 0.00005 | not run |
-| sequencer power at typical, once for the array, mW (project row) | at most 0.35 | 0.298 | not run |
-| transfer phase margin, deg (goal) | at least 65 | 71.4 | 72.2 |
-| test-path gain match, % (goal) | at most 0.15 | 0.065 | 0.027 |
-| autozero phase margin, deg (goal) | at least 45 | 50.9 (fast_cold) | 58.8 (fast_cold) |
+| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.22 | not run |
+| start-up, distance from the operating point 3 us after the supplies, mV (project row) | at most 1 | 0.0009 | not run |
+| sequencer power at typical, once for the array, mW (project row) | at most 0.35 | 0.313 | not run |
+| 2x settling of a 0.5 V output step, ns (project row) | at most 60 | 56.0 (slow_hot) | 52.6 (slow_hot) |
+| 2x gain against twice the 1x gain, % (project row) | at most 0.5 | 0.378 (slow_cold) | 0.043 (slow_hot) |
+| 2x nonlinearity, % of 0.5 V (project row) | at most 0.1 | 0.071 (slow_cold) | 0.0076 (fast_cold) |
+| 2x transfer phase margin, deg (project row) | at least 60 | 75.9 (fast_cold) | 75.9 (fast_cold) |
+| 2x autozero phase margin, deg (project row) | at least 45 | 47.9 (fast_cold) | 56.7 (fast_cold) |
+| 2x DDS error, mV (project row) | at most 10 | 6.29 (typical) | 2.99 (fast_cold) |
+| 2x test-path gain match, % (project row) | at most 0.2 | 0.104 (slow_cold) | 0.039 (slow_hot) |
+| 2x model agreement, mV (project row) | at most 2 | 1.16 (slow_cold) | not run |
+| transfer phase margin, deg (goal) | at least 65 | 72.4 | 71.5 (fast_cold) |
+| test-path gain match, % (goal) | at most 0.15 | 0.026 | 0.017 (fast_cold) |
+| autozero phase margin, deg (goal) | at least 45 | 48.9 (fast_cold) | 57.3 (fast_cold) |
 | least margin to vdsat, mV (goal) | at least 60 | 64.2 (OTA schematic) | 64.2 |
-| dark read after test rows, mV (goal) | at most 10 | 3.87 (fast_cold) | 2.75 (slow_hot) |
-| dark read after overrange, mV (goal) | at most 5 | 3.81 (fast_cold) | 4.26 (slow_hot) |
+| dark read after test rows, mV (goal) | at most 10 | 2.50 (fast_cold) | 4.05 (slow_hot) |
+| dark read after overrange, mV (goal) | at most 5 | 2.49 (fast_cold) | 5.53 (slow_hot), over the goal |
 | reset feedthrough, mV (goal) | at most 30 | 19.1 (fast_cold) | 20.4 (fast_cold) |
 | level shifter delay, ns (goal) | at most 2 | 1.30 (shifter schematic) | 1.30 |
-| settling, ns (goal and stretch row) | at most 40 | 47.7 (slow_hot), open | 46.9 (slow_hot) |
+| settling, ns (goal and stretch row) | at most 40 | 49.2 (slow_hot), open | 46.7 (slow_hot) |
 
-The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.250 ns slow
-and 0.063 ns fast, 0 routing violations). Two items stay open. The test-path match over 8 mismatch
-samples at fast_cold reads 0.396% in sample 8, with 0.125% next, now that the pixel's and the
-replica's fingers are drawn and take their own mismatch draws (Design failures, section 1.18). The
+The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.316 ns slow
+and 0.074 ns fast, 0 routing violations). Two items stay open. The test-path match over 8
+mismatch samples at fast_cold reads 0.205% in sample 8 (Design failures, section 1.18). The
 settling goal of 40 ns is missed at slow_hot, where the column's floating-gate follower sets the
 tail (Design failures, section 8).
+
+The gain of two meets its eight project rows at the four corners on the extracted core. Its
+settling at slow_hot, 56.0 ns against 60 ns, is the thinnest; over 4 fixed-seed mismatch samples
+there it reads 55.0 to 57.0 ns. The planted fault of a switched Cf unit left on CFP gives a 2x gain of
+4/3 and fails the gain-ratio row. Against the core without them, the gain switches cost the 1x
+channel 1.2 to 1.5 ns of settling, 0.011 mW at typical, up to 2.0 deg of autozero margin, a
+little nonlinearity at slow_cold and fast_cold and 0.026% of test-path match at fast_cold, while
+its DDS error, dark reads, offset, transfer margin and model agreement improved. Every 1x row and
+goal that was met is still met (datasheet, section 4.4). The first 2x row after a 1x row holds 0.95 mV from the next 2x row at
+fast_cold, after a fix to the sequencer (Design failures, section 11.7). The noise estimate
+(datasheet, section 8, schematics) gives a read noise of 142 e- in 1x and 136 e- in 2x at
+typical: the reset and sampling terms are referred to the pixel and do not shrink with the gain.
 
 Every drawn block passes its own sign-off in the same run: zero DRC errors, an LVS match, a LEF
 abstract and a row on the block alone. The planted layout faults, a Cf unit left open in the core
@@ -84,32 +103,32 @@ and the replica's row select left open in the test mux, are caught by LVS.
 
 | block | area, um2 | its own row | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| sc_core | 11,500 (goal at most 12,000) | transfer phase margin, deg (at least 60) | 75.9 | 78.2 | 79.5 | 71.4 |
+| sc_core | 11,510 (goal at most 12,000) | transfer phase margin, deg (at least 60) | 76.6 | 78.7 | 79.9 | 72.4 |
 | pixel3t | 64.6, pitch 9.36 x 6.90 um | reset feedthrough, mV (at most 30) | 18.0 | 16.6 | 17.1 | 19.1 |
 | test_mux | 76.2 | replica gain against the pixel's, % (at most 0.05) | 0.0016 | 0.0005 | 0.0005 | 0.0040 |
 | col_sink | 279 | sink current at 1.1 V, uA (90 to 110) | 101.5 | 101.0 | 101.0 | 102.1 |
 
-The sampling core is redrawn in about half its former area (22,283 um2). INN runs between VSS
-spines and VSS tracks, off every switch control, and OUT never runs beside it: the extracted
-netlist gives 0.99 fF from OUT to INN (goal under 1 fF; 2.2 fF before) and 1.30 fF to the nine
-switch controls in all. Cf is drawn as two fixed and two separate units, A B C A over A C B A, for
-the gain of two. INN's coupling to the bottom plates is 1.18 fF a unit for Cin and 1.24 fF a unit
-for Cf, which moves Cin/Cf by -0.047%. With INN shielded, the S_AZ dummy is sized on the schematic
-again, at 7.1 um between the schematic's null and the drawn core's, and both meet the DDS error
-row and the dark-read goals at every corner (Design failures, sections 1.20 and 10).
+The sampling core is drawn in about half its former area (22,283 um2), now with the gain
+switches. INN runs between VSS spines and VSS tracks, off every switch control, and OUT never runs
+beside it: the extracted netlist gives 0.99 fF from OUT to INN (goal under 1 fF) and 1.37 fF to
+the thirteen switch controls in all. Cf is drawn as two fixed (B) and two switched (C) units, A B
+C A over A C B A, each unit on a strap of its own, so that INN couples 1.200, 1.200 and 1.204 fF a
+unit to A, B and C: -0.0016% on Cin/Cf in 1x and -0.0002% in 2x. The S_AZ dummy is 7.1 um, between
+the schematic's null and the drawn core's (Design failures, sections 1.20 and 10).
 
 The real-number model of the channel (`model/channel_model.sv`) takes its parameters from block
-runs that its bench makes at each corner, and gives the held output of a full-scale read within
-0.28, 0.68, 0.86 and 0.40 mV of the transistors at the four corners. The sequencer's
-self-checking bench drives it and checks the held output of every judged row. The datasheet gives
-the model's parameters, the pixel ramps, the tester's sequence, the split-length study and the
-noise estimate (0.92 to 1.08 mV rms, an estimate from .noise plus kT/C, from an earlier design).
+runs that its bench makes at each corner, in both gains, and gives the held output of a
+full-scale 1x read within 0.20, 0.60, 0.70 and 0.12 mV of the transistors at the four corners,
+and of a 2x read within 0.65, 1.16, 1.12 and 0.32 mV. The sequencer's self-checking bench drives
+it through 1x and 2x rows and changes of gain and checks the held output of every judged row. The
+datasheet gives the model's parameters, the pixel ramps, the tester's sequence in both gains, the
+split-length study and the noise estimate in both gains.
 
 ![Sampling core layout](doc/plots/sc_core_layout.png)
 
-The layout plot above is `make layout-plot` at commit 2cab547. The read below is the channel bench
-at typical from the sign-off run of the table above, drawn by doc/plots/channel_read.py from that
-run's folder. The photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns),
+The layout plot above is `make layout-plot` at commit fa0b1c1. The read below is the channel bench
+at typical from the sign-off run at commit 2cab547, before the gain switches, drawn by
+doc/plots/channel_read.py from that run's folder; it was not redrawn for this design. The photodiode is exposed before the row, sampled in SHS (S_AZ opens at 345 ns),
 reset at 365 ns, and the transfer from 425 ns carries the column's reset-signal difference onto
 the held output.
 
@@ -216,18 +235,26 @@ rather than ngspice's transient fallback. The offset, linearity, overrange and t
 read settled values only and step at 100 ps; each figure was checked once against the 20 ps step
 (Design failures, section 2.13). The channel bench steps at 20 ps for its settling figure.
 
-The sign-off run behind section 1 (`make signoff` in the working tree, commit 2cab547) spent 885 s
-in the channel's spec stage and 250 s on its planted faults, with the four block sign-offs beside
-it. A clean-clone `.ci/run` with an empty HOME at commit 7d1b905, which differs from 2cab547 in
-records, make targets and a rewrite of the core's layout script that leaves its GDS unchanged,
-took 1093 s on 8 cores: 826 s in the channel's spec stage and 247 s on its faults, the block
-sign-offs inside that time. It ended in SIGNOFF PASS for sc_core, pixel3t, test_mux and col_sink,
-and SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`, with every figure equal to
-the working-tree run's and 94 cases passed. The commit after it changes this paragraph only.
+The run behind section 1 is a clean-clone `.ci/run` with an empty HOME at commit fa0b1c1 on
+8 cores. It took 2000 s: 1740 s in the channel's spec stage and 212 s on its five planted faults,
+the four block sign-offs inside that time. It ended in SIGNOFF PASS for sc_core, pixel3t,
+test_mux and col_sink, and SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`,
+with 122 cases passed. The commits after it change records only.
+
+That is over the 30 minutes that the project allows CI. The 2x benches and the model bench's 2x
+runs raised the channel's simulation work from about 6,600 to 10,500 core-seconds. signoff gives
+each planted fault an equal share of its cores and a fault runs its corners one after another,
+so with five faults on 8 cores each fault ran on one core: the run before, at commit 3f4757e with
+the default cores, spent 1396 s in the spec stage and 1215 s on the faults, 2678 s in all. The
+model's OTA-gain row now reads the model bench's OTA block alone, and the channel's run asks for
+20 cores, which puts each fault's corners side by side but slows the spec stage by queueing 20
+simulations on 8 cores. The limit is still missed by 200 s; a shorter bench for the 2x gain
+ratio, which the switched-unit fault runs, and merged 1x and 2x decks in the model bench are the
+next steps.
 
 Every block's shortest bench and the overrange bench were run once outside CI at the four
-crossing corners (`make crossings`, commit 2cab547, drawn blocks; the level shifter at commit
-dafa409). The transfer margin is 73.5 to 78.1 degrees, the autozero margin 55.0 to 65.1 degrees,
+crossing corners (`make crossings`, commit 2cab547, drawn blocks before the gain switches; the
+level shifter at commit dafa409), and were not rerun on this design. The transfer margin is 73.5 to 78.1 degrees, the autozero margin 55.0 to 65.1 degrees,
 settling 32.9 to 41.1 ns and F1's least level 0.68 to 0.95 V there. Two goals are missed and stay
 open: headroom at ff with 85 C and 1.08 V (-27.8 mV, gain 76.5 dB; Design failures, section 6),
 and the dark read after overrange at ss with -20 C and 3.63 V (7.94 mV against 5 mV), where the
