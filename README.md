@@ -239,7 +239,8 @@ The run behind section 1 is a clean-clone `.ci/run` with an empty HOME at commit
 8 cores. It took 2000 s: 1740 s in the channel's spec stage and 212 s on its five planted faults,
 the four block sign-offs inside that time. It ended in SIGNOFF PASS for sc_core, pixel3t,
 test_mux and col_sink, and SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`,
-with 122 cases passed. The commits after it change records only.
+with 122 cases passed. A second clean-clone run at commit 629491f, which changes only records,
+took 2149 s (1830 s and 264 s) with the same verdicts and figures.
 
 That is over the 30 minutes that the project allows CI. The 2x benches and the model bench's 2x
 runs raised the channel's simulation work from about 6,600 to 10,500 core-seconds. signoff gives
@@ -248,7 +249,7 @@ so with five faults on 8 cores each fault ran on one core: the run before, at co
 the default cores, spent 1396 s in the spec stage and 1215 s on the faults, 2678 s in all. The
 model's OTA-gain row now reads the model bench's OTA block alone, and the channel's run asks for
 20 cores, which puts each fault's corners side by side but slows the spec stage by queueing 20
-simulations on 8 cores. The limit is still missed by 200 s; a shorter bench for the 2x gain
+simulations on 8 cores. The limit is still missed, by 200 to 350 s; a shorter bench for the 2x gain
 ratio, which the switched-unit fault runs, and merged 1x and 2x decks in the model bench are the
 next steps.
 
