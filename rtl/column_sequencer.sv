@@ -34,6 +34,7 @@ module column_sequencer (
     //   edge  change                      phase
     //    0    S_FB open, hold and RST low SHS
     //         C units to the row's gain
+    //         Cc part off (not after reset)
     //    1    old row select off          SHS
     //         Cc part back on CMP
     //    2    LVL_HI off                  SHS
