@@ -43,6 +43,14 @@ measure::report dds_gain     [expr {($reference - $held) / $pd_swing}]
 measure::report dds_error_mv [expr {abs($held - ($reference - $gain * $col_swing)) * 1e3}]
 
 # ----------------------------------------------------------------------------
+# Output after HOLD falls
+# ----------------------------------------------------------------------------
+# The ADC opens its sampling switch on HOLD's fall through its own driver,
+# so the held output must still be still 2 ns later.
+
+measure::report hold_window_mv [expr {[measure::largest_move $times $out $finish [expr {$finish + 2e-9}]] * 1e3}]
+
+# ----------------------------------------------------------------------------
 # Folded node during the transfer
 # ----------------------------------------------------------------------------
 # The pair steers fully when S_COL closes and F1 dips while its cascode is

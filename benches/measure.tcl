@@ -189,6 +189,25 @@ proc measure::least {times values start finish} {
     return $low
 }
 
+# Largest distance of a record from its value at start, over start to
+# finish. The record must reach the window's end.
+proc measure::largest_move {times values start finish} {
+    if {$finish <= $start} {
+        error "measure: window ends before it starts"
+    }
+    if {$finish > [lindex $times end]} {
+        error "measure: the record ends before the window does"
+    }
+    set origin [value_at $times $values $start]
+    set move [expr {abs([value_at $times $values $finish] - $origin)}]
+    foreach t $times v $values {
+        if {$t > $start && $t < $finish} {
+            set move [expr {max($move, abs($v - $origin))}]
+        }
+    }
+    return $move
+}
+
 # ----------------------------------------------------------------------------
 # Straight-line fits
 # ----------------------------------------------------------------------------

@@ -109,6 +109,20 @@ test least-3 {a window that ends before it starts fails} -body {
     measure::least {0 1 2} {0 1 1} 2 1
 } -returnCodes error -match glob -result {*ends before it starts}
 
+test largest_move-1 {the larger of a rise and a fall inside the window} -body {
+    set times  {0 1 2 3 4 5 6}
+    set values {0.5 0.5 0.7 0.2 0.5 0.5 2.0}
+    format %.2f [measure::largest_move $times $values 1 5]
+} -result 0.30
+
+test largest_move-2 {the move is taken from the value at the window's start} -body {
+    format %.3f [measure::largest_move {0 2 4} {0.0 1.0 1.0} 1 4]
+} -result 0.500
+
+test largest_move-3 {a record that stops inside the window fails} -body {
+    measure::largest_move {0 1 2} {0 1 1} 1 3
+} -returnCodes error -match glob -result {*ends before the window*}
+
 # ----------------------------------------------------------------------------
 # Straight-line fits
 # ----------------------------------------------------------------------------
