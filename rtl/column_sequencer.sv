@@ -32,7 +32,7 @@ module column_sequencer (
     // Each edge moves one switch. Edge k starts cycle k of the row.
     //
     //   edge  change                      phase
-    //    0    S_FB open, hold and RST low SHS
+    //    0    S_FB open, RST low          SHS
     //         C units to the row's gain
     //         Cc part off (not after reset)
     //    1    old row select off          SHS
@@ -53,6 +53,7 @@ module column_sequencer (
     //   31    Cc part off (2x row)        SHR
     //   32    S_COL close                 XFER
     //   46    hold high (judged row)      HOLD
+    //   49    hold low                    HOLD
 
     localparam int unsigned ROW_CYCLES = 50;
 
@@ -74,6 +75,7 @@ module column_sequencer (
     localparam logic [5:0] EDGE_CCX_OFF   = 6'd31;
     localparam logic [5:0] EDGE_COL_ON    = 6'd32;
     localparam logic [5:0] EDGE_HOLD_ON   = 6'd46;
+    localparam logic [5:0] EDGE_HOLD_OFF  = 6'd49;
     localparam logic [5:0] LAST_CYCLE     = 6'(ROW_CYCLES - 1);
 
     // Edges on which a switch control or the row kind moves
@@ -83,7 +85,7 @@ module column_sequencer (
         EDGE << EDGE_SEL_ON  | EDGE << EDGE_AZ_ON   | EDGE << EDGE_REF_ON  | EDGE << EDGE_AZ_OFF  |
         EDGE << EDGE_REF_OFF | EDGE << EDGE_FB_ON   | EDGE << EDGE_COL_OFF | EDGE << EDGE_RST_ON  |
         EDGE << EDGE_LO_OFF  | EDGE << EDGE_HI_ON   | EDGE << EDGE_RST_OFF | EDGE << EDGE_CCX_OFF |
-        EDGE << EDGE_COL_ON  | EDGE << EDGE_HOLD_ON;
+        EDGE << EDGE_COL_ON  | EDGE << EDGE_HOLD_ON | EDGE << EDGE_HOLD_OFF;
 
     // Edges on which the mode synchronisers sample
     localparam logic [ROW_CYCLES-1:0] SAMPLE_EDGES = EDGE << (LAST_CYCLE - 1) | EDGE << LAST_CYCLE;
@@ -129,7 +131,7 @@ module column_sequencer (
     // gate, to save the flip-flops' clock power. Each of them still holds on
     // its own between its edges, so the gates change no output.
     //
-    // The switch controls and the row kind move on 18 of the 50 edges. The
+    // The switch controls and the row kind move on 19 of the 50 edges. The
     // upper five bits of the row counter move only on the edge after an odd
     // cycle, so their clock runs at half rate.
 
@@ -212,9 +214,10 @@ module column_sequencer (
     // change of gain sees the same kick as every other. The first row after
     // reset starts with S_AZ closed and keeps the whole of Cc.
     //
-    // hold falls on the S_FB break edge. The ADC's hold line has no phase
-    // driver or level shifter, so the ADC lets go of the output well before
-    // S_FB opens.
+    // hold falls at edge 49, a whole cycle before the next row moves S_FB,
+    // Cc's part and the gain. Those moves reach the output through drivers
+    // and shifters within a nanosecond of their edge, so an ADC that let go
+    // on the same edge would sample a kicked level.
 
     always_ff @(posedge switch_clk or negedge run_n) begin
         if (!run_n) begin
@@ -235,7 +238,6 @@ module column_sequencer (
             case (cycle_next)
                 EDGE_ROW: begin
                     fb      <= 1'b0;
-                    hold    <= 1'b0;
                     pix_rst <= 1'b0;
                     g2      <= gain_pipe[1];
                     ccx     <= !first_row;
@@ -271,6 +273,7 @@ module column_sequencer (
                 EDGE_CCX_OFF: ccx     <= g2;
                 EDGE_COL_ON:  col     <= 1'b1;
                 EDGE_HOLD_ON: hold    <= !priming;
+                EDGE_HOLD_OFF: hold   <= 1'b0;
                 default: ;
             endcase
         end

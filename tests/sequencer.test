@@ -35,8 +35,8 @@ proc sequencer_copy {edits} {
     return $copy
 }
 
-# The runner's figures as a dict, or an error with its output.
-proc run_bench {copy bench} {
+# The runner's output, or an error with it.
+proc bench_output {copy bench} {
     set here [pwd]
     cd $copy
     set code [catch {exec -ignorestderr tclsh tests/sequencer/run.tcl $bench 2>@1} output]
@@ -44,6 +44,12 @@ proc run_bench {copy bench} {
     if {$code} {
         error $output
     }
+    return $output
+}
+
+# The runner's figures as a dict, or an error with its output.
+proc run_bench {copy bench} {
+    set output [bench_output $copy $bench]
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (-?\d+)$} $output] {
         dict set figures $name $value
@@ -63,9 +69,8 @@ test sequencer-1 {the bench passes the sequencer over every row kind} -body {
 
 test sequencer-2 {reset clears every output that powered up unknown} -body {
     set figures [run_bench [sequencer_copy {}] reset]
-    list [dict get $figures unknown_at_power_up] [dict get $figures gain_not_cleared] \
-        [dict get $figures unknown_outputs]
-} -result {13 0 0}
+    list [dict get $figures unknown_at_power_up] [dict get $figures unknown_outputs]
+} -result {13 0}
 
 test sequencer-3 {S_COL opening before S_FB closes is caught} -body {
     set copy [sequencer_copy {
@@ -222,12 +227,46 @@ test sequencer-26 {g2 and ccx left unreset count as unknown outputs} -body {
     dict get [run_bench $copy reset] unknown_outputs
 } -result 2
 
-test sequencer-27 {g2 set by reset is caught by both benches} -body {
+test sequencer-28 {g2 set by reset is caught by both benches} -body {
     set copy [sequencer_copy {
         rtl/column_sequencer.sv "            g2      <= 1'b0;\n            ccx     <= 1'b0;\n" "            g2      <= 1'b1;\n            ccx     <= 1'b0;\n"
     }]
-    list [dict get [run_bench $copy reset] gain_not_cleared] [expr {[dict get [run_bench $copy bench] failures] > 0}]
-} -result {2 1}
+    list [dict get [run_bench $copy reset] unknown_outputs] [expr {[dict get [run_bench $copy bench] failures] > 0}]
+} -result {1 1}
+
+# Moves of each control inside the ADC's window, from the bench's output
+proc window_moves {output} {
+    set moves [dict create]
+    foreach {- name} [regexp -all -inline -line {^FAIL .*: (\w+) moved .*\(rule 7\)$} $output] {
+        dict incr moves $name
+    }
+    return $moves
+}
+
+# Deliberate test bugs in a copy of the RTL: hold falling inside the ADC's
+# window. With hold back on edge 0 it falls with S_FB's break after each of
+# the 21 judged rows, with Cc's part leaving after the 14 that are 1x (a 2x
+# row has it out already) and with g2 at 6 of the 8 changes of gain. The
+# hold level check adds one failure a judged row.
+test sequencer-29 {hold falling with S_FB's break on edge 0 is caught in every judged row} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "                EDGE_HOLD_OFF: hold   <= 1'b0;\n" ""
+        rtl/column_sequencer.sv "                    fb      <= 1'b0;\n" "                    fb      <= 1'b0;\n                    hold    <= 1'b0;\n"
+    }]
+    set output [bench_output $copy bench]
+    set failures [lindex [regexp -inline -line {^failures = (\d+)$} $output] 1]
+    list [dict get [window_moves $output] fb] [dict get [window_moves $output] ccx] \
+        [dict get [window_moves $output] g2] [expr {$failures >= 41 + 21}]
+} -result {21 14 6 1}
+
+test sequencer-30 {hold's fall left off the gated clock is caught} -body {
+    set copy [sequencer_copy {
+        rtl/column_sequencer.sv "EDGE << EDGE_HOLD_ON | EDGE << EDGE_HOLD_OFF;" "EDGE << EDGE_HOLD_ON;"
+    }]
+    set output [bench_output $copy bench]
+    list [expr {[dict size [window_moves $output]] > 0}] \
+        [expr {[lindex [regexp -inline -line {^failures = (\d+)$} $output] 1] > 0}]
+} -result {1 1}
 
 # Activity for the flow's power figure
 test sequencer-13 {+vcd writes the sequencer's activity and the bench still passes} -body {

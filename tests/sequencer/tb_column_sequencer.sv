@@ -26,6 +26,7 @@ module tb_column_sequencer;
     localparam int  CCX_OFF     = 31;
     localparam int  XFER        = 32;
     localparam int  HOLD        = 46;
+    localparam int  HOLD_OFF    = 49;
     localparam int  EXPOSE      = 2;
 
     // Output vector, most significant first
@@ -167,6 +168,7 @@ module tb_column_sequencer;
     bit  row_changed   = 1'b0;
     bit  sample_held   = 1'b0;
     real row_vtl       = VTL;
+    real held_out      = 0.0;
 
     logic       cx_previous  = 1'b1;
     logic       g2_previous  = 1'b0;
@@ -215,6 +217,7 @@ module tb_column_sequencer;
         row_gain       = after_reset ? 1'b0 : gain_2x;
         row_changed    = row_gain != last_gain;
         row_vtl        = vtl;
+        held_out       = -1.0;
         after_reset    = 1'b0;
         autozero_seen  = 1'b0;
         for (int c = 0; c < ROW_CYCLES; c++) begin
@@ -307,12 +310,26 @@ module tb_column_sequencer;
         if (previous[FB] && previous[COL] && (changed & ~((10'b1 << FB) | (10'b1 << COL) | (10'b1 << HOLD_EN))))
             fail($sformatf("%b moved while col and fb were on (rule 2)", changed));
 
+        check_window(changed);
         check_cx(changed);
         check_gain(changed);
         check_phase();
         if (cycle == EXPOSE) expose();
         if (cycle == ROW_CYCLES - 1) check_held_output();
         previous = outputs;
+    endtask
+
+    // The ADC's window runs from hold's rise to one cycle after its fall, so
+    // no switch may move on an edge with hold high on either side of it.
+    task automatic check_window(logic [9:0] changed);
+        string rule = "while hold was high or in the cycle after it fell (rule 7)";
+
+        if (!(previous[HOLD_EN] || outputs[HOLD_EN])) return;
+        for (int index = 0; index < 10; index++)
+            if (changed[index] && SWITCHES[index]) fail($sformatf("%s moved %s", bit_name(index), rule));
+        if (cx !== cx_previous)   fail($sformatf("cx moved %s", rule));
+        if (g2 !== g2_previous)   fail($sformatf("g2 moved %s", rule));
+        if (ccx !== ccx_previous) fail($sformatf("ccx moved %s", rule));
     endtask
 
     // Cx rides on S_AZ's close and S_REF's open, so the beta = 1 loop never
@@ -389,7 +406,8 @@ module tb_column_sequencer;
             expect_bit(COL, 1'b1, "S_COL closed from XFER to column off (rule 2)");
 
         expect_bit(PIX_RST, cycle >= PRST && cycle < SHR, "RST on in PRST only");
-        expect_bit(HOLD_EN, cycle >= HOLD && !row_priming, "hold in HOLD of judged rows (rule 6)");
+        expect_bit(HOLD_EN, cycle >= HOLD && cycle < HOLD_OFF && !row_priming,
+                   "hold from edge 46 to edge 49 of judged rows (rules 6 and 7)");
 
         // Row selects and levels, from the autozero on
         if (autozero_seen) begin
@@ -415,6 +433,10 @@ module tb_column_sequencer;
 
     always @(posedge pix_rst) pd = PD_RESET;
 
+    // The ADC takes the output as hold falls. A row whose hold never fell
+    // reads -1 V.
+    always @(negedge hold) held_out = out;
+
     task automatic expose();
         real drops [3] = '{0.6, 0.3, 0.0};
         pd_signal = row_dark ? PD_RESET : PD_RESET - drops[row % 3] / (row_gain ? 2.0 : 1.0);
@@ -423,8 +445,8 @@ module tb_column_sequencer;
 
     // Judged rows hold VREF_OUT less the gain times the column swing of the
     // sampled levels: the pixel's from its signal to its reset level, or the
-    // replica's from VTL to VTH. The first row after a change of gain is
-    // judged like any other.
+    // replica's from VTL to VTH, as the ADC takes it. The first row after a
+    // change of gain is judged like any other.
     task automatic check_held_output();
         real   expected, swing, gain;
         string kind;
@@ -438,9 +460,9 @@ module tb_column_sequencer;
         if (row_test)      kind = "test row";
         else if (row_dark) kind = "dark read after a test row";
         else               kind = "pixel row";
-        if (!(out > expected - TOLERANCE && out < expected + TOLERANCE))
+        if (!(held_out > expected - TOLERANCE && held_out < expected + TOLERANCE))
             fail($sformatf("%0dx %s held %.4f V, expected %.4f V within %.0f mV", row_gain ? 2 : 1,
-                           kind, out, expected, TOLERANCE * 1e3));
+                           kind, held_out, expected, TOLERANCE * 1e3));
         reads_checked++;
         if (row_dark) dark_reads++;
         if (row_gain) reads_2x++;

@@ -10,6 +10,10 @@ module tb_reset;
     localparam int  ROW_CYCLES = 50;
     localparam int  ROWS       = 4;
 
+    // Reset state of g2 down to hold: S_AZ, S_REF and Cx closed, pixel in
+    // reset, replica gate on VTH
+    localparam logic [12:0] PARKED = 13'b0_0111_0010_0100;
+
     // ------------------------------------------------------------------------
     // Device under test
     // ------------------------------------------------------------------------
@@ -51,7 +55,6 @@ module tb_reset;
     logic [12:0] unknown  = '0;
     bit          watching = 1'b0;
     int          unknown_at_power_up;
-    int          gain_not_cleared = 0;
 
     task automatic note_unknown();
         for (int index = 0; index < 13; index++)
@@ -61,11 +64,12 @@ module tb_reset;
     always @(outputs or posedge watching)
         if (watching) note_unknown();
 
-    // g2 and ccx must read low at once when rst_n falls
-    task automatic check_gain_cleared();
+    // Every output must take its parked level at once when rst_n falls. One
+    // that does not counts with the unknown ones.
+    task automatic check_parked();
         #0.1;
-        if (outputs[12] !== 1'b0) gain_not_cleared++;
-        if (outputs[11] !== 1'b0) gain_not_cleared++;
+        for (int index = 0; index < 13; index++)
+            if (outputs[index] !== PARKED[index]) unknown[index] = 1'b1;
     endtask
 
     initial begin
@@ -74,7 +78,7 @@ module tb_reset;
 
         rst_n = 1'b0;
         #0.1 watching = 1'b1;
-        check_gain_cleared();
+        check_parked();
 
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
@@ -90,13 +94,12 @@ module tb_reset;
         wait (outputs[11] === 1'b1);
         @(negedge clk);
         rst_n = 1'b0;
-        check_gain_cleared();
+        check_parked();
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         repeat (ROW_CYCLES) @(negedge clk);
 
         $display("unknown_at_power_up = %0d", unknown_at_power_up);
-        $display("gain_not_cleared = %0d", gain_not_cleared);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
