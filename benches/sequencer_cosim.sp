@@ -85,7 +85,7 @@ let rep_sel_on_ns   = t_rep_sel_on * 1e9
 let test_reset_ns   = t_test_rst * 1e9
 let lvl_hi_on_ns    = t_lvl_hi_on * 1e9
 let pix_sel_back_ns = t_pix_sel_on * 1e9
-let hold_rows       = hold_area / (20n * supply)
+let hold_rows       = hold_area / (15n * supply)
 
 echo "az_open_ns = $&az_open_ns"
 echo "az_to_ref_ns = $&az_to_ref_ns"
