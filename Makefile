@@ -21,11 +21,10 @@ CROSSINGS     := ff_hot_low,ss_cold_pixel_high,ss_bcs,ff_wcs
 SHORT_BENCHES := ota_dc ota_loop linearity offset testpath channel pixel shifter
 GAIN_BENCHES  := channel_2x ota_loop_2x linearity_2x testpath_2x
 
-# signoff gives each planted fault an equal share of -j, and a fault runs its
-# corners one after another on a share of one. The channel's run asks for
-# 20, so that each of its five faults runs its four corners at once; the
-# spec stage then queues 20 simulations on the machine's cores.
-SIGNOFF_JOBS  := 20
+# signoff gives each planted fault an equal share of -j and runs a fault's
+# corners one after another, so every fault aims at a short bench and the
+# channel's run takes one job a core.
+SIGNOFF_JOBS  := $(shell nproc)
 PLOT_BENCHES  := ota_dc ota_loop linearity
 
 .PHONY: all netlists rtl layout layout-plot build cases signoff test channel column-settle sim sequencer \
@@ -161,9 +160,9 @@ model-linearity: model
 # Crossing corners, outside CI. Each bench has its own folder and time-out, and
 # --samples 0 runs the offset bench once without mismatch.
 crossings: build
-	@status=0; for bench in $(SHORT_BENCHES) overrange; do \
+	@status=0; for bench in $(SHORT_BENCHES) $(GAIN_BENCHES) overrange overrange_2x; do \
 	  timeout 20m signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
-	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
+	    -j 4 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
 	done; exit $$status
 
 # The schematic side of the tables in the README and the datasheet: the short
@@ -171,7 +170,7 @@ crossings: build
 schematic: build
 	sed 's/xota_f1/xota.f1/g; s#^\.include \([a-z_]*\.spice\)$$#.include ../benches/\1#' \
 	  benches/channel.sp >build/channel_schematic.sp
-	@status=0; for bench in $(filter-out channel shifter,$(SHORT_BENCHES)) overrange $(GAIN_BENCHES); do \
+	@status=0; for bench in $(filter-out channel shifter,$(SHORT_BENCHES)) overrange overrange_2x $(GAIN_BENCHES); do \
 	  timeout 20m signoff sim signoff/wenra.toml $$bench --schematic --corner $(CORNERS) --samples 0 \
 	    -j 8 --out build/schematic/$$bench || { echo "schematic: signoff sim $$bench exited $$?"; status=1; }; \
 	done; \

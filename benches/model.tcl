@@ -88,8 +88,9 @@ proc run_deck {name {extra {}} {label {}}} {
     set log [file join $folder $label.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' >'$log' 2>&1"} message]
     set output [read_file $log]
-    # A failed operating point is only a warning: the transient then starts
-    # from its own initial solution, as in every channel deck.
+    # A failed operating point is only a warning, after which ngspice starts
+    # the transient from its own initial solution. The parked reset state
+    # lets every deck here converge by gmin stepping instead.
     if {$status != 0 || [regexp -line {^(Error|\s*meas\M.*failed|.*[Ii]nterrupted)} $output line]} {
         puts "model: the $label deck failed"
         puts [join [lrange [split $output \n] end-20 end] \n]

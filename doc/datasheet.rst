@@ -75,7 +75,7 @@ with S_FB's break and at edge 1. Edge k starts cycle k of the row.
 ==== ============================= ==========
 Edge Change                        Phase
 ==== ============================= ==========
-0    S_FB opens, HOLD low          SHS
+0    S_FB opens                    SHS
 0    C units to the row's gain     SHS
 0    Cc's switched part off CMP    SHS
 1    previous row select off       SHS
@@ -96,14 +96,22 @@ Edge Change                        Phase
 31   Cc's switched part off (2x)   SHR
 32   S_COL closes                  XFER
 46   HOLD high                     HOLD
+49   HOLD low                      HOLD
 ==== ============================= ==========
 
 The signal level is sampled when S_AZ opens at edge 16, and the reset level at the end of the
 transfer. Cx joins the compensation node on S_AZ's edge, so the autozero loop never runs on Cc
 alone, and leaves it on S_REF's edge, one edge after the sampling instant, while the OTA input is
-already held. The pixel reset lasts six cycles, so that the column has climbed back from an
-overranged read before the photodiode floats. S_COL stays closed from edge 32 until edge 19 of the next row, so the held output is
-not disturbed while HOLD is high.
+already held. In a 2x row Cc's switched part leaves the compensation node at edge 31, one edge
+before S_COL closes, so the transfer runs on half of Cc. The pixel reset lasts six cycles, so that
+the column has climbed back from an overranged read before the photodiode floats. S_COL stays
+closed from edge 32 until edge 19 of the next row, so the held output is not disturbed while HOLD
+is high.
+
+HOLD falls at edge 49, one clock cycle before edge 0 of the next row, where S_FB opens and Cc's
+switched part moves. The ADC must open its sampling switch within that cycle, between HOLD's fall
+and 5 ns after it. OUT moves by at most 0.25 mV in the first 2 ns after HOLD falls (project rows
+hold_window and hold_window_2x, section 4).
 
 3.2 Start-up and mode changes
 -----------------------------
@@ -111,7 +119,11 @@ not disturbed while HOLD is high.
 While RST_N is low the sequencer parks the stage as in SHS: S_AZ, S_REF and Cx are closed, S_FB
 and S_COL are open, the pixel is held in reset, the replica gate is on VTH and neither follower is
 selected. INN, the Cf plate, the photodiode and the replica gate are then on driven nodes, so the
-channel has a defined operating point at power-up. After RST_N rises the first row starts on the
+channel has a defined operating point at power-up. The start is defined when VDD rises with or
+before VDDPIX and RST_N stays low until both supplies have settled: each level shifter then takes
+the state of its phase driver as VDDPIX rises. While VDD is low and VDDPIX is up the shifters
+settle at random, and that order is not simulated; the start-up row ramps both supplies together.
+After RST_N rises the first row starts on the
 third rising clock edge. RST opens on that edge, one edge before S_COL closes, and LVL_HI opens at
 edge 2 as in every row. It is a priming row: the pixel is selected and reset, and
 HOLD stays low. The first pixel row after a test row is also a
