@@ -786,3 +786,63 @@ kick. The two dark reads then held 0.95 mV apart, the 2x test-path match at fast
 0.058% and the model's 2x agreement there to 0.32 mV. A smaller part remains where the C units
 move at edge 0: in the 2x linearity bench the first 2x row after a 1x read of 0.25 V holds 0.7 mV
 off the line at slow_cold, which the nonlinearity (0.071%) and gain-ratio (0.378%) rows absorb.
+
+12 Repairs of the gain-of-two review
+====================================
+
+12.1 The S_AZ charge followed the pixel supply
+----------------------------------------------
+
+S_AZ and its dummy were hv transmission gates swung from 0 to VDDPIX, so the channel and overlap
+charge that they left on INN moved with the pixel supply, and the gain of two doubled it at the
+output. The 2x DDS error on the drawn core reached 18.0 mV at ss, -20 C, 1.08 V and 3.63 V against
+the 10 mV row, and no single dummy width held both ends of VDDPIX. S_AZ is the one switch on INN,
+so it alone became a 1.2 V transmission gate driven 0 to VDD straight from its phase driver, with
+no level shifter. Its charge then follows VDD, whose ends are the sign-off corners.
+
+12.2 An even transmission gate spread the offset over the corners
+-----------------------------------------------------------------
+
+The first 1.2 V gate had an 8 um NMOS and a 16 um PMOS, with a half-size dummy. With INN at VCM
+(0.65 V) the NMOS is off at VDD = 1.08 V and conducts at 1.32 V, so its channel charge rose with
+VDD, and the one-run offset on the schematic read +4.15, +1.58, +2.13 and +8.14 mV at typical,
+slow_cold, slow_hot and fast_cold, a spread of 6.6 mV that would be 13 mV in 2x. Runs of the
+offset and loop benches on the schematic at the four corners, with the dummy at half of each
+device, gave:
+
+============================ ================== ================== ======================
+S_AZ NMOS / PMOS, um         offset, mV         spread, mV         autozero margin at
+                                                                   fast_cold, deg
+============================ ================== ================== ======================
+hv gate, 8 / 8 (before)      see section 1.20   follows VDDPIX     57.3
+8 / 16                       +1.58 to +8.14     6.56               56.8
+2 / 16                       +1.55 to +3.42     1.87               54.5
+0.15 / 16                    +1.37 to +2.30     0.93               53.4
+2 / 32                       +1.65 to +4.53     2.88               56.1
+0.5 / 32, dummy 0.5 / 16     +1.07 to +2.34     1.27               55.8
+============================ ================== ================== ======================
+
+The PMOS carries the current at the slow corners, where the NMOS is off, and sets the on-resistance
+that the autozero loop sees at fast_cold, so it is four 8 um fingers. The NMOS is kept small, as
+the last line; the dummy was then sized on the drawn core in both gains (datasheet, section 4.4).
+
+12.3 HOLD fell with the next row's first switches
+-------------------------------------------------
+
+HOLD fell at edge 0, on the edge where S_FB opens and Cc's switched part leaves CMP through its
+driver and shifter, while HOLD itself has neither. In the 2x channel bench at typical OUT moved
+22.6 mV within 2 ns of HOLD's fall, so an ADC whose sampling switch opens a little after HOLD
+would read a kicked level. HOLD now falls at edge 49, one cycle before anything in the next row
+moves, and the channel benches hold OUT's largest move in the 2 ns after HOLD's fall to 0.25 mV in
+each gain.
+
+12.4 CI time with the gain of two
+---------------------------------
+
+signoff gives each planted fault an equal share of its cores and runs a fault's corners one after
+another. The switched-unit fault was caught by the 2x gain-ratio row, whose linearity bench takes
+about 200 s a corner, so at one job a core its four corners ran for about 13 minutes after the
+spec stage, and at 20 jobs the spec stage itself slowed from 1396 to 1740 s. The same fault raises
+the 2x feedback factor by half and takes the 2x transfer margin to 54.0 deg at fast_cold on the
+schematic, so it is now held by that row, whose AC bench takes seconds, and the channel's run is
+back at one job a core.
