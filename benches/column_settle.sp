@@ -45,7 +45,6 @@ xdfb   dfb  infb  infb_b  vdd vss                    phase_driver
 xlsel  insel insel_b sel sel_b vddpix vdd vss        level_shifter
 xlrst  inrst inrst_b rst rst_b vddpix vdd vss        level_shifter
 xlcol  incol incol_b scol scol_b vddpix vdd vss      level_shifter
-xlaz   inaz  inaz_b  az  az_b  vddpix vdd vss        level_shifter
 xlref  inref inref_b ref ref_b vddpix vdd vss        level_shifter
 xlfb   infb  infb_b  fb  fb_b  vddpix vdd vss        level_shifter
 
@@ -62,7 +61,7 @@ xpix   pd rst_b sel col vrst vddpix vss              pixel3t
 cwire  col  vss  2p
 xsink  col vb_col vss                                col_sink
 xbias  iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
-xcore  col out vcm vref_out az az_b ref ref_b fb fb_b scol ref ref_b 0 vddpix 0 vddpix
+xcore  col out vcm vref_out inaz inaz_b ref ref_b fb fb_b scol ref ref_b 0 vddpix 0 vddpix
 +      vbn vbn_c vbp vcp vcn vdd vddpix vss          sc_core
 cadc   out  vss  1p
 

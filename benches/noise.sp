@@ -47,7 +47,7 @@ ipd1     0        pd1  dc 0 ac 0
 xpix1    pd1 vddpix vddpix col1 vrst vddpix 0 pixel3t
 xsink1   col1 vbcolc1 0 col_sink
 cwire1   col1     0   2p
-xaz      col1 out1 vcm vref_out vddpix 0 vddpix 0 0 vddpix vddpix vddpix 0 g2 g2_b 0 vddpix
+xaz      col1 out1 vcm vref_out vdd 0 vddpix 0 0 vddpix vddpix vddpix 0 g2 g2_b 0 vddpix
 +        vbn1 vbnc1 vbp1 vcp1 vcn1 vdd vddpix 0 sc_core
 cadc1    out1     0   1p
 
@@ -76,7 +76,7 @@ xpix2    pd2 vddpix vddpix col2 vrst vddpix 0 pixel3t
 xsink2   col2 vbcolc2 0 col_sink
 cwire2   col2     0   2p
 vcmx     vcmx     vcm  dc 0 ac 0
-xxfer    col2 out2 vcmx vref_out 0 vddpix 0 vddpix vddpix 0 vddpix 0 vddpix g2 g2_b g2 g2_b
+xxfer    col2 out2 vcmx vref_out 0 vdd 0 vddpix vddpix 0 vddpix 0 vddpix g2 g2_b g2 g2_b
 +        vbn2 vbnc2 vbp2 vcp2 vcn2 vdd vddpix 0 sc_core
 cadc2    out2     0   1p
 

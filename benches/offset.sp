@@ -53,7 +53,6 @@ xdrv_lo  d_lo  in_lo  inb_lo  vdd vss phase_driver
 xdrv_hi  d_hi  in_hi  inb_hi  vdd vss phase_driver
 xdrv_rep d_rep in_rep inb_rep vdd vss phase_driver
 
-xls_az   in_az  inb_az  az      az_b     vddpix vdd vss level_shifter
 xls_cx   in_cx  inb_cx  cx      cx_b     vddpix vdd vss level_shifter
 xls_ref  in_ref inb_ref ref     ref_b    vddpix vdd vss level_shifter
 xls_fb   in_fb  inb_fb  fb      fb_b     vddpix vdd vss level_shifter
@@ -70,7 +69,7 @@ xreplica vth vth lvl_hi lvl_hi_b lvl_lo lvl_lo_b rep_sel column vddpix vss test_
 xsink    column vb_col vss col_sink
 xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
 cwire    column vss 2p
-xcore    column out vcm vref_out az az_b ref ref_b fb fb_b col cx cx_b 0 vddpix 0 vddpix
+xcore    column out vcm vref_out in_az inb_az ref ref_b fb fb_b col cx cx_b 0 vddpix 0 vddpix
 +        vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 

@@ -30,7 +30,6 @@ xdrv_g2   d_g2  in_g2  inb_g2  VDD VSS phase_driver
 xdrv_ccx  d_ccx in_ccx inb_ccx VDD VSS phase_driver
 
 xls_cx    in_cx  inb_cx  cx     cx_b     VDDPIX VDD VSS level_shifter
-xls_az    in_az  inb_az  az     az_b     VDDPIX VDD VSS level_shifter
 xls_ref   in_ref inb_ref ref    ref_b    VDDPIX VDD VSS level_shifter
 xls_fb    in_fb  inb_fb  fb     fb_b     VDDPIX VDD VSS level_shifter
 xls_col   in_col inb_col col    col_b    VDDPIX VDD VSS level_shifter
@@ -58,7 +57,7 @@ cwire_col COLUMN VSS 2p
 * Sampling stage
 * ----------------------------------------------------------------------------
 
-xcore     COLUMN OUT VCM VREF_OUT az az_b ref ref_b fb fb_b col cx cx_b g2 g2_b ccx ccx_b
+xcore     COLUMN OUT VCM VREF_OUT in_az inb_az ref ref_b fb fb_b col cx cx_b g2 g2_b ccx ccx_b
 +         vbn vbn_c vbp vcp vcn VDD VDDPIX VSS sc_core
 
 .ends channel

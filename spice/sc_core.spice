@@ -35,10 +35,11 @@ xsg2     CFC VREF_OUT G2   G2_B VDDPIX VSS          hv_tgate
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
-xsaz     INN OUT      AZ  AZ_B VDDPIX VSS           hv_tgate
-* The dummy takes the opposite phase and absorbs the channel charge that
-* S_AZ releases onto INN; its size is set in hv_tgate_dummy.
-xsazd    INN          AZ_B AZ  VDDPIX VSS           hv_tgate_dummy
+* S_AZ is the one switch on INN, so it alone is a 1.2 V gate driven from
+* its phase driver: the charge that it leaves then follows VDD and not
+* VDDPIX, and counts twice in a 2x row. AZ and AZ_B swing 0 to VDD.
+xsaz     INN OUT      AZ  AZ_B VDD    VSS           lv_tgate
+xsazd    INN          AZ_B AZ  VDD    VSS           lv_tgate_dummy
 xsref    CFP VREF_OUT REF REF_B VDDPIX VSS          hv_tgate
 xsfb     CFP OUT      FB  FB_B VDDPIX VSS           hv_tgate
 xscol    COLIN COLP   COL VSS                       hv_switch
@@ -57,10 +58,12 @@ xscxs    CXP OUT      CX_B CX   VDDPIX VSS          hv_tgate
 * ----------------------------------------------------------------------------
 * Switched part of Cc
 * ----------------------------------------------------------------------------
-* A third of Cc leaves CMP for the 2x transfer, where beta halves, and is
-* shorted while out. The other two thirds are in ota2s.
+* Half of Cc leaves CMP for the 2x transfer, where beta halves, and is
+* shorted while out; the other half is in ota2s. Half is the most that keeps
+* 65 deg of 2x transfer margin at fast_cold (67.5 deg on the schematic, 64.2
+* deg for 55%), and it gives the shortest 2x settling.
 xsccx    CMP CCP      CCX_B CCX VDDPIX VSS          hv_tgate
-xccx     CCP OUT      cap_cmim  w=10.6u  l=10.6u  m=1
+xccx     CCP OUT      cap_cmim  w=13.05u l=13.05u m=1
 xsccxs   CCP OUT      CCX  CCX_B VDDPIX VSS         hv_tgate
 
 .ends sc_core

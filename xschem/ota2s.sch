@@ -402,7 +402,7 @@ C {lab_pin.sym} 1840 3220 0 0 {name=l254 sig_type=std_logic lab=VBN_C}
 C {lab_pin.sym} 1880 3250 0 1 {name=l255 sig_type=std_logic lab=S16_2}
 C {lab_pin.sym} 1880 3220 0 1 {name=l256 sig_type=std_logic lab=VSS}
 T {same stack} 1950 3200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 3440 0 0 {name=CC model=cap_cmim w=15.1u l=15.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3440 0 0 {name=CC model=cap_cmim w=13.05u l=13.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 3410 0 1 {name=l257 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 300 3470 0 1 {name=l258 sig_type=std_logic lab=OUT}
 T {cascode compensation into the NMOS cascode source, scaled with the tail so that p2 rises} 390 3420 0 0 0.2 0.2 {}

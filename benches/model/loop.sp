@@ -23,7 +23,7 @@ iref1    iref1    0  10u
 xbias1   iref1 vbcol1 vbn1 vbnc1 vbp1 vcp1 vcn1 vddpix vdd 0 bias_tree
 rcol1    colsrc   col1  3k
 ccol1    col1     0     2p
-xsc1     col1 out1 vcm fbk1 0 vddpix vddpix 0 0 vddpix vddpix 0 vddpix 0 vddpix 0 vddpix vbn1 vbnc1 vbp1 vcp1 vcn1 vdd vddpix 0 sc_core
+xsc1     col1 out1 vcm fbk1 0 vdd vddpix 0 0 vddpix vddpix 0 vddpix 0 vddpix 0 vddpix vbn1 vbnc1 vbp1 vcp1 vcn1 vdd vddpix 0 sc_core
 cload1   out1     0     1p
 vinj1    fbk1     out1  dc 0 ac 1
 bservo1  servo1   0     v = 0.65 + 0.1 * tanh(500 * (v(out1) - v(target)))
@@ -33,7 +33,7 @@ iref2    iref2    0  10u
 xbias2   iref2 vbcol2 vbn2 vbnc2 vbp2 vcp2 vcn2 vddpix vdd 0 bias_tree
 rcol2    colsrc   col2  3k
 ccol2    col2     0     2p
-xsc2     col2 out2 vcm fbk2 0 vddpix vddpix 0 0 vddpix vddpix 0 vddpix 0 vddpix 0 vddpix vbn2 vbnc2 vbp2 vcp2 vcn2 vdd vddpix 0 sc_core
+xsc2     col2 out2 vcm fbk2 0 vdd vddpix 0 0 vddpix vddpix 0 vddpix 0 vddpix 0 vddpix vbn2 vbnc2 vbp2 vcp2 vcn2 vdd vddpix 0 sc_core
 cload2   out2     0     1p
 vinj2    fbk2     out2  dc 0 ac 0
 iinj2    0        out2  dc 0 ac 1
@@ -49,7 +49,7 @@ xbias3   iref3 vbcol3 vbn3 vbnc3 vbp3 vcp3 vcn3 vddpix vdd 0 bias_tree
 rcol3    colsrc   col3  3k
 ccol3    col3     0     2p
 vcmac    vcm3     0  dc 0.65 ac 0
-xsc3     col3 out3 vcm3 out3 0 vddpix vddpix 0 0 vddpix vddpix 0 vddpix 0 vddpix 0 vddpix vbn3 vbnc3 vbp3 vcp3 vcn3 vdd vddpix 0 sc_core
+xsc3     col3 out3 vcm3 out3 0 vdd vddpix 0 0 vddpix vddpix 0 vddpix 0 vddpix 0 vddpix vbn3 vbnc3 vbp3 vcp3 vcn3 vdd vddpix 0 sc_core
 cload3   out3     0     1p
 bservo3  servo3   0     v = 0.65 + 0.1 * tanh(500 * (v(out3) - v(target)))
 lservo3  servo3   xsc3.inn  1g
@@ -63,7 +63,7 @@ xbias4   iref4 vbcol4 vbn4 vbnc4 vbp4 vcp4 vcn4 vddpix vdd 0 bias_tree
 rcol4    colsrc   col4  3k
 ccol4    col4     0     2p
 vcmaz    vcmaz    0     dc 0.65 ac 1
-xsc4     col4 out4 vcmaz vref vddpix 0 vddpix 0 0 vddpix vddpix vddpix 0 0 vddpix 0 vddpix vbn4 vbnc4 vbp4 vcp4 vcn4 vdd vddpix 0 sc_core
+xsc4     col4 out4 vcmaz vref vdd 0 vddpix 0 0 vddpix vddpix vddpix 0 0 vddpix 0 vddpix vbn4 vbnc4 vbp4 vcp4 vcn4 vdd vddpix 0 sc_core
 cload4   out4     0     1p
 
 .nodeset v(xsc1.inn)=0.65 v(xsc2.inn)=0.65 v(xsc3.inn)=0.65

@@ -27,7 +27,7 @@ xbias1   iref1 vbcol1 vbn1 vbnc1 vbp1 vcp1 vcn1 vddpix vdd 0 bias_tree
 rcol1    colsrc   col1  3k
 ccol1    col1     0     2p
 vcmac1   vcm1     0     dc 0.65 ac 1
-xsc1     col1 out1 vcm1 vref 0 vddpix 0 vddpix vddpix 0 vddpix 0 vddpix vddpix 0 vddpix 0
+xsc1     col1 out1 vcm1 vref 0 vdd 0 vddpix vddpix 0 vddpix 0 vddpix vddpix 0 vddpix 0
 +        vbn1 vbnc1 vbp1 vcp1 vcn1 vdd vddpix 0 sc_core
 cload1   out1     0     1p
 bservo1  servo1   0     v = 0.65 + 0.1 * tanh(500 * (v(out1) - v(target)))
@@ -41,7 +41,7 @@ iref2    iref2    0  10u
 xbias2   iref2 vbcol2 vbn2 vbnc2 vbp2 vcp2 vcn2 vddpix vdd 0 bias_tree
 rcol2    colsrc   col2  3k
 ccol2    col2     0     2p
-xsc2     col2 out2 vcm vref 0 vddpix 0 vddpix vddpix 0 vddpix 0 vddpix vddpix 0 vddpix 0
+xsc2     col2 out2 vcm vref 0 vdd 0 vddpix vddpix 0 vddpix 0 vddpix vddpix 0 vddpix 0
 +        vbn2 vbnc2 vbp2 vcp2 vcn2 vdd vddpix 0 sc_core
 cload2   out2     0     1p
 iinj2    0        out2  dc 0 ac 1
@@ -57,7 +57,7 @@ xbias3   iref3 vbcol3 vbn3 vbnc3 vbp3 vcp3 vcn3 vddpix vdd 0 bias_tree
 rcol3    colsrc   col3  3k
 ccol3    col3     0     2p
 vcmaz    vcmaz    0     dc 0.65 ac 1
-xsc3     col3 out3 vcmaz vref vddpix 0 vddpix 0 0 vddpix vddpix vddpix 0 vddpix 0 0 vddpix
+xsc3     col3 out3 vcmaz vref vdd 0 vddpix 0 0 vddpix vddpix vddpix 0 vddpix 0 0 vddpix
 +        vbn3 vbnc3 vbp3 vcp3 vcn3 vdd vddpix 0 sc_core
 cload3   out3     0     1p
 

@@ -181,7 +181,7 @@ The repository is arranged as below.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: pixel3t, test_mux, col_sink, bias_tree, ota2s, hv_tgate, hv_tgate_dummy, hv_switch, level_shifter, phase_driver |
+| `xschem/` | leaf cells: pixel3t, test_mux, col_sink, bias_tree, ota2s, hv_tgate, lv_tgate, lv_tgate_dummy, hv_switch, level_shifter, phase_driver |
 | `spice/` | sc_core, channel and the sequencer's co-simulation wrapper |
 | `rtl/` | column_sequencer and its d_cosim wrapper |
 | `model/` | the real-number channel model, its read testbench, its typical parameters and the fine-linearity script |
