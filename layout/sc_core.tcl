@@ -27,17 +27,19 @@ select top cell
 # side by side, one gate net per finger and one net per contact ("-" leaves
 # the inner node of a series stack unwired, "^" sends a contact up on Metal3
 # to the nearest track of the gate channel), and returns the top edge. INN's
-# tracks get a VSS track on each side.
+# tracks get a VSS track on each side. A device marked stagger has its
+# contacts cut back as in stagger below.
 proc line {y0 devices} {
     set cells {}
     set half 0
     set bottom {}
     set top {}
     foreach d $devices {
-        lassign $d dev w l contacts gates body
+        lassign $d dev w l contacts gates body cut
         set cell [magic::gencell_makecell sg13g2::$dev w $w l $l nf [llength $gates] \
             guard 1 viasrc 0 viadrn 0 viagate 0]
         load $cell
+        if {$cut eq "stagger"} { stagger $dev $w [expr {$l + 0.38}] $contacts }
         findlabel B
         set ring [expr {[lindex [box values] 1]}]
         select top cell
@@ -66,7 +68,7 @@ proc line {y0 devices} {
 
     set x 0
     foreach d $devices {cell bbox} $cells {
-        lassign $d dev w l contacts gates body
+        lassign $d dev w l contacts gates body cut
         lassign $bbox bx1 by1 bx2 by2 ring
         set xc [expr {$x - $bx1}]
         box [snap $xc]um [snap $yc]um [snap $xc]um [snap $yc]um
@@ -77,28 +79,35 @@ proc line {y0 devices} {
         foreach n $contacts i [range [expr {$nf + 1}]] {
             if {$n eq "-"} continue
             set cx [expr {$xc + ($i - $nf / 2.0) * $pitch}]
-            via via1 $cx $yc
-            if {[string index $n 0] eq "^"} {
+            set up [expr {[string index $n 0] eq "^"}]
+            set cy $yc
+            if {$cut eq "stagger"} { set cy [expr {$yc + ($up ? 1 : -1) * $w / 4.0}] }
+            via via1 $cx $cy
+            if {$up} {
                 set n [string range $n 1 end]
-                square metal2 $cx $yc 0.2
-                via via2 $cx $yc
-                vwire metal3 $cx $yc [dict get $ytrack g$n]
+                rect metal2 [expr {$cx-0.15}] [expr {$cy-0.35}] [expr {$cx+0.15}] [expr {$cy+0.15}]
+                via via2 $cx $cy
+                vwire metal3 $cx $cy [dict get $ytrack g$n]
                 lappend ::tracks [list $n [dict get $ytrack g$n] $cx]
             } else {
-                drop $n $cx $yc [dict get $ytrack $n]
+                drop $n $cx $cy [dict get $ytrack $n]
             }
         }
 
-        # gate cut on the upper poly contact; both contact pads are only
-        # 0.21 um high and get wider Metal1 for its minimum area
+        # Gate cut on the upper poly contact. Both contact pads are only
+        # 0.16 um high and get wider Metal1 for its minimum area, one bar
+        # over neighbouring gates of one net where the pitch is short. The
+        # cut's Metal2 is 0.2 um high, so that it clears the drain pads of
+        # a 0.5 um wide device.
         set gy [expr {$yc + $w / 2.0 + 0.22}]
         foreach n $gates i [range $nf] {
             set gx [expr {$xc + ($i - ($nf - 1) / 2.0) * $pitch}]
+            set reach [expr {$i > 0 && $n eq [lindex $gates $i-1] && $pitch < 0.63 ? $pitch : 0}]
             foreach py [list $gy [expr {2 * $yc - $gy}]] {
-                rect metal1 [expr {$gx-0.225}] [expr {$py-0.105}] [expr {$gx+0.225}] [expr {$py+0.105}]
+                rect metal1 [expr {$gx-0.225-$reach}] [expr {$py-0.105}] [expr {$gx+0.225}] [expr {$py+0.105}]
             }
-            square metal2 $gx $gy 0.15
-            square via1   $gx $gy 0.1
+            rect metal2 [expr {$gx-0.15}] [expr {$gy-0.1}] [expr {$gx+0.15}] [expr {$gy+0.1}]
+            square via1 $gx $gy 0.1
             drop $n $gx $gy [dict get $ytrack g$n]
         }
 
@@ -127,6 +136,30 @@ proc line {y0 devices} {
     set ::right [expr {max($::right, $x)}]
     set ::ceiling [expr {$yc + $half}]
     return [expr {$yc + $half + 0.6 + $::track * [llength $top] + 0.2}]
+}
+
+# The contacts of a staggered device keep the half of their stripe on their
+# own side of the device, the rising nets the upper half and the others the
+# lower, so that no two stripes of different nets face each other. S_AZ's
+# 0.13 um fingers put its OUT and INN stripes 0.25 um apart, and whole
+# stripes gave 5.5 fF from OUT to INN.
+proc stagger {dev w pitch contacts} {
+    lassign [dict get {sg13_lv_pmos {pdiffc pdiff} sg13_lv_nmos {ndiffc ndiff}} $dev] contact diffusion
+    set nf [expr {[llength $contacts] - 1}]
+    foreach n $contacts i [range [expr {$nf + 1}]] {
+        set x [expr {($i - $nf / 2.0) * $pitch}]
+        if {[string index $n 0] eq "^"} {
+            set y1 [expr {-$w / 2.0}]
+            set y2 0.4
+        } else {
+            set y1 -0.4
+            set y2 [expr {$w / 2.0}]
+        }
+        box [snap [expr {$x-0.13}]]um [snap $y1]um [snap [expr {$x+0.13}]]um [snap $y2]um
+        erase $contact
+        erase metal1
+        paint $diffusion
+    }
 }
 
 # INN takes the middle of three slots; the outer two are left to its shields
@@ -184,28 +217,31 @@ set y [line $y [list \
                       {VSS VBN VBN VBN VBN VBN VBN VBN VBN VBN TAIL}    VSS}]]
 set ota $right
 
-# S_AZ and its dummy first, next to the bank and the array. OUT leaves every
-# switch upwards, so that no OUT stub runs beside an INN stub or crosses
-# INN's track. The two gates on each of CXP, CFC and CCP share that node's
-# diffusion as two fingers, which keeps the line within the array's width.
-# The gain-select gates come before S_REF, so that CFC's track runs between
-# CFP's and VREF_OUT's and not beside a compensation node.
+# S_AZ and its dummy first, next to the bank and the array. They are the only
+# 1.2 V switches, drawn without thick oxide, and their PMOS wells sit on VDD
+# with two hv NMOS between them and the first VDDPIX well, well past the 1.8
+# um that wells of different nets need. OUT leaves every switch upwards, so
+# that no OUT stub runs beside an INN stub or crosses INN's track. The two
+# gates on each of CXP, CFC and CCP share that node's diffusion as two
+# fingers, which keeps the line within the array's width. The gain-select
+# gates come before S_REF, so that CFC's track runs between CFP's and
+# VREF_OUT's and not beside a compensation node.
 set y [line $y {
-    {sg13_hv_nmos 8   0.6 {INN ^OUT}          {AZ}         VSS}
-    {sg13_hv_nmos 7.1 0.6 {INN INN}           {AZ_B}       VSS}
-    {sg13_hv_pmos 8   0.5 {INN ^OUT}          {AZ_B}       VDDPIX}
-    {sg13_hv_pmos 7.1 0.5 {INN INN}           {AZ}         VDDPIX}
-    {sg13_hv_nmos 4   0.6 {COLIN COLP}        {COL}        VSS}
-    {sg13_hv_nmos 8   0.6 {CFP CFC VREF_OUT}  {G2_B G2}    VSS}
-    {sg13_hv_pmos 8   0.5 {CFP CFC VREF_OUT}  {G2 G2_B}    VDDPIX}
-    {sg13_hv_nmos 8   0.6 {CFP VREF_OUT}      {REF}        VSS}
-    {sg13_hv_pmos 8   0.5 {VREF_OUT CFP}      {REF_B}      VDDPIX}
-    {sg13_hv_nmos 8   0.6 {CFP ^OUT}          {FB}         VSS}
-    {sg13_hv_pmos 8   0.5 {^OUT CFP}          {FB_B}       VDDPIX}
-    {sg13_hv_nmos 8   0.6 {CMP CXP ^OUT}      {CX CX_B}    VSS}
-    {sg13_hv_pmos 8   0.5 {CMP CXP ^OUT}      {CX_B CX}    VDDPIX}
-    {sg13_hv_nmos 8   0.6 {CMP CCP ^OUT}      {CCX_B CCX}  VSS}
-    {sg13_hv_pmos 8   0.5 {CMP CCP ^OUT}      {CCX CCX_B}  VDDPIX}
+    {sg13_lv_nmos 0.5 0.13 {INN ^OUT}              {AZ}                  VSS}
+    {sg13_lv_nmos 0.5 0.13 {INN INN}               {AZ_B}                VSS}
+    {sg13_lv_pmos 8   0.13 {INN ^OUT INN ^OUT INN} {AZ_B AZ_B AZ_B AZ_B} VDD    stagger}
+    {sg13_lv_pmos 8   0.13 {INN INN INN}           {AZ AZ}               VDD}
+    {sg13_hv_nmos 4   0.6  {COLIN COLP}            {COL}                 VSS}
+    {sg13_hv_nmos 8   0.6  {CFP CFC VREF_OUT}      {G2_B G2}             VSS}
+    {sg13_hv_pmos 8   0.5  {CFP CFC VREF_OUT}      {G2 G2_B}             VDDPIX}
+    {sg13_hv_nmos 8   0.6  {CFP VREF_OUT}          {REF}                 VSS}
+    {sg13_hv_pmos 8   0.5  {VREF_OUT CFP}          {REF_B}               VDDPIX}
+    {sg13_hv_nmos 8   0.6  {CFP ^OUT}              {FB}                  VSS}
+    {sg13_hv_pmos 8   0.5  {^OUT CFP}              {FB_B}                VDDPIX}
+    {sg13_hv_nmos 8   0.6  {CMP CXP ^OUT}          {CX CX_B}             VSS}
+    {sg13_hv_pmos 8   0.5  {CMP CXP ^OUT}          {CX_B CX}             VDDPIX}
+    {sg13_hv_nmos 8   0.6  {CMP CCP ^OUT}          {CCX_B CCX}           VSS}
+    {sg13_hv_pmos 8   0.5  {CMP CCP ^OUT}          {CCX CCX_B}           VDDPIX}
 }]
 
 # ----------------------------------------------------------------------------
@@ -403,17 +439,18 @@ proc mim {x y size top bottom yb yt} {
 
 # Ccx, Cx and Cc stand in rising height from the left edge, where Ccx's top
 # plate via sits. Each one's leads pass over the plates to its left, and a
-# plate rises where its top lead would leave its TopMetal1. Ccx's size is set
-# here alone.
-set ccx    10.6
+# plate rises where its top lead would leave its TopMetal1. The sizes of Cc
+# and Ccx are set here alone.
+set cc     13.05
+set ccx    13.05
 set yccx   [expr {1.0 + $ccx / 2.0}]
 set cxlead [expr {2 * $yccx + 0.45}]
 set ycx    [expr {max(8.0, $cxlead - 6.0)}]
 set cclead [expr {max(17.0, $cxlead + 2.75, $ycx + 8.5)}]
-set ycc    [expr {max(12.0, $cclead - 5.3)}]
+set ycc    [expr {max(12.0, $cclead + 2.25 - $cc / 2.0)}]
 mim [expr {3.9 + $ccx / 2.0}] $yccx $ccx CCP OUT [expr {$yccx - 2.5}] [expr {$yccx + 2.5}]
 mim [expr {$ota - 34.0}] $ycx 14.0 CXP OUT $cxlead [expr {$cxlead + 1.4}]
-mim [expr {$ota - 10.5}] $ycc 15.1 CMP OUT $cclead [expr {$cclead + 2.6}]
+mim [expr {$ota - 10.5}] $ycc $cc CMP OUT $cclead [expr {$cclead + 2.6}]
 
 # ----------------------------------------------------------------------------
 # Spines and ports
