@@ -41,13 +41,17 @@ xdrv_az  d_az  in_az  inb_az  vdd vss phase_driver
 xdrv_ref d_ref in_ref inb_ref vdd vss phase_driver
 xdrv_fb  d_fb  in_fb  inb_fb  vdd vss phase_driver
 xdrv_col d_col in_col inb_col vdd vss phase_driver
+xdrv_g2  d_g2  in_g2  inb_g2  vdd vss phase_driver
+xdrv_ccx d_ccx in_ccx inb_ccx vdd vss phase_driver
 xls_cx   in_cx  inb_cx  cx  cx_b  vddpix vdd vss level_shifter
 xls_ref  in_ref inb_ref ref ref_b vddpix vdd vss level_shifter
 xls_fb   in_fb  inb_fb  fb  fb_b  vddpix vdd vss level_shifter
 xls_col  in_col inb_col col col_b vddpix vdd vss level_shifter
+xls_g2   in_g2  inb_g2  g2  g2_b  vddpix vdd vss level_shifter
+xls_ccx  in_ccx inb_ccx ccx ccx_b vddpix vdd vss level_shifter
 
 xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
-xcore    column out vcm vref_out in_az inb_az ref ref_b fb fb_b col cx cx_b 0 vddpix 0 vddpix
+xcore    column out vcm vref_out in_az inb_az ref ref_b fb fb_b col cx cx_b g2 g2_b ccx ccx_b
 +        vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 

@@ -12,7 +12,8 @@
 * ----------------------------------------------------------------------------
 * S_AZ, S_REF, Cx and LVL_HI start closed, as the sequencer parks them in
 * reset, so INN, the Cf plate and the replica gate are driven at the
-* operating point.
+* operating point. Cc's switched part leaves CMP from edge 0 to edge 1 of
+* every row but the first, which follows reset.
 
 .param row = 250n  cycle = 5n  start = 15n  edge = 100p
 .param second = {start + row}
@@ -26,14 +27,16 @@ vcx      cx_src    0 pwl(0 {vdd} {start+17*cycle} {vdd} {start+17*cycle+edge} 0
 vref     ref_src   0 pwl(0 {vdd} {start+17*cycle} {vdd} {start+17*cycle+edge} 0
 +                        {second+6*cycle} 0 {second+6*cycle+edge} {vdd}
 +                        {second+17*cycle} {vdd} {second+17*cycle+edge} 0)
-vfb      fb_src    0 pulse(0 {vdd} {start+18*cycle} {edge} {edge} {32*cycle} {row})
-vcol     col_src   0 pulse(0 {vdd} {start+32*cycle} {edge} {edge} {37*cycle} {row})
-vlo      lo_src    0 pulse(0 {vdd} {start+3*cycle}  {edge} {edge} {18*cycle} {row})
+vfb      fb_src    0 pulse(0 {vdd} {start+18*cycle} {edge} {edge} {32*cycle-edge} {row})
+vcol     col_src   0 pulse(0 {vdd} {start+32*cycle} {edge} {edge} {37*cycle-edge} {row})
+vlo      lo_src    0 pulse(0 {vdd} {start+3*cycle}  {edge} {edge} {18*cycle-edge} {row})
 vhi      hi_src    0 pwl(0 {vdd} {start+2*cycle} {vdd} {start+2*cycle+edge} 0
 +                        {start+22*cycle} 0 {start+22*cycle+edge} {vdd}
 +                        {second+2*cycle} {vdd} {second+2*cycle+edge} 0
 +                        {second+22*cycle} 0 {second+22*cycle+edge} {vdd})
 vrep     rep_src   0 {vdd}
+vg2      g2_src    0 0
+vccx     ccx_src   0 pulse(0 {vdd} {second} {edge} {edge} {cycle-edge} {row})
 
 raz      az_src   d_az   1k
 rcx      cx_src   d_cx   1k
@@ -43,6 +46,8 @@ rcol     col_src  d_col  1k
 rlo      lo_src   d_lo   1k
 rhi      hi_src   d_hi   1k
 rrep     rep_src  d_rep  1k
+rg2      g2_src   d_g2   1k
+rccx     ccx_src  d_ccx  1k
 
 xdrv_az  d_az  in_az  inb_az  vdd vss phase_driver
 xdrv_cx  d_cx  in_cx  inb_cx  vdd vss phase_driver
@@ -52,6 +57,8 @@ xdrv_col d_col in_col inb_col vdd vss phase_driver
 xdrv_lo  d_lo  in_lo  inb_lo  vdd vss phase_driver
 xdrv_hi  d_hi  in_hi  inb_hi  vdd vss phase_driver
 xdrv_rep d_rep in_rep inb_rep vdd vss phase_driver
+xdrv_g2  d_g2  in_g2  inb_g2  vdd vss phase_driver
+xdrv_ccx d_ccx in_ccx inb_ccx vdd vss phase_driver
 
 xls_cx   in_cx  inb_cx  cx      cx_b     vddpix vdd vss level_shifter
 xls_ref  in_ref inb_ref ref     ref_b    vddpix vdd vss level_shifter
@@ -60,6 +67,8 @@ xls_col  in_col inb_col col     col_b    vddpix vdd vss level_shifter
 xls_lo   in_lo  inb_lo  lvl_lo  lvl_lo_b vddpix vdd vss level_shifter
 xls_hi   in_hi  inb_hi  lvl_hi  lvl_hi_b vddpix vdd vss level_shifter
 xls_rep  in_rep inb_rep rep_sel rep_b    vddpix vdd vss level_shifter
+xls_g2   in_g2  inb_g2  g2      g2_b     vddpix vdd vss level_shifter
+xls_ccx  in_ccx inb_ccx ccx     ccx_b    vddpix vdd vss level_shifter
 
 * ----------------------------------------------------------------------------
 * Replica on the column, sink, bias and sampling stage; VTH = VTL
@@ -69,7 +78,7 @@ xreplica vth vth lvl_hi lvl_hi_b lvl_lo lvl_lo_b rep_sel column vddpix vss test_
 xsink    column vb_col vss col_sink
 xbias    iref vb_col vbn vbn_c vbp vcp vcn vddpix vdd vss bias_tree
 cwire    column vss 2p
-xcore    column out vcm vref_out in_az inb_az ref ref_b fb fb_b col cx cx_b 0 vddpix 0 vddpix
+xcore    column out vcm vref_out in_az inb_az ref ref_b fb fb_b col cx cx_b g2 g2_b ccx ccx_b
 +        vbn vbn_c vbp vcp vcn vdd vddpix vss sc_core
 cadc     out vss 1p
 
