@@ -161,7 +161,7 @@ model-linearity: model
 # Crossing corners, outside CI. Each bench has its own folder and time-out, and
 # --samples 0 runs the offset bench once without mismatch.
 crossings: build
-	@status=0; for bench in $(SHORT_BENCHES) overrange; do \
+	@status=0; for bench in $(SHORT_BENCHES) overrange overrange_2x; do \
 	  timeout 20m signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    -j 2 --out build/crossings/$$bench || { echo "crossings: signoff sim $$bench exited $$?"; status=1; }; \
 	done; exit $$status
@@ -171,7 +171,7 @@ crossings: build
 schematic: build
 	sed 's/xota_f1/xota.f1/g; s#^\.include \([a-z_]*\.spice\)$$#.include ../benches/\1#' \
 	  benches/channel.sp >build/channel_schematic.sp
-	@status=0; for bench in $(filter-out channel shifter,$(SHORT_BENCHES)) overrange $(GAIN_BENCHES); do \
+	@status=0; for bench in $(filter-out channel shifter,$(SHORT_BENCHES)) overrange overrange_2x $(GAIN_BENCHES); do \
 	  timeout 20m signoff sim signoff/wenra.toml $$bench --schematic --corner $(CORNERS) --samples 0 \
 	    -j 8 --out build/schematic/$$bench || { echo "schematic: signoff sim $$bench exited $$?"; status=1; }; \
 	done; \

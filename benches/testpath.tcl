@@ -10,16 +10,16 @@ set out   [measure::column $table out]
 set pd    [measure::column $table pd]
 set vth   [measure::column $table vth]
 set vtl   [measure::column $table vtl]
-set vref  [measure::column $table vref]
 
 # Held reads in order: pixel, test entry row and test zero row (VTL = VTH),
-# test span row (VTL = VTH - 0.6 V), dark pixel after test mode. The entry
-# row is the first after pixel mode and stays out of the gain.
+# test span row (VTL = VTH - 0.6 V), dark pixel after test mode, dark pixel
+# after a dark row. The entry row is the first after pixel mode and stays
+# out of the gain.
 set reads [measure::reads $table]
-if {[llength $reads] != 5} {
-    error "testpath: [llength $reads] held reads, five expected (pixel, test entry, test zero, test span, dark)"
+if {[llength $reads] != 6} {
+    error "testpath: [llength $reads] held reads, six expected (pixel, test entry, test zero, test span, dark, dark)"
 }
-lassign $reads pixel entry zero span dark
+lassign $reads pixel entry zero span dark dark_after_dark
 
 proc held {read} {
     measure::value_at $::times $::out [dict get $read finish]
@@ -48,6 +48,6 @@ set test_gain  [expr {([held $zero] - [held $span]) / $test_swing}]
 measure::report pixel_gain         $pixel_gain
 measure::report test_gain          $test_gain
 measure::report gain_match_pct     [expr {100.0 * abs($test_gain / $pixel_gain - 1.0)}]
-measure::report dark_after_test_mv [expr {1e3 * abs($dark_out - [measure::value_at $times $vref [dict get $dark finish]])}]
+measure::report dark_after_test_mv [expr {1e3 * abs($dark_out - [held $dark_after_dark])}]
 measure::report test_zero_mv       [expr {1e3 * ([held $zero] - $dark_out)}]
 measure::report test_entry_mv      [expr {1e3 * ([held $entry] - [held $zero])}]

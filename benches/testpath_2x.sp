@@ -10,7 +10,7 @@
 
 * ----------------------------------------------------------------------------
 * Rows from 15 ns, 250 ns each: priming, pixel read, test entry row, test
-* zero row, test span row, priming after test mode, dark pixel read
+* zero row, test span row, priming after test mode, two dark pixel reads
 * ----------------------------------------------------------------------------
 
 .param exposure_start = 150n
@@ -48,20 +48,19 @@ cadc     out vss 1p
 
 .control
 set num_threads=1
-save clk hold out pd vref_out vth vtl_row xchannel.d_az xchannel.d_col
+save clk hold out pd vth vtl_row xchannel.d_az xchannel.d_col
 
 * Only settled held values are read, so the step limit is 100 ps rather
 * than the 20 ps of the settling benches.
-tran 100p 1770n
+tran 100p 2020n
 
 let az = v(xchannel.d_az)
 let col = v(xchannel.d_col)
 let vtl = v(vtl_row)
-let vref = v(vref_out)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata testpath.txt clk az col hold out pd vth vtl vref
+wrdata testpath.txt clk az col hold out pd vth vtl
 .endc
 
 .end

@@ -22,10 +22,11 @@ proc exponential_step {t0 tau height glitch} {
 # Logic-level clk, az, col and hold over rows of 50 cycles of 5 ns,
 # sampled every 0.1 ns. The clock crosses mid-level 0.05 ns after each
 # cycle starts, the controls 0.25 ns after. In each row az is high for
-# cycles 2 to 15, col is low for cycles 19 to 31, and hold is high for
-# cycles 46 to 49 of a held row. Row 0 primes (hold low), then come
+# cycles 2 to 15, col is low for cycles 19 to 31, and hold is high from
+# cycle 46 of a held row until hold_end, 50 for the next row's first edge
+# or 49 for one cycle before it. Row 0 primes (hold low), then come
 # held_rows held reads. The clock runs from clock_start on.
-proc logic_rows {held_rows clock_start} {
+proc logic_rows {held_rows clock_start {hold_end 50}} {
     set table [dict create time {} clk {} az {} col {} hold {}]
     set steps [expr {($held_rows + 1) * 50 * 50 + 200}]
     for {set step 0} {$step <= $steps} {incr step} {
@@ -38,7 +39,7 @@ proc logic_rows {held_rows clock_start} {
         set cycle [expr {$late < 0 ? -1 : ($late % 2500) / 50}]
         set az   [expr {$row >= 0 && $cycle >= 2 && $cycle < 16 ? 1.2 : 0.0}]
         set col  [expr {$row >= 0 && ($cycle < 19 || $cycle >= 32) ? 1.2 : 0.0}]
-        set hold [expr {$row >= 1 && $row <= $held_rows && $cycle >= 46 ? 1.2 : 0.0}]
+        set hold [expr {$row >= 1 && $row <= $held_rows && $cycle >= 46 && $cycle < $hold_end ? 1.2 : 0.0}]
 
         dict lappend table time $t
         dict lappend table clk $clk
@@ -170,16 +171,18 @@ proc linearity_record {swings errors {gains {}}} {
     return $table
 }
 
-# Pixel read, test entry, zero and span rows, and dark read (logic_rows
-# timing). The pixel read has a photodiode swing of 0.6 V. VTH is 2.52 V;
-# VTL is zero_vtl until cycle 2 of the span row and 0.6 V lower after. The
-# zero row holds zero_out less the test gain times its level difference,
-# the entry row the same plus entry_shift, the span row the zero row's
-# value less the test gain times 0.6 V, the pixel read dark_out less the
-# pixel gain times 0.6 V.
-proc testpath_record {pixel_gain test_gain dark_out {zero_out 0.8} {zero_vtl 2.52} {entry_shift 0.0}} {
-    set table [logic_rows 5 0.0]
-    foreach name {out pd vth vtl vref} {
+# Pixel read, test entry, zero and span rows, dark read after test mode and
+# dark read after a dark row (logic_rows timing). The pixel read has a
+# photodiode swing of 0.6 V. VTH is 2.52 V; VTL is zero_vtl until cycle 2
+# of the span row and 0.6 V lower after. The zero row holds zero_out less
+# the test gain times its level difference, the entry row the same plus
+# entry_shift, the span row the zero row's value less the test gain times
+# 0.6 V, the pixel read dark_out less the pixel gain times 0.6 V, and the
+# last row settled_dark.
+proc testpath_record {pixel_gain test_gain dark_out {zero_out 0.8} {zero_vtl 2.52} {entry_shift 0.0}
+                      {settled_dark 0.8} {hold_end 50}} {
+    set table [logic_rows 6 0.0 $hold_end]
+    foreach name {out pd vth vtl} {
         dict set table $name {}
     }
     set step 0
@@ -196,24 +199,25 @@ proc testpath_record {pixel_gain test_gain dark_out {zero_out 0.8} {zero_vtl 2.5
             3       { set out [expr {$zero_out - $test_gain * (2.52 - $zero_vtl)}] }
             4       { set out [expr {$zero_out - $test_gain * (2.52 - $zero_vtl + 0.6)}] }
             5       { set out $dark_out }
+            6       { set out $settled_dark }
             default { set out 0.8 }
         }
         set span [expr {$row > 4 || ($row == 4 && $cycle >= 2)}]
         dict lappend table out $out
         dict lappend table vth 2.52
         dict lappend table vtl [expr {$span ? $zero_vtl - 0.6 : $zero_vtl}]
-        dict lappend table vref 0.8
         incr step
     }
     return $table
 }
 
-# Bright read then dark read (logic_rows timing). The photodiode sits at
-# bright_pd for cycles 1 to 19 of the bright row and at 2.5 V otherwise;
-# the held outputs are bright_out and dark_out.
-proc overrange_record {bright_pd bright_out dark_out} {
-    set table [logic_rows 2 0.0]
-    foreach name {out pd vref} {
+# Dark, bright, dark, full-scale and dark reads (logic_rows timing), held
+# at the five values of outs in that order. The photodiode sits at
+# bright_pd for cycles 1 to 19 of the bright row, 0.6 V under 2.5 V for
+# those of the full-scale row and at 2.5 V otherwise.
+proc overrange_record {bright_pd outs {hold_end 50}} {
+    set table [logic_rows 5 0.0 $hold_end]
+    foreach name {out pd} {
         dict set table $name {}
     }
     set step 0
@@ -221,16 +225,19 @@ proc overrange_record {bright_pd bright_out dark_out} {
         set late [expr {$step - 3}]
         set row   [expr {$late < 0 ? 0 : $late / 2500}]
         set cycle [expr {$late < 0 ? 0 : ($late % 2500) / 50}]
-        dict lappend table pd [expr {$row == 1 && $cycle >= 1 && $cycle < 20 ? $bright_pd : 2.5}]
+        set exposed [expr {$cycle >= 1 && $cycle < 20}]
+        if {$row == 2 && $exposed} {
+            set pd $bright_pd
+        } elseif {$row == 4 && $exposed} {
+            set pd 1.9
+        } else {
+            set pd 2.5
+        }
+        dict lappend table pd $pd
 
         set held_row [expr {$cycle >= 32 ? $row : $row - 1}]
-        switch -- $held_row {
-            1       { set out $bright_out }
-            2       { set out $dark_out }
-            default { set out 0.8 }
-        }
+        set out [expr {$held_row >= 1 && $held_row <= 5 ? [lindex $outs $held_row-1] : 0.8}]
         dict lappend table out $out
-        dict lappend table vref 0.8
         incr step
     }
     return $table

@@ -9,7 +9,7 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 source [file join $here support.tcl]
 set script [file join $here .. benches testpath.tcl]
-set names {time clk az col hold out pd vth vtl vref}
+set names {time clk az col hold out pd vth vtl}
 
 test testpath-1 {equal gains match} -body {
     figures [run_script $script [testpath_record 0.8 0.8 0.8] $names testpath.txt] 4
@@ -28,7 +28,7 @@ test testpath-4 {a pixel gain 0.3% high} -body {
     figures [run_script $script [testpath_record 0.8024 0.8 0.8] $names testpath.txt] 4
 } -result {pixel_gain 0.8024 test_gain 0.8000 gain_match_pct 0.2991 dark_after_test_mv 0.0000 test_zero_mv 0.0000 test_entry_mv 0.0000}
 
-# A dark read 100 mV low (a floating follower source after test mode) is
+# A dark read after test mode 100 mV low (a floating follower source) is
 # the pixel path's zero, so it must show on its own.
 test testpath-5 {a false dark signal after test mode} -body {
     figures [run_script $script [testpath_record 0.8 0.8 0.7] $names testpath.txt] 4
@@ -62,20 +62,20 @@ test testpath-10 {a span row without a level step fails} -body {
     run_script $script $table $names testpath.txt
 } -returnCodes error -match glob -result {*too small to compare*}
 
-test testpath-11 {a record with four held reads fails} -body {
-    set table [linearity_record {0.3 0.2 0.1 0.0} {0 0 0 0}]
-    foreach {name level} {pd 2.5 vth 2.52 vtl 1.92 vref 0.8} {
+test testpath-11 {a record with five held reads fails} -body {
+    set table [linearity_record {0.3 0.2 0.1 0.0 0.0} {0 0 0 0 0}]
+    foreach {name level} {pd 2.5 vth 2.52 vtl 1.92} {
         dict set table $name [lrepeat [llength [dict get $table time]] $level]
     }
     run_script $script $table $names testpath.txt
-} -returnCodes error -match glob -result {*4 held reads, five expected*}
+} -returnCodes error -match glob -result {*5 held reads, six expected*}
 
 test testpath-12 {a record without the photodiode fails} -body {
-    run_script $script [testpath_record 0.8 0.8 0.8] {time clk az col hold out vth vtl vref} testpath.txt
+    run_script $script [testpath_record 0.8 0.8 0.8] {time clk az col hold out vth vtl} testpath.txt
 } -returnCodes error -match glob -result {*no column 'pd'*}
 
 test testpath-13 {a record without VTL fails} -body {
-    run_script $script [testpath_record 0.8 0.8 0.8] {time clk az col hold out pd vth vref} testpath.txt
+    run_script $script [testpath_record 0.8 0.8 0.8] {time clk az col hold out pd vth} testpath.txt
 } -returnCodes error -match glob -result {*no column 'vtl'*}
 
 test testpath-14 {a garbled record fails} -body {
@@ -85,5 +85,20 @@ test testpath-14 {a garbled record fails} -body {
 test testpath-15 {a missing record fails} -body {
     run_script $script "" $names testpath.txt
 } -returnCodes error -match glob -result {*no table at*}
+
+# Both dark reads sit 8.6 mV under VREF_OUT, as the S_AZ offset leaves
+# them, and the one after test mode 3 mV above the other. Read against
+# VREF_OUT the lag would be 5.6 mV.
+test testpath-16 {the offset stays out of the lag} -body {
+    figures [run_script $script [testpath_record 0.8 0.8 0.7944 0.8 2.52 0.0 0.7914] $names testpath.txt] 4
+} -result {pixel_gain 0.8000 test_gain 0.8000 gain_match_pct 0.0000 dark_after_test_mv 3.0000 test_zero_mv 5.6000 test_entry_mv 0.0000}
+
+test testpath-17 {a lag below the reference reads as its size} -body {
+    figures [run_script $script [testpath_record 0.8 0.8 0.7884 0.8 2.52 0.0 0.7914] $names testpath.txt] 4
+} -result {pixel_gain 0.8000 test_gain 0.8000 gain_match_pct 0.0000 dark_after_test_mv 3.0000 test_zero_mv 11.6000 test_entry_mv 0.0000}
+
+test testpath-18 {HOLD falling one cycle before the next row reads the same} -body {
+    figures [run_script $script [testpath_record 0.8 0.8024 0.8 0.8 2.52 0.0 0.7985 49] $names testpath.txt] 4
+} -result {pixel_gain 0.8000 test_gain 0.8024 gain_match_pct 0.3000 dark_after_test_mv 1.5000 test_zero_mv 0.0000 test_entry_mv 0.0000}
 
 cleanupTests
