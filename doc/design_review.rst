@@ -17,7 +17,8 @@ and R20 in the noise estimate. R21 to R24 come from a review of the drawn core, 
 redrawn core. R25 to R29 come from the review of the plan's modes and drawn blocks. R27 was closed
 by the same redrawn core, R25 and R26 by the gain of two, and R28 and R29 belong to the standby
 mode, which is not built yet. R30 to R35 come from a review of the
-margins landing, whose figures the reviewer checked with runs of its own.
+margins landing, whose figures the reviewer checked with runs of its own, and R36 to R41 from a
+review of the gain-of-two landing, two of whose figures were measured on a clean clone of it.
 
 .. list-table::
    :header-rows: 1
@@ -219,13 +220,12 @@ margins landing, whose figures the reviewer checked with runs of its own.
      - With Cc into the cascode source the second pole scales with Cc, so halving Cc while the
        feedback factor halves in 2x keeps the crossover but costs margin at fast_cold.
      - Serious
-     - A third of Cc (Ccx, 10.6 um, beside Cc's fixed 15.1 um) leaves CMP for the 2x transfer
+     - Part of Cc (Ccx, first a third at 10.6 um beside 15.1 um, now 13.05 um each) leaves CMP for the 2x transfer
        alone. On the schematic core the 2x transfer margin and crossover were, for a quarter, a
        third and a half of Cc switched, 78.8, 75.9 and 67.8 deg at fast_cold (40.1, 43.8 and
        53.0 MHz) and 85.4, 83.4 and 77.0 deg at slow_hot, and the 2x channel settled in 56.6,
-       52.6 and 45.6 ns at slow_hot. A third keeps the 1x margin and meets the 60 ns row; a half
-       would have settled faster but left the planted cc_on_drain fault uncaught, since that
-       fault moves only Cc's fixed part.
+       52.6 and 45.6 ns at slow_hot. A third was chosen first; Ccx is now half of Cc, sized on
+       the 2x rows alone (R37).
      - ota_loop_2x and channel_2x at every corner on the extracted core: transfer margin 75.9 to
        82.3 deg (project row phase_margin_2x) and settling 30.8 to 56.0 ns (settling_2x); the
        sizing runs above on the schematic core.
@@ -316,6 +316,64 @@ margins landing, whose figures the reviewer checked with runs of its own.
      - channel over 8 mismatch samples at slow_hot (seed 7): every sample found its operating
        point without the fallback and settled in 47.2 to 49.0 ns; sequencer bench checks the
        parked outputs.
+   * - R36
+     - S_AZ and its dummy were hv gates swung 0 to VDDPIX, so the charge that they left on INN
+       followed the pixel supply and the gain of two doubled it: the 2x DDS error reached
+       18.0 mV at ss, -20 C, 1.08 V and 3.63 V.
+     - Serious
+     - S_AZ, the one switch on INN, is a 1.2 V transmission gate driven 0 to VDD from its phase
+       driver with no level shifter (NMOS 0.5 um, PMOS 32 um in four fingers), and its dummy
+       takes the opposite phase. Its charge follows VDD alone (Design failures, section 12.1
+       and 12.2). The dummy is sized once for both gains.
+     - offset and loop benches at the four corners on the schematic for six gate sizes (Design
+       failures, section 12.2); make crossings runs the 2x benches with the 1x ones. The
+       crossings were not rerun on this design.
+   * - R37
+     - Ccx was kept at a third of Cc because a half left the planted cc_on_drain fault uncaught.
+     - Serious
+     - Ccx is sized on the 2x rows alone: on the schematic core 40, 45, 50 and 55% of Cc
+       switched gave 72.9, 70.4, 67.5 and 64.2 deg of 2x transfer margin at fast_cold and 49.4,
+       47.3, 45.4 and 43.6 ns of 2x settling at slow_hot (a third: 75.9 deg, 52.6 ns). Half of
+       Cc (13.05 um each) is the most that keeps 65 deg. The compensation slip stays planted
+       and is judged as the design stands, or listed as a miss.
+     - ota_loop_2x at every corner and channel_2x at slow_hot on the schematic for each size;
+       the sign-off's phase_margin_2x and settling_2x rows on the extracted core; the fault's
+       verdict in the sign-off.
+   * - R38
+     - The 1x linearity and offset benches tied G2 and CCX, so the binding rows never saw the
+       kick of Cc's switched part at edges 0 and 1.
+     - Moderate
+     - The linearity bench drives G2 and CCX from the sequencer through their drivers and
+       shifters, and the offset bench's sources give CCX the sequencer's edges.
+     - linearity and offset at every corner in the sign-off.
+   * - R39
+     - The lag goals read |dark read - VREF_OUT| and so held the S_AZ offset.
+     - Moderate
+     - Each lag figure is the dark read after the overranged, full-scale or test row minus
+       the dark read after a dark row in the same deck. A 2x overrange bench reads the same
+       rows in the gain of two.
+     - overrange and overrange_2x at every corner (goals dark_after_overrange,
+       dark_after_fullscale and their 2x forms, at most 5 mV), testpath (dark_after_test, at
+       most 10 mV); overrange and testpath tcltest cases.
+   * - R40
+     - HOLD fell at edge 0 with S_FB's break and Cc's switched part, so OUT moved 0.7 mV within
+       0.16 ns of HOLD's fall at typical (22.6 mV within 2 ns in 2x).
+     - Moderate
+     - HOLD falls at edge 49, one cycle before the next row's first switch moves. The
+       datasheet states the ADC's window (section 3.1).
+     - Project rows hold_window and hold_window_2x (OUT's largest move in the 2 ns after
+       HOLD's fall, at most 0.25 mV) at every corner; the sequencer bench checks that no switch
+       moves while hold is high or on the edge after it falls, with a planted case.
+   * - R41
+     - Records not true of the design (datasheet 3.1, 3.2, 3.3 and 13, the model bench's
+       comment on the transient fallback, a pending reason from before the gain gates, an
+       unread reset figure).
+     - Minor
+     - Datasheet 3.1 gives Ccx's edges and HOLD's fall, 3.2 the supply order; the model bench's
+       comment gives the parked start; tb_reset counts an output off its reset level with the
+       unknown ones.
+     - sequencer_reset row; the records were read against the design. Datasheet 3.3's figure
+       of what SHS does not restore and section 13 were not rewritten in this pass.
 
 2 Repairs after the first landing
 =================================
