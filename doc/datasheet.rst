@@ -23,7 +23,7 @@ two-stage amplifier of sg13_lv devices at 1.2 V. Its first stage is a folded cas
 pair drains into PMOS sources and cascodes, and a wide-swing cascode mirror of composite NMOS
 devices is its load. A PMOS common-source stage on a composite NMOS source follows. Cc goes into the
 source of the output-side NMOS cascode (cascode compensation), and a second capacitor Cx joins it
-while the OTA is autozeroed. A third of Cc is switched out for the 2x transfer. The column sink, the OTA's first-stage load and its second-stage
+while the OTA is autozeroed. Half of Cc is switched out for the 2x transfer. The column sink, the OTA's first-stage load and its second-stage
 current source are composite devices of three equal transistors in series. Replica legs in the
 bias tree set the cascode gates, so that every source, cascode and mirror device keeps at least
 60 mV above its pinch-off voltage at the four corners, and 1 pF holds the NMOS cascode gate VCN
@@ -138,14 +138,15 @@ change made at least two clock cycles before a row starts applies to that whole 
 the four Cf units are switched: in a 2x row their bottom plates sit on VREF_OUT through their own
 gate for the whole row, so their charge is the same at every S_AZ break and they only load INN.
 Cf falls to two units and the gain from the column to the output doubles. With the feedback
-factor halved, a third of Cc leaves the compensation node at edge 31 of a 2x row, while the
+factor halved, half of Cc leaves the compensation node at edge 31 of a 2x row, while the
 transfer loop is closed, and a second gate shorts it while it is out. It returns at edge 1 of the
 next row, before S_AZ closes, so the autozero loop is the same in both gains. Its return kicks the
 compensation node and leaves a few millivolts on the next read, so every row but the first after
 reset takes it out at edge 0 and returns it at edge 1, and a row after a 1x row sees the same
-kick as a row after a 2x row. Every node is
-restored in SHS, so the first row after a change of GAIN_2X is an ordinary read and HOLD rises
-as in any other row. TEST_MODE and GAIN_2X may change together.
+kick as a row after a 2x row. SHS does not undo all of it: where the C units move at edge 0, the
+first 2x row after a 1x row held 0.95 mV apart from the next 2x row at fast_cold, on the design
+with a third of Cc switched and the hv S_AZ gate (Design failures, section 11.7), which was not
+rerun on this design. HOLD rises in the first row after a change of GAIN_2X as in any other row. TEST_MODE and GAIN_2X may change together.
 
 The full-scale read in 2x is a column swing of 0.25 V for the same 0.5 V output swing.
 

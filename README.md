@@ -11,7 +11,7 @@ and a unity-gain switched-capacitor stage on a two-stage OTA with a folded-casco
 (sg13_lv, 1.2 V) forms the difference between the signal and reset levels. A test mux drives a replica follower with two
 tester-forced levels, so a production tester measures the channel gain without light. A
 SystemVerilog sequencer generates the switch phases of a 250 ns row from a 200 MHz clock. GAIN_2X
-selects a gain of two for low light: half of Cf and a third of the OTA's compensation capacitor
+selects a gain of two for low light: half of Cf and half of the OTA's compensation capacitor
 are switched out, and the same 0.5 V output swing then takes 0.25 V at the column.
 
 The output falls from 0.8 V (dark) to 0.3 V (full scale), and
