@@ -997,9 +997,7 @@ power only from VDD, VDDPIX and the references; the figures include all of them.
 13 Open items
 =============
 
-The items below are open. They stand in signoff/pending, except the last three, which are
-reported here. The pending list also names the blocks and modes of the plan not built yet: the
-bias tree, the level shifter and the phase driver are not drawn, and standby is not built.
+The items below stand in signoff/pending, which CI prints on every run.
 
 - The one-device second-stage source (design review R18) is caught by the project row on the
   model's OTA gain but not by the DC gain row: the slip leaves 73.4 dB at slow_hot, above the
@@ -1007,12 +1005,13 @@ bias tree, the level shifter and the phase driver are not drawn, and standby is 
 - The two-point test-path match over 8 mismatch samples at fast_cold reads 0.205% in one sample
   against 0.2%, with the pixel and replica drawn (Design failures, section 1.18).
 - The settling goal of 40 ns is missed at slow_hot (49.2 ns), after three recorded attempts.
-- The headroom goal is missed at the ff, 85 C, 1.08 V crossing with -27.8 mV (section 9).
-- The test-sequence bench (section 4.3) still runs the one-row test procedure.
-- The crossing runs of section 9, the ramps, the test sequence and the split-length study were
-  not rerun on the redrawn core with the gain switches, and the noise estimate of section 8 in
-  both gains comes from the schematics.
-- Against the core before the gain switches, some 1x figures moved the wrong way (section 4.4):
-  settling by 1.2 to 1.5 ns, power at typical by 0.011 mW, the autozero margin by up to 2.0 deg,
-  the nonlinearity at slow_cold and fast_cold by up to 0.003% and the test-path match at
-  fast_cold from 0.000 to 0.026%. Every 1x row and goal that was met is still met.
+- The crossings (section 9) were not rerun on this design, in either gain. Two cases stay open
+  from earlier designs: the headroom goal at the ff, 85 C, 1.08 V crossing (-27.8 mV) and the dark
+  read after overrange at the ss, -20 C, 1.08 V, 3.63 V crossing (7.94 mV, read then against
+  VREF_OUT).
+- The S_AZ dummy is half of S_AZ's devices, from schematic runs, and has not been swept on the
+  drawn core in both gains.
+- The ramps, the test sequence (sections 4.2, 4.3, 5 and 5.1) and the split-length study were not
+  rerun on this design, and the noise estimate of section 8 comes from the schematics of an
+  earlier design.
+- The bias tree, the level shifter and the phase driver are not drawn, and standby is not built.
