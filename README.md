@@ -36,93 +36,70 @@ devices in series acting as one device of three times the length.
 ## 1 Results
 
 The table below gives each figure of the specification and each project row and goal at its worst
-corner. The drawn column is the clean-clone CI run at commit fa0b1c1 (2026-12-24), in which the
+corner. The first column is the clean-clone CI run at commit 003884a (2026-12-24), in which the
 sampling core, the pixel, the test mux and the column sink are their extracted layouts and the
-other blocks are schematics. The schematic column is `make schematic` on the same design, with
-every block simulated from its schematic; it runs the short benches once a corner, without
-mismatch samples. Corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and
-2.97 V, -20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
+other blocks are schematics. The second is the same run at commit fa0b1c1, before S_AZ became a
+1.2 V gate, half of Cc was switched and HOLD moved to edge 49. `make schematic` was not rerun on
+this design. Corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 2.97 V,
+-20 C), slow_hot (ss, 1.08 V and 2.97 V, 85 C) and fast_cold (ff, 1.32 V and 3.63 V, -20 C).
 
-| figure | limit | drawn, worst | schematic, worst |
+| figure | limit | drawn, worst | drawn, worst, at fa0b1c1 |
 |---|---|---|---|
-| settling to 0.5 mV, ns | at most 60 | 49.2 (slow_hot) | 46.7 (slow_hot) |
-| phase margin, transfer, deg | at least 60 | 72.4 (fast_cold) | 71.5 (fast_cold) |
-| phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 71.4 | not run |
-| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 (slow_hot, OTA schematic) | 80.8 (slow_hot) |
-| nonlinearity, % of 0.5 V | at most 0.1 | 0.0128 (fast_cold) | 0.0143 (slow_cold) |
-| offset sigma, mV, 30 samples | at most 2 | 0.38 | not run |
-| test-path gain match, two-point, % | at most 0.2 | 0.026 (fast_cold) | 0.017 (fast_cold) |
-| test-path gain match, 8 mismatch samples at fast_cold, % (project row) | at most 0.2 | 0.205, open | not run |
-| power at typical, mW | at most 0.9 | 0.859 | 0.851 |
-| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.843 | 0.836 |
-| DDS error, mV | at most 10 | 2.28 (fast_cold) | 2.45 (slow_hot) |
-| model agreement, mV | at most 2 | 0.70 (slow_hot) | not run |
-| OTA gain of the model, dB (project row) | at least 76 | 80.8 | not run |
-| model parameters against model/typical.params, tolerances (project row) | at most 1 | 0.22 | not run |
-| start-up, distance from the operating point 3 us after the supplies, mV (project row) | at most 1 | 0.0009 | not run |
-| sequencer power at typical, once for the array, mW (project row) | at most 0.35 | 0.313 | not run |
-| 2x settling of a 0.5 V output step, ns (project row) | at most 60 | 56.0 (slow_hot) | 52.6 (slow_hot) |
-| 2x gain against twice the 1x gain, % (project row) | at most 0.5 | 0.378 (slow_cold) | 0.043 (slow_hot) |
-| 2x nonlinearity, % of 0.5 V (project row) | at most 0.1 | 0.071 (slow_cold) | 0.0076 (fast_cold) |
-| 2x transfer phase margin, deg (project row) | at least 60 | 75.9 (fast_cold) | 75.9 (fast_cold) |
-| 2x autozero phase margin, deg (project row) | at least 45 | 47.9 (fast_cold) | 56.7 (fast_cold) |
-| 2x DDS error, mV (project row) | at most 10 | 6.29 (typical) | 2.99 (fast_cold) |
-| 2x test-path gain match, % (project row) | at most 0.2 | 0.104 (slow_cold) | 0.039 (slow_hot) |
-| 2x model agreement, mV (project row) | at most 2 | 1.16 (slow_cold) | not run |
-| transfer phase margin, deg (goal) | at least 65 | 72.4 | 71.5 (fast_cold) |
-| test-path gain match, % (goal) | at most 0.15 | 0.026 | 0.017 (fast_cold) |
-| autozero phase margin, deg (goal) | at least 45 | 48.9 (fast_cold) | 57.3 (fast_cold) |
+| settling to 0.5 mV, ns | at most 60 | 49.5 (slow_hot) | 49.2 (slow_hot) |
+| phase margin, transfer, deg | at least 60 | 71.8 (fast_cold) | 72.4 (fast_cold) |
+| phase margin, 16 mismatch samples at fast_cold, deg (project row) | at least 60 | 70.3 | 71.4 |
+| OTA DC gain, 0.3 to 0.8 V, dB | at least 66 | 80.8 (slow_hot, OTA schematic) | 80.8 |
+| nonlinearity, % of 0.5 V | at most 0.1 | 0.0082 (fast_cold) | 0.0128 (fast_cold) |
+| offset sigma, mV, 30 samples | at most 2 | 0.21 | 0.38 |
+| test-path gain match, two-point, % | at most 0.2 | 0.015 (fast_cold) | 0.026 (fast_cold) |
+| test-path gain match, 8 mismatch samples at fast_cold, % (project row) | at most 0.2 | 0.145 | 0.205, open |
+| power at typical, mW | at most 0.9 | 0.853 | 0.859 |
+| DDS gain at typical, PD to output | 0.7 to 1.0 | 0.840 | 0.843 |
+| DDS error, mV | at most 10 | 0.27 (fast_cold) | 2.28 (fast_cold) |
+| model agreement, mV | at most 2 | 0.65 (slow_hot) | 0.70 (slow_hot) |
+| OTA gain of the model, dB (project row) | at least 76 | 80.8 | 80.8 |
+| start-up distance 3 us after the supplies, mV (project row) | at most 1 | 0.048 | 0.0009 |
+| sequencer power at typical, once for the array, mW (project row) | at most 0.35 | 0.313 | 0.313 |
+| OUT's move in the 2 ns after HOLD falls, mV (project row, new) | at most 0.25 | 0.0013 (slow_hot) | not measured |
+| 2x OUT's move in the 2 ns after HOLD falls, mV (project row, new) | at most 0.25 | 0.0014 (slow_hot) | 22.6 at typical (old sequencer) |
+| 2x settling of a 0.5 V output step, ns (project row) | at most 60 | 48.5 (slow_hot) | 56.0 (slow_hot) |
+| 2x gain against twice the 1x gain, % (project row) | at most 0.5 | 0.237 (typical) | 0.378 (slow_cold) |
+| 2x nonlinearity, % of 0.5 V (project row) | at most 0.1 | 0.026 (typical) | 0.071 (slow_cold) |
+| 2x transfer phase margin, deg (project row) | at least 60 | 68.0 (fast_cold) | 75.9 (fast_cold) |
+| 2x autozero phase margin, deg (project row) | at least 45 | 47.1 (fast_cold) | 47.9 (fast_cold) |
+| 2x DDS error, mV (project row) | at most 10 | 0.82 (fast_cold) | 6.29 (typical) |
+| 2x test-path gain match, % (project row) | at most 0.2 | 0.131 (fast_cold) | 0.104 (slow_cold) |
+| 2x model agreement, mV (project row) | at most 2 | 1.13 (slow_hot) | 1.16 (slow_cold) |
+| transfer phase margin, deg (goal) | at least 65 | 71.8 | 72.4 |
+| autozero phase margin, deg (goal) | at least 45 | 48.1 (fast_cold) | 48.9 (fast_cold) |
 | least margin to vdsat, mV (goal) | at least 60 | 64.2 (OTA schematic) | 64.2 |
-| dark read after test rows, mV (goal) | at most 10 | 2.50 (fast_cold) | 4.05 (slow_hot) |
-| dark read after overrange, mV (goal) | at most 5 | 2.49 (fast_cold) | 5.53 (slow_hot), over the goal |
-| reset feedthrough, mV (goal) | at most 30 | 19.1 (fast_cold) | 20.4 (fast_cold) |
+| lag after test rows, mV (goal, now a difference of dark reads) | at most 10 | 0.044 (slow_hot) | 2.50 against VREF_OUT |
+| lag after overrange, mV (goal, now a difference of dark reads) | at most 5 | 1.59 (slow_hot) | 2.49 against VREF_OUT |
+| lag after a full-scale row, mV (goal, new) | at most 5 | 0.12 (slow_hot) | not measured |
+| 2x lag after overrange, mV (goal, new) | at most 5 | 3.71 (slow_hot) | not measured |
+| 2x lag after a half-scale row, mV (goal, new) | at most 5 | 0.15 (fast_cold) | not measured |
+| reset feedthrough, mV (goal) | at most 30 | 19.1 (fast_cold) | 19.1 (fast_cold) |
 | level shifter delay, ns (goal) | at most 2 | 1.30 (shifter schematic) | 1.30 |
-| settling, ns (goal and stretch row) | at most 40 | 49.2 (slow_hot), open | 46.7 (slow_hot) |
+| settling, ns (goal and stretch row) | at most 40 | 49.5 (slow_hot), open | 49.2 (slow_hot), open |
 
-The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.316 ns slow
-and 0.074 ns fast, 0 routing violations). Two items stay open. The test-path match over 8
-mismatch samples at fast_cold reads 0.205% in sample 8 (Design failures, section 1.18). The
-settling goal of 40 ns is missed at slow_hot, where the column's floating-gate follower sets the
-tail (Design failures, section 8).
+The sequencer rows are met (0 bench failures, 0 unknown outputs after reset, slack 0.188 ns slow
+and 0.065 ns fast, 0 routing violations). The settling goal of 40 ns stays open at slow_hot,
+where the column's floating-gate follower sets the tail (Design failures, section 8).
 
-The gain of two meets its eight project rows at the four corners on the extracted core. Its
-settling at slow_hot, 56.0 ns against 60 ns, is the thinnest; over 4 fixed-seed mismatch samples
-there it reads 55.0 to 57.0 ns. The planted fault of a switched Cf unit left on CFP gives a 2x gain of
-4/3 and fails the gain-ratio row. Against the core without them, the gain switches cost the 1x
-channel 1.2 to 1.5 ns of settling, 0.011 mW at typical, up to 2.0 deg of autozero margin, a
-little nonlinearity at slow_cold and fast_cold and 0.026% of test-path match at fast_cold, while
-its DDS error, dark reads, offset, transfer margin and model agreement improved. Every 1x row and
-goal that was met is still met (datasheet, section 4.4). The first 2x row after a 1x row holds 0.95 mV from the next 2x row at
-fast_cold, after a fix to the sequencer (Design failures, section 11.7). The noise estimate
-(datasheet, section 8, schematics) gives a read noise of 142 e- in 1x and 136 e- in 2x at
-typical: the reset and sampling terms are referred to the pixel and do not shrink with the gain.
+S_AZ, the one switch on INN, is now a 1.2 V transmission gate driven from its phase driver, so the
+charge that it leaves on INN follows VDD and not VDDPIX (Design failures, section 12). Half of Cc
+is switched out for the 2x transfer, the most that keeps 65 deg of 2x transfer margin (68.0 deg
+at fast_cold), and the 2x settling fell from 56.0 to 48.5 ns. HOLD falls at edge 49, one cycle
+before the next row's first switch, and the ADC must open its sampling switch within that cycle.
+The linearity and offset benches drive the gain lines as the sequencer does, and every lag
+figure is the difference of two dark reads in one deck. The crossings, the ramps, the test
+sequence and the S_AZ dummy's sweep on the drawn core in both gains were not rerun on this design
+and stand in `signoff/pending`.
 
 Every drawn block passes its own sign-off in the same run: zero DRC errors, an LVS match, a LEF
 abstract and a row on the block alone. The planted layout faults, a Cf unit left open in the core
-and the replica's row select left open in the test mux, are caught by LVS.
-
-| block | area, um2 | its own row | typical | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|---|
-| sc_core | 11,510 (goal at most 12,000) | transfer phase margin, deg (at least 60) | 76.6 | 78.7 | 79.9 | 72.4 |
-| pixel3t | 64.6, pitch 9.36 x 6.90 um | reset feedthrough, mV (at most 30) | 18.0 | 16.6 | 17.1 | 19.1 |
-| test_mux | 76.2 | replica gain against the pixel's, % (at most 0.05) | 0.0016 | 0.0005 | 0.0005 | 0.0040 |
-| col_sink | 279 | sink current at 1.1 V, uA (90 to 110) | 101.5 | 101.0 | 101.0 | 102.1 |
-
-The sampling core is drawn in about half its former area (22,283 um2), now with the gain
-switches. INN runs between VSS spines and VSS tracks, off every switch control, and OUT never runs
-beside it: the extracted netlist gives 0.99 fF from OUT to INN (goal under 1 fF) and 1.37 fF to
-the thirteen switch controls in all. Cf is drawn as two fixed (B) and two switched (C) units, A B
-C A over A C B A, each unit on a strap of its own, so that INN couples 1.200, 1.200 and 1.204 fF a
-unit to A, B and C: -0.0016% on Cin/Cf in 1x and -0.0002% in 2x. The S_AZ dummy is 7.1 um, between
-the schematic's null and the drawn core's (Design failures, sections 1.20 and 10).
-
-The real-number model of the channel (`model/channel_model.sv`) takes its parameters from block
-runs that its bench makes at each corner, in both gains, and gives the held output of a
-full-scale 1x read within 0.20, 0.60, 0.70 and 0.12 mV of the transistors at the four corners,
-and of a 2x read within 0.65, 1.16, 1.12 and 0.32 mV. The sequencer's self-checking bench drives
-it through 1x and 2x rows and changes of gain and checks the held output of every judged row. The
-datasheet gives the model's parameters, the pixel ramps, the tester's sequence in both gains, the
-split-length study and the noise estimate in both gains.
+and the replica's row select left open in the test mux, are caught by LVS. The sampling core is
+11,564 um2 (goal at most 12,000).
 
 ![Sampling core layout](doc/plots/sc_core_layout.png)
 
