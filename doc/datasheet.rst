@@ -576,6 +576,40 @@ one-run offset, mV                  -3.92         -2.36          better
 Every 1x row and goal that was met before is still met. The settling goal of 40 ns was missed
 before and stays missed.
 
+4.5 Repairs of the gain-of-two review
+-------------------------------------
+
+S_AZ became a 1.2 V transmission gate driven from its phase driver, half of Cc is switched for
+the 2x transfer, HOLD falls at edge 49, the linearity and offset benches drive G2 and CCX as the
+sequencer does, and each lag figure is the difference of two dark reads in one deck. The table
+below gives the figures that these changes move, on the drawn blocks, before (the clean-clone
+run at commit fa0b1c1, the tables above) and after (the clean-clone run at commit 003884a; the
+one-run offsets from `signoff sim signoff/wenra.toml offset --samples 0` at commit aab87db).
+
+=================================== ========= ========= ========= ========= =========
+Figure                              when      typical   slow_cold slow_hot  fast_cold
+=================================== ========= ========= ========= ========= =========
+nonlinearity, % of 0.5 V            before    0.0019    0.0106    0.0061    0.0128
+                                    after     0.0022    0.0003    0.0004    0.0082
+offset, one run, mV                 before    -1.52     -1.56     -0.73     -2.36
+                                    after     -0.45     -0.55     +0.02     -0.36
+DDS error, mV                       after     0.25      0.06      0.23      0.27
+2x DDS error, mV                    after     0.02      0.10      0.30      0.82
+2x transfer margin, deg             after     72.1      74.1      76.0      68.0
+2x autozero margin, deg             after     58.3      58.6      67.5      47.1
+2x settling, ns                     after     35.8      37.8      48.5      26.8
+OUT's move 2 ns after HOLD, mV      after     0.0002    0.0001    0.0013    0.0004
+lag after overrange, mV             after     0.64      0.22      1.59      0.15
+lag after a full-scale row, mV      after     0.036     0.025     0.118     0.034
+2x lag after overrange, mV          after     1.70      0.33      3.71      0.56
+2x lag after a half-scale row, mV   after     0.051     0.022     0.069     0.147
+lag after test rows, mV             after     0.019     0.007     0.044     0.020
+=================================== ========= ========= ========= ========= =========
+
+The offset sigma over 30 samples at typical is 0.21 mV (0.38 mV before). The S_AZ dummy is half
+of S_AZ's devices and serves both gains. The earlier lag figures read the dark output against
+VREF_OUT and held the offset (2.49 mV after overrange and 2.50 mV after test rows at fast_cold).
+
 5 Production test of the gain
 =============================
 
@@ -1009,8 +1043,6 @@ The items below stand in signoff/pending, which CI prints on every run.
   from earlier designs: the headroom goal at the ff, 85 C, 1.08 V crossing (-27.8 mV) and the dark
   read after overrange at the ss, -20 C, 1.08 V, 3.63 V crossing (7.94 mV, read then against
   VREF_OUT).
-- The S_AZ dummy is half of S_AZ's devices, from schematic runs, and has not been swept on the
-  drawn core in both gains.
 - The ramps, the test sequence (sections 4.2, 4.3, 5 and 5.1) and the split-length study were not
   rerun on this design, and the noise estimate of section 8 comes from the schematics of an
   earlier design.

@@ -324,7 +324,9 @@ review of the gain-of-two landing, two of whose figures were measured on a clean
      - S_AZ, the one switch on INN, is a 1.2 V transmission gate driven 0 to VDD from its phase
        driver with no level shifter (NMOS 0.5 um, PMOS 32 um in four fingers), and its dummy
        takes the opposite phase. Its charge follows VDD alone (Design failures, section 12.1
-       and 12.2). The dummy is sized once for both gains.
+       and 12.2). One dummy, half of S_AZ's devices, serves both gains: on the drawn core the
+       one-run 1x offset is -0.55 to +0.02 mV and the 2x DDS error 0.02 to 0.82 mV at the four
+       corners.
      - offset and loop benches at the four corners on the schematic for six gate sizes (Design
        failures, section 12.2); make crossings runs the 2x benches with the 1x ones. The
        crossings were not rerun on this design.

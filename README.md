@@ -92,9 +92,10 @@ is switched out for the 2x transfer, the most that keeps 65 deg of 2x transfer m
 at fast_cold), and the 2x settling fell from 56.0 to 48.5 ns. HOLD falls at edge 49, one cycle
 before the next row's first switch, and the ADC must open its sampling switch within that cycle.
 The linearity and offset benches drive the gain lines as the sequencer does, and every lag
-figure is the difference of two dark reads in one deck. The crossings, the ramps, the test
-sequence and the S_AZ dummy's sweep on the drawn core in both gains were not rerun on this design
-and stand in `signoff/pending`.
+figure is the difference of two dark reads in one deck. One S_AZ dummy serves both gains: the
+one-run 1x offset is -0.55 to +0.02 mV and the 2x DDS error at most 0.82 mV at the four corners.
+The crossings, the ramps and the test sequence were not rerun on this design and stand in
+`signoff/pending`.
 
 Every drawn block passes its own sign-off in the same run: zero DRC errors, an LVS match, a LEF
 abstract and a row on the block alone. The planted layout faults, a Cf unit left open in the core
