@@ -36,7 +36,7 @@ devices in series acting as one device of three times the length.
 ## 1 Results
 
 The table below gives each figure of the specification and each project row and goal at its worst
-corner. The first column is the clean-clone CI run at commit 003884a (2026-12-24), in which the
+corner. The first column is the clean-clone CI run at commit aab87db (2026-12-24), in which the
 sampling core, the pixel, the test mux and the column sink are their extracted layouts and the
 other blocks are schematics. The second is the same run at commit fa0b1c1, before S_AZ became a
 1.2 V gate, half of Cc was switched and HOLD moved to edge 49. `make schematic` was not rerun on
@@ -187,8 +187,8 @@ The planted faults are listed below.
 
 | fault | check that must fail |
 |---|---|
-| Cc's fixed part on the NMOS cascode's drain instead of its source, schematic and layout | phase margin row |
-| a switched Cf unit of the core left on CFP in 2x, schematic and layout | 2x gain-ratio row |
+| Cc's fixed part on the NMOS cascode's drain instead of its source, schematic and layout | phase margin row (59.7 deg at fast_cold) |
+| a switched Cf unit of the core left on CFP in 2x, schematic and layout | 2x transfer margin row (53.6 deg at fast_cold; the gain is 4/3) |
 | a fixed Cf unit of the core left without its vias to CFP | LVS of sc_core |
 | the replica's row select left with its gate open | LVS of test_mux |
 | S_AZ released after S_REF in the sequencer | sequencer bench row |
@@ -204,8 +204,9 @@ that a stale parameter file fails CI. The start-up row holds every bias node wit
 operating point 3 us after the supplies settle, at slow_cold and fast_cold, and the sequencer's
 power at typical is held at 0.35 mW. The sequencer's bench checks the parked reset state, the
 phase rules, that Cx closes on S_AZ's edge and is out before S_FB closes, and the gain lines: g2
-moves only at edge 0, ccx only at edges 0, 1 and 31 and never with S_AZ closed, and the first row
-after a change of GAIN_2X is an ordinary read checked against the model.
+moves only at edge 0, ccx only at edges 0, 1 and 31 and never with S_AZ closed, no switch moves
+while HOLD is high or on the edge after it falls, and the first row after a change of GAIN_2X is
+an ordinary read checked against the model.
 
 In reset the sequencer parks the stage with S_AZ, S_REF and Cx closed, the pixel in reset and the
 replica gate on VTH, so every channel deck finds its operating point by gmin or source stepping
@@ -213,23 +214,22 @@ rather than ngspice's transient fallback. The offset, linearity, overrange and t
 read settled values only and step at 100 ps; each figure was checked once against the 20 ps step
 (Design failures, section 2.13). The channel bench steps at 20 ps for its settling figure.
 
-The run behind section 1 is a clean-clone `.ci/run` with an empty HOME at commit fa0b1c1 on
-8 cores. It took 2000 s: 1740 s in the channel's spec stage and 212 s on its five planted faults,
+The run behind section 1 is a clean-clone `.ci/run` with an empty HOME at commit aab87db on
+8 cores. It took 2041 s: 1782 s in the channel's spec stage and 187 s on its five planted faults,
 the four block sign-offs inside that time. It ended in SIGNOFF PASS for sc_core, pixel3t,
 test_mux and col_sink, and SIGNOFF OPEN for wenra, open only on the items of `signoff/pending`,
-with 122 cases passed. A second clean-clone run at commit 629491f, which changes only records,
-took 2149 s (1830 s and 264 s) with the same verdicts and figures.
+with 137 cases passed. An earlier clean-clone run at commit 003884a gave the same figures; its
+sign-off failed on items mended in aab87db (figures under a millivolt that signoff took for a
+missing prefix, a stale `model/typical.params`, and a pending row on the test-path samples that
+the design now meets).
 
-That is over the 30 minutes that the project allows CI. The 2x benches and the model bench's 2x
-runs raised the channel's simulation work from about 6,600 to 10,500 core-seconds. signoff gives
-each planted fault an equal share of its cores and a fault runs its corners one after another,
-so with five faults on 8 cores each fault ran on one core: the run before, at commit 3f4757e with
-the default cores, spent 1396 s in the spec stage and 1215 s on the faults, 2678 s in all. The
-model's OTA-gain row now reads the model bench's OTA block alone, and the channel's run asks for
-20 cores, which puts each fault's corners side by side but slows the spec stage by queueing 20
-simulations on 8 cores. The limit is still missed, by 200 to 350 s; a shorter bench for the 2x gain
-ratio, which the switched-unit fault runs, and merged 1x and 2x decks in the model bench are the
-next steps.
+That is still over the 30 minutes that the project allows CI. The switched-unit fault now fails
+the 2x transfer margin on its AC bench instead of the long linearity bench, so the channel's run
+takes one job a core and the faults take about three minutes (Design failures, section 12.4). The
+spec stage holds about 13,600 core-seconds: the test-path bench, now eight rows so that its lag
+is the difference of two dark reads, runs 12 times (four corners and eight mismatch samples) for
+about 3,600, the 30 offset samples about 1,650 and the model bench about 1,300. A shorter deck for
+the test-path match's mismatch samples is the next step.
 
 Every block's shortest bench and the overrange bench were run once outside CI at the four
 crossing corners (`make crossings`, commit 2cab547, drawn blocks before the gain switches; the
