@@ -17,6 +17,9 @@ select top cell
 # Device lines
 # ----------------------------------------------------------------------------
 
+# Finger pitch of the kit's MOS generator for gate length l
+proc finger_pitch {l} { expr {$l + 0.38} }
+
 # A line has a channel of Metal3 tracks below it for the source, drain and
 # body nets and one above it for the gates. Metal2 stubs drop from the
 # contacts to the tracks. A track runs left to its net's Metal4 spine in the
@@ -39,7 +42,7 @@ proc line {y0 devices} {
         set cell [magic::gencell_makecell sg13g2::$dev w $w l $l nf [llength $gates] \
             guard 1 viasrc 0 viadrn 0 viagate 0]
         load $cell
-        if {$cut eq "stagger"} { stagger $dev $w [expr {$l + 0.38}] $contacts }
+        if {$cut eq "stagger"} { stagger $dev $w [finger_pitch $l] $contacts }
         findlabel B
         set ring [expr {[lindex [box values] 1]}]
         select top cell
@@ -75,7 +78,7 @@ proc line {y0 devices} {
         getcell $cell child 0 0
 
         set nf    [llength $gates]
-        set pitch [expr {$l + 0.38}]
+        set pitch [finger_pitch $l]
         foreach n $contacts i [range [expr {$nf + 1}]] {
             if {$n eq "-"} continue
             set cx [expr {$xc + ($i - $nf / 2.0) * $pitch}]
