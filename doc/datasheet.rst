@@ -59,7 +59,9 @@ TEST_MODE   in     selects the replica and the test levels, sampled at row start
 GAIN_2X     in     selects the gain of two, sampled at row start
 PD          inout  photodiode node of the pixel
 OUT         out    held DDS output
-HOLD        out    high while OUT is valid for the ADC
+HOLD        out    high while OUT is valid for the ADC. The ADC's 1 pF sampling capacitor
+                   must stay on OUT for the whole row. A capacitor that joins OUT only
+                   while HOLD is high is not settled when HOLD falls, and that read fails.
 =========== ====== ===================================================================
 
 3 Operation
@@ -110,7 +112,9 @@ is high.
 
 HOLD falls at edge 49, one clock cycle before edge 0 of the next row, where S_FB opens and Cc's
 switched part moves. The ADC must open its sampling switch within that cycle, between HOLD's fall
-and 5 ns after it. OUT moves by at most 0.25 mV in the first 2 ns after HOLD falls (project rows
+and 5 ns after it. The ADC's 1 pF sampling capacitor must stay on OUT for the whole row. A
+capacitor that joins OUT only while HOLD is high is not settled when HOLD falls, and that read
+fails. OUT moves by at most 0.25 mV in the first 2 ns after HOLD falls (project rows
 hold_window and hold_window_2x, section 4).
 
 3.2 Start-up and mode changes
@@ -1025,8 +1029,10 @@ Cf bottom plates and 33 fF between CFC and CFP, which in 1x are one node.
 
 The hv devices are rated for 3.3 V between gate and source. At the 3.63 V corner the level
 shifters and switches exceed that rating, and the figures at that corner are given on that
-condition. VCM, VREF_OUT and VRST are held at their values over all corners. The channel draws
-power only from VDD, VDDPIX and the references; the figures include all of them.
+condition. After a row that drives OUT to its low rail, the Cf plate falls below ground until
+S_REF closes, and S_REF's hv devices then exceed their 3.3 V rating at every corner. VCM,
+VREF_OUT and VRST are held at their values over all corners. The channel draws power only from
+VDD, VDDPIX and the references; the figures include all of them.
 
 13 Open items
 =============

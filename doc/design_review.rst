@@ -349,7 +349,7 @@ review of the gain-of-two landing, two of whose figures were measured on a clean
        shifters, and the offset bench's sources give CCX the sequencer's edges.
      - linearity and offset at every corner in the sign-off.
    * - R39
-     - The lag goals read |dark read - VREF_OUT| and so held the S_AZ offset.
+     - The lag goals read \|dark read - VREF_OUT\| and so held the S_AZ offset.
      - Moderate
      - Each lag figure is the dark read after the overranged, full-scale or test row minus
        the dark read after a dark row in the same deck. A 2x overrange bench reads the same
@@ -376,6 +376,12 @@ review of the gain-of-two landing, two of whose figures were measured on a clean
        unknown ones.
      - sequencer_reset row; the records were read against the design. Datasheet 3.3's figure
        of what SHS does not restore and section 13 were not rewritten in this pass.
+   * - R42
+     - Section 12 named hv overstress only at 3.63 V; an overranged row overstresses S_REF at
+       every corner. Nothing said the ADC's 1 pF loads OUT all row.
+     - Minor
+     - Stated in sections 2, 3.1 and 12.
+     - No bench: text only.
 
 2 Repairs after the first landing
 =================================
