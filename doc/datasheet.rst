@@ -60,8 +60,7 @@ GAIN_2X     in     selects the gain of two, sampled at row start
 PD          inout  photodiode node of the pixel
 OUT         out    held DDS output
 HOLD        out    high while OUT is valid for the ADC. The ADC's 1 pF sampling capacitor
-                   must stay on OUT for the whole row. A capacitor that joins OUT only
-                   while HOLD is high is not settled when HOLD falls, and that read fails.
+                   must stay on OUT for the whole row (section 3.1).
 =========== ====== ===================================================================
 
 3 Operation
