@@ -691,6 +691,17 @@ When the port spines were shortened, the VSS spine on INN's inner side ended at 
 16 um below INN's top, and INN's coupling to the CFP spine rose from 5.3 to 6.6 fF, a gain error of
 0.34% between the bottom-plate nets. The shield spine now runs 1.5 um past INN's top.
 
+10.6 INN's TopVia1 pad beside the VSS patch
+-------------------------------------------
+
+The VSS Metal5 patch under INN's TopMetal1 run began at the edge of CFC's spine, 0.23 um from
+INN's 1.64 um TopVia1 pad along 1.64 um of its side. Beside a line wider than 0.39 um the kit asks
+0.24 um over a run of more than 1.0 um (M5.e); Magic's rules and the kit's KLayout deck, run with
+its full rule set, reported none. The patch now begins 0.24 um from the pad and leaves the outer
+10 nm of CFC's spine uncovered. On the extracted core INN's coupling to CFC rose from 2.406 to
+2.407 fF and the 1x strap gain error went from -0.0038 to -0.0040% (couplings bench of
+`signoff run signoff/sc_core.toml`, before and after the change).
+
 11 Gain-of-two switches
 =======================
 

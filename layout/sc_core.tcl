@@ -407,13 +407,15 @@ via via4 [spine VSS] $ry1
 lappend plates [list VSS $ry1]
 
 # INN up from its spine to TopMetal1 at the rows' gap, over a VSS Metal5
-# patch that keeps it off the plate spines
+# patch that keeps it off the plate spines. The patch starts 0.24 um from
+# INN's TopVia1 pad, the kit's Metal5 space beside a line wider than 0.39 um
+# (M5.e), and so leaves the outer 10 nm of CFC's spine uncovered.
 set xinn [spine INN]
 vwire metal4 $xinn $ymid [expr {$ymid + 0.3}] 0.3
 via via4 $xinn $ymid
 topvia $xinn $ymid
 hwire metal6 $ymid $xinn $rx1 1.64
-rect metal5 [expr {[spine CFC] - 0.15}] [expr {$ymid - 1.3}] $rx1 [expr {$ymid + 1.3}]
+rect metal5 [expr {$xinn + 0.82 + 0.24}] [expr {$ymid - 1.3}] $rx1 [expr {$ymid + 1.3}]
 lappend plates [list INN $ymid]
 
 # the inner shield spine runs on past INN's top
